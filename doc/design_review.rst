@@ -1,0 +1,96 @@
+Design review
+=============
+
+The plan was reviewed once before design work. Three reviews ran side by side, on ordinary
+operation, on limits and mode changes, and on budgets, each with worked cases and short ngspice
+runs on the kit's lv models. A second review read the plan and the specification without
+simulation and added R8 and R9. No limit was changed for any finding.
+
+A finding is covered by the test or run named in its row. Where that test or run belongs to a
+later step of the order of work, it is written as not yet run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 8 27 30
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - At ss, 1.08 V, 125 C the final inverter at a fan-out near 5 rises in about 320 ps, so the
+       clean design fails ``wl_rise`` at slow and ``weak_driver`` has no passing item to break.
+     - high
+     - The gate sweeps fit the output transition against fan-out. Every method holds the
+       predicted far-end rise at slow to 176 ps, which puts a floor under the last stage.
+     - Tool test that rejects a last stage at fan-out 6 and holds the chosen sizing to 176 ps,
+       and ``walk`` at slow (``spec:wl_rise``). Not yet run: both come with gate
+       characterisation and sizing, and with the walk bench. The default ``wldrv2`` final stage
+       is sized to the floor by the hand estimate in the method document.
+   * - R2
+     - A 10 fF address pin is a fan-out of 1.1 from the 8.7 fF bench driver, and the model's best
+       slow delay (645 ps) misses the target, so the area method finds no sizing.
+     - high
+     - The address pin is held at 35 fF, a fan-out of four from the bench driver, and EN is placed
+       on the NAND4 input nearest ground. The tool's target at slow is 600 ps.
+     - Tool test that OPT stays below 600 ps at slow for ``rowdec64``, and one path run at ss.
+       Not yet run: they come with gate characterisation and sizing.
+   * - R3
+     - The glitch window opened only after the old row fell below 0.1 VDD, which floors the figure
+       at 132 mV at fast, and rows not yet selected were never watched.
+     - high
+     - Each address change has a fixed window from the source schedule. The step's glitch is the
+       peak over every wordline but the old and new rows, and the old row is watched again from
+       the next change.
+     - Post-script cases of the walk and a walk at fast on a clean design. Not yet run: they come
+       with the walk bench.
+   * - R4
+     - A wordline bridged to its neighbour settles at 0.35 to 0.53 VDD, a failed measure voids the
+       walk, and a void run is no catch of ``shorted_wordlines``.
+     - high
+     - Per-row crossings are listed in the walk's ``may_fail``, and a missing crossing is printed
+       as the access period with the row named.
+     - ``signoff run`` of the walk on the bridged copy. Not yet run: it comes with the walk bench
+       and the fault.
+   * - R5
+     - At 2 and 3 CPU minutes a walk and a pattern run, the benches and faults take about
+       63 minutes on 2 cores.
+     - high
+     - A walk is capped at 1.2 CPU minutes and a pattern run at 1.8, with the access period set
+       per corner. The pattern may trim columns.
+     - Timed extracted walk and pattern runs and a timed full run. Not yet run: they come with the
+       walk and pattern benches. The CI time of this step is given in the README.
+   * - R6
+     - Counting each swing at C VDD squared gives 0.63 pJ where the supply delivers 0.32 pJ.
+     - medium
+     - Only the capacitance charged from VDD in one access is counted.
+     - Tool test on a hand-worked two-node case, and the typical energy against
+       ``walk.energy_pj`` within 30 %. Not yet run: they come with sizing and the walk bench.
+   * - R7
+     - One sizing serves all rows, so a patch to the sizing can't weaken row 63 alone, and a
+       per-row override would be a switch in the product.
+     - medium
+     - The patch scales row 63's final pfet to a quarter in both the layout generator and the
+       schematic template.
+     - ``signoff run`` with ``weak_driver``, LVS passing and ``wl_rise`` failing. Not yet run: it
+       comes with the walk bench and the fault.
+   * - R8
+     - EN feeds all 16 NAND4 gates, about 130 fF or a fan-out of 15 from the bench driver, and no
+       figure covers EN to the wordline or the wordlines falling after EN falls, so an access from
+       EN can exceed 700 ps while every row passes.
+     - high
+     - EN gets an input stage held to 35 fF and is driven like an address pin. EN rising to the
+       selected wordline is held to 700 ps and EN falling to every wordline low is measured, at
+       every corner, and both are printed in the datasheet.
+     - An EN bench at every corner. Not yet run: it comes with ``rowdec64`` and is listed as
+       ``build:enable``.
+   * - R9
+     - A walk that reaches row 63 from row 54 switches one nfet in each NAND4 stack, while a change
+       from the complement address turns on three series nfets together, so the worst-address
+       delay can be missed by the walk.
+     - high
+     - The walk reaches every row from its complement address, where all six bits change, and
+       also keeps the slowest transitions that the worst-transition study finds at each corner.
+     - The walk bench and the worst-transition study. Not yet run: they are listed as
+       ``build:walk`` and ``study:worst_transition``.

@@ -1,0 +1,93 @@
+import klayout.db as db
+import pytest
+
+from rowdec import sram6t, tech, wldrv2
+
+# GDS layers as Magic writes them for IHP SG13G2: drawing and label purpose of each metal
+METALS = {"m1": (8, 0), "m2": (10, 0), "m3": (30, 0)}
+LABELS = {8: 25, 10: 25, 30: 25}
+BOUNDARY = (189, 4)
+
+
+def read(path, name):
+    layout = db.Layout()
+    layout.read(str(path))
+    assert layout.has_cell(name), f"{path} holds no cell {name}"
+    return layout, layout.cell(name)
+
+
+def boundary(path, name):
+    layout, cell = read(path, name)
+    region = db.Region(cell.begin_shapes_rec(layout.layer(*BOUNDARY)))
+    assert not region.is_empty(), f"{name} has no abutment box"
+    return region.bbox()
+
+
+def port_labels(path, name):
+    """{text: (layer number, point)} of the labels in the top cell, on any metal's label purpose."""
+    layout, cell = read(path, name)
+    found = {}
+    for index in layout.layer_indexes():
+        info = layout.get_info(index)
+        if LABELS.get(info.layer) == info.datatype:
+            for shape in cell.shapes(index).each():
+                if shape.is_text():
+                    found.setdefault(shape.text_string, []).append((info.layer, shape.text_pos))
+    return layout, cell, found
+
+
+def test_wldrv2_is_two_bit_cell_rows_high(built):
+    assert wldrv2.frame()["pitch"] == sram6t.frame()["height"]
+    assert wldrv2.drawing().height == 2 * sram6t.drawing().height
+    cell = boundary(built["sram6t"], "sram6t")
+    pair = boundary(built["wldrv2"], "wldrv2")
+    assert pair.height() == 2 * cell.height()
+    assert (cell.left, cell.bottom, pair.left, pair.bottom) == (0, 0, 0, 0)
+
+
+@pytest.mark.parametrize("module", [sram6t, wldrv2])
+def test_every_port_is_labelled_on_its_metal(built, module):
+    name = module.drawing().name
+    layout, cell, found = port_labels(built[name], name)
+    assert sorted(found) == sorted(module.PORTS)
+    for port, places in found.items():
+        assert len(places) == 1, f"{name}: port {port} is labelled {len(places)} times"
+        number, point = places[0]
+        metal = db.Region(cell.shapes(layout.layer(number, 0)))
+        assert metal.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count() == 1, \
+            f"{name}: the label of {port} lies on no {number}/0 shape of the top cell"
+
+
+def test_wordlines_meet_the_array_at_its_lane():
+    lane = sram6t.frame()["wl"]
+    cell = wldrv2.drawing()
+    labelled = {label.text: label.box for label in cell.labels}
+    pitch = wldrv2.frame()["pitch"]
+    for name, (low, high) in (("WL0", lane), ("WL1", (2 * pitch - lane[1], 2 * pitch - lane[0]))):
+        wordline = labelled[name]
+        assert (wordline.layer, wordline.y1, wordline.y2, wordline.x2) == ("m1", low, high, cell.width)
+
+
+def test_predecode_tracks_fit_over_the_column():
+    tracks = wldrv2.track_x()
+    assert len(tracks) == 16
+    assert all(b - a == tech.METAL2_WIDTH + tech.METAL2_SPACE for a, b in zip(tracks, tracks[1:]))
+    cell = wldrv2.drawing()
+    own = [one for one in cell.boxes if one.layer == "m2"]
+    for x in tracks:
+        track = (x - tech.METAL2_WIDTH // 2, x + tech.METAL2_WIDTH // 2)
+        near = [one for one in own if one.x1 - tech.METAL2_SPACE < track[1] and one.x2 + tech.METAL2_SPACE > track[0]]
+        assert not near, f"a track at x = {x} nm would lie within a Metal2 space of the cell's own Metal2"
+    # the last track keeps a Metal2 space from the array's first bitline, 155 nm past the edge
+    assert tracks[-1] + tech.METAL2_WIDTH // 2 + tech.METAL2_SPACE <= cell.width + 155
+
+
+def test_each_input_bar_spans_its_eight_tracks():
+    cell = wldrv2.drawing()
+    tracks = wldrv2.track_x()
+    bars = {label.text: label.box for label in cell.labels}
+    for name, group in (("A0", tracks[:8]), ("B0", tracks[8:]), ("A1", tracks[:8]), ("B1", tracks[8:])):
+        bar = bars[name]
+        assert bar.layer == "m3"
+        assert bar.x1 <= group[0] - tech.VIA // 2 - tech.METAL_PAST_VIA
+        assert bar.x2 >= group[-1] + tech.VIA // 2 + tech.METAL_PAST_VIA

@@ -1,0 +1,94 @@
+import math
+import re
+
+import pytest
+
+from rowdec import sram6t, wldrv2
+
+
+def devices(text):
+    """{instance: (model, {parameter: value})} of a rendered netlist."""
+    found = {}
+    for line in text.splitlines():
+        if line.startswith("X"):
+            words = line.split()
+            values = dict(word.split("=") for word in words[1:] if "=" in word)
+            model = next(word for word in words[1:] if "=" not in word and word.startswith("sg13_"))
+            found[words[0]] = (model, values)
+    return found
+
+
+def um(value):
+    assert value.endswith("u"), value
+    return float(value[:-1])
+
+
+def test_bit_cell_renders_its_sizes():
+    text = sram6t.netlist(sram6t.Sizes(pd_w=0.5, ax_w=0.35, pu_w=0.2, l=0.15))
+    found = devices(text)
+    widths = {name: um(values["w"]) for name, (_, values) in found.items()}
+    assert widths == {"XPDL": 0.5, "XPDR": 0.5, "XAXL": 0.35, "XAXR": 0.35, "XPUL": 0.2, "XPUR": 0.2}
+    assert {um(values["l"]) for _, values in found.values()} == {0.15}
+    assert re.search(r"^\.subckt sram6t BL BLB WL VDD VSS$", text, re.M)
+
+
+def test_word_driver_renders_the_widths_it_draws():
+    sizes = wldrv2.Sizes(nand_wn=1.6, nand_wp=1.45, inv_wn=4.0, inv_wp=8.0)
+    folded = wldrv2.fingers(sizes)
+    found = devices(wldrv2.netlist(sizes))
+    for row in (0, 1):
+        series = [values for name, (model, values) in found.items() if re.fullmatch(f"XN[AB]{row}_\\d+", name)]
+        assert len(series) == 2 * folded.nand
+        assert {um(values["w"]) for values in series} == {folded.nand_n / 1000}
+        assert um(found[f"XPA{row}"][1]["w"]) == pytest.approx(folded.nand * folded.nand_p / 1000)
+        assert um(found[f"XNI{row}"][1]["w"]) == pytest.approx(folded.inverter * folded.inverter_n / 1000)
+        assert um(found[f"XPI{row}"][1]["w"]) == pytest.approx(folded.inverter * folded.inverter_p / 1000)
+        assert found[f"XPI{row}"][1]["ng"] == str(folded.inverter)
+    # folding loses at most one grid step a finger
+    assert 0 <= 1.6 - folded.nand * folded.nand_n / 1000 < folded.nand * 0.005 + 1e-9
+    assert 0 <= 8.0 - folded.inverter * folded.inverter_p / 1000 < folded.inverter * 0.005 + 1e-9
+
+
+def test_drawing_and_schematic_fold_alike():
+    sizes = wldrv2.Sizes(inv_wn=3.0, inv_wp=6.0)
+    cell = wldrv2.drawing(sizes)
+    folded = wldrv2.fingers(sizes)
+    gates = [one for one in cell.boxes if one.layer == "poly" and one.width == 130 and one.height > 1000]
+    assert len(gates) == 2 * (2 * folded.nand + folded.inverter)
+
+
+@pytest.mark.parametrize("value", ["abc", "0.3u", None, True, -0.3, 0, math.nan, math.inf, [0.3]])
+def test_a_garbled_size_fails_clearly(value):
+    with pytest.raises(ValueError, match="size pd_w"):
+        sram6t.Sizes(pd_w=value)
+    with pytest.raises(ValueError, match="size inv_wp"):
+        wldrv2.Sizes(inv_wp=value)
+
+
+def test_a_missing_size_fails_clearly():
+    with pytest.raises(ValueError, match="missing ax_w"):
+        sram6t.Sizes.of({"pd_w": 0.45, "pu_w": 0.15, "l": 0.13})
+    with pytest.raises(ValueError, match="missing inv_wn"):
+        wldrv2.Sizes.of({"nand_wn": 2, "nand_wp": 2, "inv_wp": 12, "l": 0.13})
+    with pytest.raises(ValueError, match="unknown size w"):
+        sram6t.Sizes.of({"pd_w": 0.45, "ax_w": 0.3, "pu_w": 0.15, "l": 0.13, "w": 1})
+
+
+def test_sizes_just_past_their_bounds_fail():
+    sram6t.Sizes(pd_w=0.30, l=0.13)
+    with pytest.raises(ValueError, match="below the least"):
+        sram6t.Sizes(pd_w=0.295)
+    with pytest.raises(ValueError, match="below the least"):
+        sram6t.Sizes(l=0.125)
+    with pytest.raises(ValueError, match="off the 5 nm grid"):
+        sram6t.Sizes(ax_w=0.302)
+    wldrv2.Sizes(inv_wn=100.0)
+    with pytest.raises(ValueError, match="above the most"):
+        wldrv2.Sizes(inv_wn=100.005)
+
+
+def test_a_size_that_cannot_fold_fails_clearly():
+    with pytest.raises(ValueError, match="can't be folded"):
+        wldrv2.fingers(wldrv2.Sizes(nand_wn=0.35, nand_wp=0.30))
+    with pytest.raises(ValueError, match="can't be folded"):
+        wldrv2.fingers(wldrv2.Sizes(inv_wn=0.30, inv_wp=2.0))

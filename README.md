@@ -1,0 +1,58 @@
+# rowdec
+
+`rowdec` sizes and draws two-level static CMOS row decoders for SRAM on IHP SG13G2, by the
+method of *Fast Low-Power Decoders for RAMs* (Amrutur and Horowitz, Section II). It is a Python
+package with a command line of the same name. The proof block is `rowdec64`, a 6-to-64 decoder
+whose word drivers sit on the pitch of the project's own 6T bit cell, each wordline loaded by 64
+cells.
+
+Built so far are the bit cell `sram6t` and the word-driver leaf `wldrv2` (two mirrored rows of
+NAND2 and inverter on twice the bit-cell pitch). Both are drawn by Python that writes Magic Tcl,
+and both pass DRC, LVS and extraction in `signoff`. What is not built yet is listed in
+`signoff/pending`.
+
+## Commands
+
+On a fresh machine with the tools below:
+
+    pip install -e '.[test]'
+    make          # schematics and layouts of the default cells, in build/
+    make test     # the project's own tests
+
+`bash .ci/run` does the same in a virtual environment of its own, then runs
+`signoff run signoff/rowdec64.toml` and prints `signoff/pending`.
+
+## Tools
+
+| tool | used for |
+|---|---|
+| ngspice (45) | simulation, with the kit's OSDI models |
+| Magic (8.3) | layout from the generators' Tcl, extraction |
+| KLayout (0.30) | the kit's DRC deck, reading GDS in the tests |
+| netgen | comparison tools that `signoff` may call |
+| `signoff` | the project's sign-off |
+| IHP SG13G2 kit | in `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`) |
+
+`signoff run signoff/rowdec64.toml` is the project's sign-off. Its last line is the verdict, and
+only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
+`signoff/pending`.
+
+The Python packages come from PyPI under their usual names: Jinja2, and for the tests pytest and
+klayout (the KLayout Python module, which reads the GDS).
+
+## Cells
+
+| cell | pitch (w x h) | pitch area | signoff area | content |
+|---|---|---|---|---|
+| `sram6t` | 2.780 x 2.575 um | 7.16 um2 | 8.93 um2 | 6T cell, PD 0.45/0.13, AX 0.30/0.13, PU 0.15/0.13 |
+| `wldrv2` | 18.515 x 5.150 um | 95.35 um2 | 102.35 um2 | two word-driver rows, NAND2 2.0/2.0 um, inverter 5.94/11.97 um |
+
+The cell height of `sram6t`, 2.575 um, is the wordline pitch, and `wldrv2` is exactly twice it.
+The pitch is the abutment box that the cells tile by. The signoff area is `CELL.area_um2` of the
+run named below, which is the bounding box of every drawn shape. It is larger than the pitch
+because the shared rails, ties, wells and implants reach past the abutment box into the
+neighbouring cells, where they overlap the neighbours' own.
+
+Figures of this table: pitch from the generators (`rowdec.sram6t.frame`, `rowdec.wldrv2.frame`),
+signoff area from `signoff run signoff/rowdec64.toml` of 2026-12-24 on this repository's commit
+that adds this table.
