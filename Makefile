@@ -7,7 +7,9 @@ SOURCES := $(wildcard rowdec/*.py rowdec/templates/*.j2)
 
 all: cells
 
-cells: $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds)
+cells: $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds) $(BUILD)/gds/drvtile.gds
+
+$(BUILD)/gds/drvtile.gds: $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds)
 
 $(BUILD)/gds/%.gds: $(SOURCES)
 	$(PYTHON) -m rowdec cell $* --build $(BUILD)

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan was reviewed once before design work. Three reviews ran side by side, on ordinary
+The plan went through one review before design work. Three reviews ran side by side, on ordinary
 operation, on limits and mode changes, and on budgets, each with worked cases and short ngspice
 runs on the kit's lv models. A second review read the plan and the specification without
 simulation and added R8 and R9. No limit was changed for any finding.

@@ -15,8 +15,8 @@ CONTACT_REGION = tech.CONTACT + 2 * tech.ACTIVE_AROUND_CONTACT
 
 @dataclasses.dataclass(frozen=True)
 class Sizes:
-    pd_w: float = 0.45
-    ax_w: float = 0.30
+    pd_w: float = 0.50
+    ax_w: float = 0.20
     pu_w: float = 0.15
     l: float = 0.13
 

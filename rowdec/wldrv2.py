@@ -73,28 +73,29 @@ def fold(total_n, total_p, height, least):
                      f"{height / 1000:g} um together, each at least {least / 1000:g} um")
 
 
-def fingers(sizes=Sizes(), pitch=None):
-    pitch = pitch or sram6t.frame()["height"]
-    rows = room(pitch)
+def fingers(sizes=Sizes(), cell=sram6t.Sizes()):
+    rows = room(sram6t.frame(cell)["height"])
     nand = fold(nm(sizes.nand_wn), nm(sizes.nand_wp), rows - NAND_GAP, NAND_FINGER)
     inverter = fold(nm(sizes.inv_wn), nm(sizes.inv_wp), rows - INVERTER_GAP, CONTACT_REGION)
     return Fingers(*nand, *inverter)
 
 
-def netlist(sizes=Sizes(), pitch=None):
-    folded = fingers(sizes, pitch)
+def netlist(sizes=Sizes(), cell=sram6t.Sizes()):
+    folded = fingers(sizes, cell)
     return render("wldrv2.spice.j2", ports=PORTS, fingers=folded, l=nm(sizes.l))
 
 
-def frame(sizes=Sizes(), pitch=None):
-    """Coordinates of row 0 in nm; row 1 is its mirror image about the shared VDD rail."""
-    pitch = pitch or sram6t.frame()["height"]
-    folded = fingers(sizes, pitch)
+def frame(sizes=Sizes(), cell=sram6t.Sizes()):
+    """Coordinates of row 0 in nm, on the pitch of the bit cell of the given sizes; row 1 is its mirror image."""
+    array = sram6t.frame(cell)
+    pitch = array["height"]
+    folded = fingers(sizes, cell)
     f = {"pitch": pitch, "fingers": folded, "l": nm(sizes.l)}
     c = tech.CONTACT // 2
     f["n_bottom"] = sram6t.TIE_HALF + tech.FET_TO_TIE
     f["p_top"] = pitch - sram6t.TIE_HALF - tech.FET_TO_TIE
-    f["wl"] = sram6t.frame()["wl"]
+    f["wl"] = array["wl"]
+    f["array_well"] = array["p_bottom"] - tech.NWELL_AROUND_PDIFF
 
     # columns from the left: supply straps, input stacks, NAND2, hand-over, inverter, wordline
     strap = tech.METAL2_WIDTH + tech.METAL2_SPACE
@@ -116,6 +117,7 @@ def frame(sizes=Sizes(), pitch=None):
     # the array's first bitline lies 155 nm inside it
     f["width"] = max(f["jog"] + c + 100, tracks_end + tech.METAL2_SPACE - 155)
     f["width"] = tech.up(f["width"])
+    f["edge_well"] = f["inv_nodes"][-1] + CONTACT_REGION // 2 + tech.NWELL_AROUND_PDIFF
 
     # rows of the NAND2: n fingers, lane A, lane B, p fingers
     f["nand_n_top"] = f["n_bottom"] + folded.nand_n
@@ -143,9 +145,10 @@ def frame(sizes=Sizes(), pitch=None):
     return f
 
 
-def _row(sizes, pitch):
+def _row(sizes, bit_cell):
     """The boxes of row 0 and where its ports lie."""
-    f = frame(sizes, pitch)
+    f = frame(sizes, bit_cell)
+    pitch = f["pitch"]
     folded = f["fingers"]
     cell = Drawing("row", f["width"], pitch)
     c = tech.CONTACT // 2
@@ -176,7 +179,9 @@ def _row(sizes, pitch):
     step = f["well_step"]
     well_top = pitch + sram6t.TIE_HALF + tech.NWELL_AROUND_NTIE
     cell.box("nwell", 0, f["nand_well"], step, well_top)
-    cell.box("nwell", step, f["inv_well"], width, well_top)
+    cell.box("nwell", step, f["inv_well"], f["edge_well"], well_top)
+    # at the edge the well meets the array's, which keeps clear of the cells' n strip
+    cell.box("nwell", f["edge_well"], f["array_well"], width, well_top)
     cell.box("psd", 0, -sram6t.TIE_HALF, width, sram6t.TIE_HALF)
     cell.box("nsd", tech.NWELL_AROUND_NTIE, pitch - sram6t.TIE_HALF, width - tech.NWELL_AROUND_NTIE, pitch + sram6t.TIE_HALF)
     tie_pitch = tech.CONTACT + tech.CONTACT_SPACE + 40
@@ -280,21 +285,21 @@ def _row(sizes, pitch):
     return cell, ports, f
 
 
-def drawing(sizes=Sizes(), pitch=None):
-    pitch = pitch or sram6t.frame()["height"]
-    row, ports, f = _row(sizes, pitch)
-    cell = Drawing("wldrv2", f["width"], 2 * pitch)
-    cell.add(row.boxes)
-    cell.add(one.mirrored_y(pitch) for one in row.boxes)
+def drawing(sizes=Sizes(), cell=sram6t.Sizes()):
+    row, ports, f = _row(sizes, cell)
+    pitch = f["pitch"]
+    pair = Drawing("wldrv2", f["width"], 2 * pitch)
+    pair.add(row.boxes)
+    pair.add(one.mirrored_y(pitch) for one in row.boxes)
     mirrored = {name: drawn.mirrored_y(pitch) for name, drawn in ports.items()}
     labelled = {"A0": ports["A"], "B0": ports["B"], "WL0": ports["WL"], "A1": mirrored["A"], "B1": mirrored["B"],
                 "WL1": mirrored["WL"], "VDD": ports["VDD"], "VSS": ports["VSS"]}
     for name in PORTS:
-        cell.port(name, labelled[name])
-    return cell
+        pair.port(name, labelled[name])
+    return pair
 
 
-def track_x(sizes=Sizes(), pitch=None):
+def track_x(sizes=Sizes(), cell=sram6t.Sizes()):
     """x of the sixteen predecode tracks: A lines 0 to 7, then B lines 0 to 7."""
-    f = frame(sizes, pitch)
+    f = frame(sizes, cell)
     return [f["track0"] + i * TRACK_PITCH for i in range(TRACKS)]

@@ -1,10 +1,12 @@
 import pytest
 
-from rowdec import layout, sram6t, wldrv2
+from rowdec import layout, sram6t, tile, wldrv2
 
 
 @pytest.fixture(scope="session")
 def built(tmp_path_factory):
-    """The default leaf cells written by Magic into a folder of the test session: {name: GDS path}."""
+    """The default cells written by Magic, and the tile placed from them, in a folder of the session: {name: GDS}."""
     folder = tmp_path_factory.mktemp("cells")
-    return {module.drawing().name: layout.write_cell(module.drawing(), folder) for module in (sram6t, wldrv2)}
+    found = {module.drawing().name: layout.write_cell(module.drawing(), folder) for module in (sram6t, wldrv2)}
+    found[tile.NAME] = tile.write(folder)
+    return found

@@ -1,7 +1,7 @@
 import klayout.db as db
 import pytest
 
-from rowdec import sram6t, tech, wldrv2
+from rowdec import sram6t, tech, tile, wldrv2
 
 # GDS layers as Magic writes them for IHP SG13G2: drawing and label purpose of each metal
 METALS = {"m1": (8, 0), "m2": (10, 0), "m3": (30, 0)}
@@ -45,17 +45,16 @@ def test_wldrv2_is_two_bit_cell_rows_high(built):
     assert (cell.left, cell.bottom, pair.left, pair.bottom) == (0, 0, 0, 0)
 
 
-@pytest.mark.parametrize("module", [sram6t, wldrv2])
-def test_every_port_is_labelled_on_its_metal(built, module):
-    name = module.drawing().name
+@pytest.mark.parametrize("name, ports", [("sram6t", sram6t.PORTS), ("wldrv2", wldrv2.PORTS), (tile.NAME, tile.PORTS)])
+def test_every_port_is_labelled_on_its_metal(built, name, ports):
     layout, cell, found = port_labels(built[name], name)
-    assert sorted(found) == sorted(module.PORTS)
+    assert sorted(found) == sorted(ports)
     for port, places in found.items():
         assert len(places) == 1, f"{name}: port {port} is labelled {len(places)} times"
         number, point = places[0]
-        metal = db.Region(cell.shapes(layout.layer(number, 0)))
+        metal = db.Region(cell.begin_shapes_rec(layout.layer(number, 0)))
         assert metal.interacting(db.Region(db.Box(point, point).enlarged(1, 1))).count() == 1, \
-            f"{name}: the label of {port} lies on no {number}/0 shape of the top cell"
+            f"{name}: the label of {port} lies on no {number}/0 shape"
 
 
 def test_wordlines_meet_the_array_at_its_lane():
@@ -91,3 +90,13 @@ def test_each_input_bar_spans_its_eight_tracks():
         assert bar.layer == "m3"
         assert bar.x1 <= group[0] - tech.VIA // 2 - tech.METAL_PAST_VIA
         assert bar.x2 >= group[-1] + tech.VIA // 2 + tech.METAL_PAST_VIA
+
+
+def test_tile_abuts_drivers_and_cells_on_one_pitch():
+    pitch = sram6t.frame()["height"]
+    placed = tile.places()
+    drivers = [one for one in placed if one[0] == "wldrv2"]
+    cells = [one for one in placed if one[0] == "sram6t"]
+    assert [y for _, _, y, _ in drivers] == [2 * pitch * leaf for leaf in range(tile.LEAVES)]
+    assert {x for _, x, _, _ in cells} == {wldrv2.frame()["width"] + column * sram6t.frame()["width"] for column in range(tile.COLUMNS)}
+    assert sorted({(y, mirrored) for _, _, y, mirrored in cells}) == [(row * pitch, row % 2 == 1) for row in range(tile.ROWS)]

@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from rowdec import sram6t, wldrv2
+from rowdec import sram6t, tile, wldrv2
 
 
 def devices(text):
@@ -92,3 +92,12 @@ def test_a_size_that_cannot_fold_fails_clearly():
         wldrv2.fingers(wldrv2.Sizes(nand_wn=0.35, nand_wp=0.30))
     with pytest.raises(ValueError, match="can't be folded"):
         wldrv2.fingers(wldrv2.Sizes(inv_wn=0.30, inv_wp=2.0))
+
+
+def test_tile_joins_each_driver_row_to_its_cells():
+    text = tile.netlist()
+    for row in range(tile.ROWS):
+        wordline = f"WL{row}"
+        drivers = [line for line in text.splitlines() if line.startswith("XD") and wordline in line.split()[1:-1]]
+        cells = [line for line in text.splitlines() if line.startswith("XC") and line.split()[3] == wordline]
+        assert len(drivers) == 1 and len(cells) == tile.COLUMNS

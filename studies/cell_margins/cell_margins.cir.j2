@@ -7,12 +7,9 @@ sram6t cell margins {{ run_name }}
 .param vdd={{ vdd }}
 
 .subckt sram6t_half in out bl wl vdd vss wpd=0.30u wax=0.20u wpu=0.15u lax=0.13u
-* pull-down
-XM1 out in vss vss sg13_lv_nmos w={wpd} l=0.13u ng=1
-* pull-up
-XM2 out in vdd vdd sg13_lv_pmos w={wpu} l=0.13u ng=1
-* access
-XM3 bl wl out vss sg13_lv_nmos w={wax} l={lax} ng=1
+XPD out in vss vss sg13_lv_nmos w={wpd} l=0.13u ng=1
+XPU out in vdd vdd sg13_lv_pmos w={wpu} l=0.13u ng=1
+XAX bl wl out vss sg13_lv_nmos w={wax} l={lax} ng=1
 .ends
 
 * with mode at 0 both halves take the sweep input and give the two butterfly

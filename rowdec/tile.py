@@ -1,0 +1,83 @@
+from pathlib import Path
+
+from . import sram6t, wldrv2
+from .render import render
+
+NAME = "drvtile"
+LEAVES = 2
+COLUMNS = 2
+ROWS = 2 * LEAVES
+PORTS = [f"{kind}{row}" for row in range(ROWS) for kind in "AB"] + \
+        [f"{kind}{column}" for column in range(COLUMNS) for kind in ("BL", "BLB")] + ["VDD", "VSS"]
+# GDS text layers of Metal1 to Metal3, and the abutment box
+LABEL_LAYERS = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25)}
+BOUNDARY = (189, 4)
+
+
+def netlist():
+    return render("drvtile.spice.j2", ports=PORTS, leaves=LEAVES, columns=COLUMNS, rows=ROWS)
+
+
+def places():
+    """Where each instance sits, in nm: (cell, x, y, mirrored about its own bottom edge)."""
+    pitch = sram6t.frame()["height"]
+    cell_width = sram6t.frame()["width"]
+    driver_width = wldrv2.frame()["width"]
+    found = [("wldrv2", 0, leaf * 2 * pitch, False) for leaf in range(LEAVES)]
+    for row in range(ROWS):
+        for column in range(COLUMNS):
+            found.append(("sram6t", driver_width + column * cell_width, row * pitch, row % 2 == 1))
+    return found
+
+
+def labels():
+    """{port: (layer, x, y)} at the centre of a shape of that net in the top cell's coordinates."""
+    pitch = sram6t.frame()["height"]
+    driver = {label.text: label.box for label in wldrv2.drawing().labels}
+    found = {}
+    for leaf in range(LEAVES):
+        for local, row in ((0, 2 * leaf), (1, 2 * leaf + 1)):
+            for kind in "AB":
+                bar = driver[f"{kind}{local}"]
+                found[f"{kind}{row}"] = ("m3", (bar.x1 + bar.x2) // 2, (bar.y1 + bar.y2) // 2 + leaf * 2 * pitch)
+    bit = {label.text: label.box for label in sram6t.drawing().labels}
+    driver_width = wldrv2.frame()["width"]
+    for column in range(COLUMNS):
+        for kind in ("BL", "BLB"):
+            line = bit[kind]
+            found[f"{kind}{column}"] = ("m2", driver_width + column * sram6t.frame()["width"] + (line.x1 + line.x2) // 2, pitch // 2)
+    found["VDD"] = ("m1", driver_width // 2, pitch)
+    found["VSS"] = ("m1", driver_width // 2, 0)
+    return found
+
+
+def write(build):
+    """Place the built leaf GDS files into the tile and write build/gds/drvtile.gds."""
+    import klayout.db as db
+
+    build = Path(build)
+    layout = db.Layout()
+    layout.dbu = 0.001
+    top = layout.create_cell(NAME)
+    made = {}
+    for name in ("sram6t", "wldrv2"):
+        source = build / "gds" / f"{name}.gds"
+        if not source.exists():
+            raise RuntimeError(f"{source} is missing; the leaf cells are written before the tile")
+        other = db.Layout()
+        other.read(str(source))
+        if not other.has_cell(name):
+            raise RuntimeError(f"{source} holds no cell {name}")
+        made[name] = layout.create_cell(name)
+        made[name].copy_tree(other.cell(name))
+    for name, x, y, mirrored in places():
+        pitch = sram6t.frame()["height"]
+        move = db.Trans(0, True, x, y + pitch) if mirrored else db.Trans(0, False, x, y)
+        top.insert(db.CellInstArray(made[name].cell_index(), move))
+    for port, (layer, x, y) in labels().items():
+        top.shapes(layout.layer(*LABEL_LAYERS[layer])).insert(db.Text(port, x, y))
+    width = wldrv2.frame()["width"] + COLUMNS * sram6t.frame()["width"]
+    top.shapes(layout.layer(*BOUNDARY)).insert(db.Box(0, 0, width, ROWS * sram6t.frame()["height"]))
+    path = build / "gds" / f"{NAME}.gds"
+    layout.write(str(path))
+    return path

@@ -7,9 +7,9 @@ whose word drivers sit on the pitch of the project's own 6T bit cell, each wordl
 cells.
 
 Built so far are the bit cell `sram6t` and the word-driver leaf `wldrv2` (two mirrored rows of
-NAND2 and inverter on twice the bit-cell pitch). Both are drawn by Python that writes Magic Tcl,
-and both pass DRC, LVS and extraction in `signoff`. What is not built yet is listed in
-`signoff/pending`.
+NAND2 and inverter on twice the bit-cell pitch), both drawn by Python that writes Magic Tcl, and
+the tile `drvtile` that places them side by side. All three pass DRC, LVS and extraction in
+`signoff`. What is not built yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -44,15 +44,14 @@ klayout (the KLayout Python module, which reads the GDS).
 
 | cell | pitch (w x h) | pitch area | signoff area | content |
 |---|---|---|---|---|
-| `sram6t` | 2.780 x 2.575 um | 7.16 um2 | 8.93 um2 | 6T cell, PD 0.45/0.13, AX 0.30/0.13, PU 0.15/0.13 |
-| `wldrv2` | 18.515 x 5.150 um | 95.35 um2 | 102.35 um2 | two word-driver rows, NAND2 2.0/2.0 um, inverter 5.94/11.97 um |
+| `sram6t` | 2.900 x 2.625 um | 7.61 um2 | 9.46 um2 | 6T cell, PD 0.50, AX 0.20, PU 0.15 um wide, L 0.13 um |
+| `wldrv2` | 18.515 x 5.250 um | 97.20 um2 | 104.21 um2 | two word-driver rows, NAND2 2.00/2.00 um, inverter 5.94/11.97 um |
+| `drvtile` | 24.315 x 10.500 um | 255.31 um2 | 264.71 um2 | two `wldrv2` beside four rows of two `sram6t`, for abutment |
 
-The cell height of `sram6t`, 2.575 um, is the wordline pitch, and `wldrv2` is exactly twice it.
-The pitch is the abutment box that the cells tile by. The signoff area is `CELL.area_um2` of the
-run named below, which is the bounding box of every drawn shape. It is larger than the pitch
-because the shared rails, ties, wells and implants reach past the abutment box into the
-neighbouring cells, where they overlap the neighbours' own.
-
-Figures of this table: pitch from the generators (`rowdec.sram6t.frame`, `rowdec.wldrv2.frame`),
-signoff area from `signoff run signoff/rowdec64.toml` of 2026-12-24 on this repository's commit
-that adds this table.
+The cell height of `sram6t`, 2.625 um, is the wordline pitch, and `wldrv2` is exactly twice it.
+The pitch is the abutment box that the cells tile by, from the generators (`rowdec.sram6t.frame`,
+`rowdec.wldrv2.frame`). The signoff area is `CELL.area_um2` of `signoff run
+signoff/rowdec64.toml` on the commit that last changed this table, which is the bounding box of
+every drawn shape. It is larger than the pitch because the shared rails, ties, wells and implants
+reach past the abutment box into the neighbouring cells, where they overlap the neighbours' own.
+The sizes and their reasons are in `doc/method.rst`.
