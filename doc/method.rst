@@ -80,7 +80,9 @@ wordline resistance across one cell (Metal1)    2.0 ohm    drawn width, 0.110 oh
 The row is heavier than the 60 fF that the plan's budgets assume, and about two thirds of it is
 wire. The gate capacitance is the charge that the wordline delivers to the two access gates of a
 cell as it rises, divided by VDD. The row's capacitance is the same measure on 64 extracted
-``sram6t`` cells strung on their wordline, with both bitlines at VDD and alternating data.
+``sram6t`` cells strung on their wordline, with both bitlines at VDD and alternating data. As a
+check, the sum of the parts, 64 times the access gates (33.9 fF) and the 1.28 fF of wordline
+wiring that Magic extracts in one cell (81.9 fF), is 115.8 fF, within 8 % of the measured row.
 
 Figures of this section: ``python3 studies/cell_margins/margins.py`` and
 ``python3 studies/final_stage/rise.py`` (after ``make`` and
@@ -122,7 +124,7 @@ Wn (um)    far-end rise    delay
 
 Delay is taken from the NAND2 input at 50 % to the far end of the wordline at 50 %. The
 extracted ``wldrv2`` at its default sizes gives a far-end rise of 146.6 ps and a delay of
-203.8 ps on the same row at the slow corner. The NAND2 then runs at a stage effort near 6,
+203.6 ps on the same row at the slow corner, within 4 % of the schematic sweep at Wn = 6 um. The NAND2 then runs at a stage effort near 6,
 which the folding allows: its fingers must be at least 0.34 um each, so that the source straps
 clear the gate lanes, and an n and a p finger must share 0.86 um of height. The sizing methods
 will choose the word-driver input size against the predecode wire, as Section II of the paper

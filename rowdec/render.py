@@ -47,13 +47,27 @@ def nm(um):
     return int(round(value))
 
 
-def sizes_of(kind, values, cell):
-    """A sizes dataclass from a mapping that must hold every size of the cell and nothing else."""
-    if not isinstance(values, dict):
-        raise ValueError(f"{cell} sizes must be a table of name = um, not {values!r}")
-    names = [field.name for field in dataclasses.fields(kind)]
-    if missing := [name for name in names if name not in values]:
-        raise ValueError(f"{cell} sizes: missing {', '.join(missing)}")
-    if unknown := sorted(set(values) - set(names)):
-        raise ValueError(f"{cell} sizes: unknown size {', '.join(unknown)}")
-    return kind(**values)
+class Sizes:
+    """Base of a cell's sizes dataclass: every field a width or length in um, checked against BOUNDS."""
+
+    CELL = ""
+    BOUNDS = {}
+
+    @classmethod
+    def of(cls, values):
+        """The sizes from a mapping that must hold every size of the cell and nothing else."""
+        if not isinstance(values, dict):
+            raise ValueError(f"{cls.CELL} sizes must be a table of name = um, not {values!r}")
+        names = [field.name for field in dataclasses.fields(cls)]
+        if missing := [name for name in names if name not in values]:
+            raise ValueError(f"{cls.CELL} sizes: missing {', '.join(missing)}")
+        if unknown := sorted(set(values) - set(names)):
+            raise ValueError(f"{cls.CELL} sizes: unknown size {', '.join(unknown)}")
+        return cls(**values)
+
+    def __post_init__(self):
+        for field in dataclasses.fields(self):
+            least, most = self.BOUNDS[field.name]
+            value = size(field.name, getattr(self, field.name), least=least, most=most)
+            nm(value)
+            object.__setattr__(self, field.name, value)

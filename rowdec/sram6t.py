@@ -3,7 +3,8 @@ import math
 
 from . import tech
 from .layout import Drawing
-from .render import nm, render, size, sizes_of
+from . import render
+from .render import nm
 
 PORTS = ["BL", "BLB", "WL", "VDD", "VSS"]
 
@@ -14,26 +15,40 @@ CONTACT_REGION = tech.CONTACT + 2 * tech.ACTIVE_AROUND_CONTACT
 
 
 @dataclasses.dataclass(frozen=True)
-class Sizes:
+class Sizes(render.Sizes):
     pd_w: float = 0.50
     ax_w: float = 0.20
     pu_w: float = 0.15
     l: float = 0.13
 
-    @classmethod
-    def of(cls, values):
-        return sizes_of(cls, values, "sram6t")
-
-    def __post_init__(self):
-        for name, least in (("pd_w", 0.30), ("ax_w", 0.15), ("pu_w", 0.15), ("l", 0.13)):
-            object.__setattr__(self, name, size(name, getattr(self, name), least=least, most=2.0))
-        for name in ("pd_w", "ax_w", "pu_w", "l"):
-            nm(getattr(self, name))
+    CELL = "sram6t"
+    BOUNDS = {"pd_w": (0.30, 2.0), "ax_w": (0.15, 2.0), "pu_w": (0.15, 2.0), "l": (0.13, 2.0)}
 
 
 def netlist(sizes=Sizes()):
     drawn = {name: nm(getattr(sizes, name)) for name in ("pd_w", "ax_w", "pu_w", "l")}
-    return render("sram6t.spice.j2", sizes=drawn, ports=PORTS)
+    return render.render("sram6t.spice.j2", sizes=drawn, ports=PORTS)
+
+
+def rails(cell, width, height):
+    """The VSS rail and substrate tie on the bottom edge, the VDD rail and well tie on the top edge.
+
+    Both straddle the edge, so a mirrored neighbour shares them. Tie contacts keep half a contact
+    space from the side edges, so a neighbour that abuts in the row keeps a whole one.
+    """
+    c = tech.CONTACT // 2
+    cell.box("psd", 0, -TIE_HALF, width, TIE_HALF)
+    cell.box("nsd", tech.NWELL_AROUND_NTIE, height - TIE_HALF, width - tech.NWELL_AROUND_NTIE, height + TIE_HALF)
+    pitch = tech.CONTACT + tech.CONTACT_SPACE
+    side = max(tech.CONTACT_SPACE // 2, tech.ACTIVE_AROUND_CONTACT) + c
+    for x in range(side, width - side + 1, pitch):
+        cell.box("psc", x - c, -c, x + c, c)
+    side = tech.NWELL_AROUND_NTIE + tech.ACTIVE_AROUND_CONTACT + c
+    for x in range(side, width - side + 1, pitch):
+        cell.box("nsc", x - c, height - c, x + c, height + c)
+    vss = cell.box("m1", 0, -RAIL_HALF, width, RAIL_HALF)
+    vdd = cell.box("m1", 0, height - RAIL_HALF, width, height + RAIL_HALF)
+    return vss, vdd
 
 
 def _gate_gap(channel):
@@ -97,13 +112,7 @@ def drawing(sizes=Sizes()):
     # wells and ties
     nwell_bottom = f["p_bottom"] - tech.NWELL_AROUND_PDIFF
     cell.box("nwell", 0, nwell_bottom, width, height + TIE_HALF + tech.NWELL_AROUND_NTIE)
-    cell.box("psd", 0, -TIE_HALF, width, TIE_HALF)
-    cell.box("nsd", tech.NWELL_AROUND_NTIE, height - TIE_HALF, width - tech.NWELL_AROUND_NTIE, height + TIE_HALF)
-    pitch = tech.CONTACT + tech.CONTACT_SPACE + 40
-    for x in range(tech.ACTIVE_AROUND_CONTACT + c + 30, width - tech.ACTIVE_AROUND_CONTACT - c + 1, pitch):
-        contact("psc", x, 0)
-    for x in range(tech.NWELL_AROUND_NTIE + tech.ACTIVE_AROUND_CONTACT + c, width - tech.NWELL_AROUND_NTIE - tech.ACTIVE_AROUND_CONTACT - c + 1, pitch):
-        contact("nsc", x, height)
+    vss, vdd = rails(cell, width, height)
 
     # n strip: access and pull-down devices, with contact regions
     n0, ny = f["n_bottom"], f["contact_y"]
@@ -146,8 +155,6 @@ def drawing(sizes=Sizes()):
 
     # metal 1: rails, wordline, straps and the two cross-coupling tracks
     end = tech.METAL1_PAST_CONTACT
-    vss = cell.box("m1", 0, -RAIL_HALF, width, RAIL_HALF)
-    vdd = cell.box("m1", 0, height - RAIL_HALF, width, height + RAIL_HALF)
     wl = cell.box("m1", 0, f["wl"][0], width, f["wl"][1])
     py = f["p_contact_y"]
     for x in (f["q"], mirror(f["q"])):

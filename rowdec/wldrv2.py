@@ -3,7 +3,8 @@ import math
 
 from . import sram6t, tech
 from .layout import Box, Drawing
-from .render import nm, render, size, sizes_of
+from . import render
+from .render import nm
 
 PORTS = ["A0", "B0", "WL0", "A1", "B1", "WL1", "VDD", "VSS"]
 TRACKS = 16
@@ -19,22 +20,16 @@ NAND_FINGER = 2 * (tech.METAL1_SPACE + tech.CONTACT // 2 + tech.METAL1_PAST_CONT
 
 
 @dataclasses.dataclass(frozen=True)
-class Sizes:
+class Sizes(render.Sizes):
     nand_wn: float = 2.0
     nand_wp: float = 2.0
     inv_wn: float = 6.0
     inv_wp: float = 12.0
     l: float = 0.13
 
-    @classmethod
-    def of(cls, values):
-        return sizes_of(cls, values, "wldrv2")
-
-    def __post_init__(self):
-        for name in ("nand_wn", "nand_wp", "inv_wn", "inv_wp"):
-            object.__setattr__(self, name, size(name, getattr(self, name), least=0.30, most=100.0))
-        object.__setattr__(self, "l", size("l", self.l, least=0.13, most=1.0))
-        nm(self.l)
+    CELL = "wldrv2"
+    BOUNDS = {"nand_wn": (0.30, 100.0), "nand_wp": (0.30, 100.0), "inv_wn": (0.30, 100.0), "inv_wp": (0.30, 100.0),
+              "l": (0.13, 1.0)}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -82,7 +77,7 @@ def fingers(sizes=Sizes(), cell=sram6t.Sizes()):
 
 def netlist(sizes=Sizes(), cell=sram6t.Sizes()):
     folded = fingers(sizes, cell)
-    return render("wldrv2.spice.j2", ports=PORTS, fingers=folded, l=nm(sizes.l))
+    return render.render("wldrv2.spice.j2", ports=PORTS, fingers=folded, l=nm(sizes.l))
 
 
 def frame(sizes=Sizes(), cell=sram6t.Sizes()):
@@ -107,17 +102,23 @@ def frame(sizes=Sizes(), cell=sram6t.Sizes()):
     f["nand0"] = f["a_stack"] + pad + tech.METAL1_SPACE + c + tech.ACTIVE_AROUND_CONTACT + c
     f["nand_nodes"] = [f["nand0"] + i * GATE_PITCH for i in range(2 * folded.nand + 1)]
     last = f["nand_nodes"][-1]
-    f["handover"] = last + c + tech.METAL1_SPACE + pad + 95
-    f["inverter_pc"] = f["handover"] + pad + tech.METAL1_SPACE + c + 75
-    f["inv0"] = f["inverter_pc"] + GATE_PITCH
+    # the hand-over via lands on the inverter's gate contact, one Metal2 space past the last NAND2 node
+    f["handover"] = last + max(tech.VIA + tech.METAL2_SPACE, c + tech.METAL1_SPACE + pad)
+    f["inverter_pc"] = f["handover"]
+    # the well steps midway, a well margin from the diffusion on each side
+    f["inv0"] = max(f["inverter_pc"] + GATE_PITCH,
+                    last + 2 * CONTACT_REGION // 2 + tech.NDIFF_TO_NWELL + tech.NWELL_AROUND_PDIFF)
     f["inv_nodes"] = [f["inv0"] + i * GATE_PITCH for i in range(folded.inverter + 1)]
-    f["jog"] = f["inv_nodes"][-1] + c + tech.METAL1_SPACE + c + 100
-    f["track0"] = f["inv0"] - CONTACT_REGION // 2
+    f["jog"] = f["inv_nodes"][-1] + c + tech.METAL1_SPACE + c
+    f["track0"] = max(f["inv0"] - CONTACT_REGION // 2, f["handover"] + tech.VIA // 2 + tech.METAL2_SPACE + tech.METAL2_WIDTH // 2)
     tracks_end = f["track0"] + (TRACKS - 1) * TRACK_PITCH + tech.METAL2_WIDTH // 2
-    # the array's first bitline lies 155 nm inside it
-    f["width"] = max(f["jog"] + c + 100, tracks_end + tech.METAL2_SPACE - 155)
-    f["width"] = tech.up(f["width"])
     f["edge_well"] = f["inv_nodes"][-1] + CONTACT_REGION // 2 + tech.NWELL_AROUND_PDIFF
+    # the edge keeps the array's first metals, diffusion and n strip at their spaces
+    bitline = sram6t.frame(cell)["bl"] - tech.METAL2_WIDTH // 2
+    pad_left = sram6t.frame(cell)["bl"] - tech.VIA // 2 - tech.METAL_PAST_VIA
+    f["width"] = tech.up(max(f["jog"] + c + tech.METAL1_SPACE - pad_left,
+                             tracks_end + tech.METAL2_SPACE - bitline,
+                             f["edge_well"] + tech.NDIFF_TO_NWELL - tech.ACTIVE_SPACE // 2))
 
     # rows of the NAND2: n fingers, lane A, lane B, p fingers
     f["nand_n_top"] = f["n_bottom"] + folded.nand_n
@@ -164,13 +165,18 @@ def _row(sizes, bit_cell):
     def contact(layer, x, y):
         cell.box(layer, x - c, y - c, x + c, y + c)
 
-    # a lone via pad is widened along the row to the least Metal1 area
-    pad_half = max(via_wide, tech.up(-(-tech.METAL1_AREA // (2 * via_pad))) // 2 + tech.GRID)
+    def half_for_area(other_half):
+        return tech.up(math.ceil(tech.METAL1_AREA / (4 * other_half)))
 
-    def via1(x, y, alone=True):
-        half = pad_half if alone else via_wide
+    def via1(x, y, grow="x"):
+        """A via with its Metal1 pad, grown along x or y to the least area where nothing else joins it."""
+        wide, tall = via_wide, via_pad
+        if grow == "x":
+            wide = max(wide, half_for_area(tall))
+        elif grow == "y":
+            tall = max(tall, half_for_area(wide))
         cell.box("via1", x - v, y - v, x + v, y + v)
-        cell.box("m1", x - half, y - via_pad, x + half, y + via_pad)
+        cell.box("m1", x - wide, y - tall, x + wide, y + tall)
 
     def via2(x, y):
         cell.box("via2", x - v, y - v, x + v, y + v)
@@ -182,15 +188,7 @@ def _row(sizes, bit_cell):
     cell.box("nwell", step, f["inv_well"], f["edge_well"], well_top)
     # at the edge the well meets the array's, which keeps clear of the cells' n strip
     cell.box("nwell", f["edge_well"], f["array_well"], width, well_top)
-    cell.box("psd", 0, -sram6t.TIE_HALF, width, sram6t.TIE_HALF)
-    cell.box("nsd", tech.NWELL_AROUND_NTIE, pitch - sram6t.TIE_HALF, width - tech.NWELL_AROUND_NTIE, pitch + sram6t.TIE_HALF)
-    tie_pitch = tech.CONTACT + tech.CONTACT_SPACE + 40
-    for x in range(tech.ACTIVE_AROUND_CONTACT + c + 30, width - tech.ACTIVE_AROUND_CONTACT - c + 1, tie_pitch):
-        contact("psc", x, 0)
-    for x in range(tech.NWELL_AROUND_NTIE + tech.ACTIVE_AROUND_CONTACT + c, width - tech.NWELL_AROUND_NTIE - tech.ACTIVE_AROUND_CONTACT - c + 1, tie_pitch):
-        contact("nsc", x, pitch)
-    vss = cell.box("m1", 0, -sram6t.RAIL_HALF, width, sram6t.RAIL_HALF)
-    vdd = cell.box("m1", 0, pitch - sram6t.RAIL_HALF, width, pitch + sram6t.RAIL_HALF)
+    vss, vdd = sram6t.rails(cell, width, pitch)
 
     # NAND2: polys A B B A ..., n series pairs share no inner node, p devices all in parallel
     nodes = f["nand_nodes"]
@@ -231,7 +229,7 @@ def _row(sizes, bit_cell):
     for name, stack, bar_y, group in (("A", f["a_stack"], f["bar_a"], tracks_x[:8]), ("B", f["b_stack"], f["bar_b"], tracks_x[8:])):
         y = lanes[name]
         cell.box("m1", stack - via_wide, y - c, max(reach[name]) + c + end, y + c)
-        via1(stack, y, alone=False)
+        via1(stack, y, grow=None)
         via2(stack, bar_y)
         low, high = min(y, bar_y) - v - tech.METAL_PAST_VIA, max(y, bar_y) + v + tech.METAL_PAST_VIA
         tall = max(high - low, tech.up(-(-tech.METAL2_AREA // tech.METAL2_WIDTH)))
@@ -242,9 +240,8 @@ def _row(sizes, bit_cell):
     x = f["handover"]
     gap = f["inv_gap"]
     cell.box("m2", x - v, gap - v - tech.METAL_PAST_VIA, x + v, py + v)
-    via1(x, gap, alone=False)
+    via1(x, gap, grow="y")
     xp = f["inverter_pc"]
-    cell.box("m1", x, gap - c, xp, gap + c)
 
     # inverter fingers, drains to the output bus in the gap, sources to the rails
     nodes = f["inv_nodes"]

@@ -101,3 +101,20 @@ def test_tile_joins_each_driver_row_to_its_cells():
         drivers = [line for line in text.splitlines() if line.startswith("XD") and wordline in line.split()[1:-1]]
         cells = [line for line in text.splitlines() if line.startswith("XC") and line.split()[3] == wordline]
         assert len(drivers) == 1 and len(cells) == tile.COLUMNS
+
+
+def test_command_line_sizes_reach_the_schematic(tmp_path):
+    from rowdec import cli
+
+    assert cli.main(["cell", "sram6t", "--build", str(tmp_path), "--size", "pd_w=0.42", "--size", "ax_w=0.24"]) == 0
+    widths = {name: um(values["w"]) for name, (_, values) in devices((tmp_path / "schematic" / "sram6t.spice").read_text()).items()}
+    assert widths["XPDL"] == 0.42 and widths["XAXR"] == 0.24 and widths["XPUL"] == 0.15
+
+
+@pytest.mark.parametrize("pair", ["pd_w=abc", "pd_w", "width=0.4", "pd_w=0.297"])
+def test_a_garbled_command_line_size_fails(tmp_path, pair, capsys):
+    from rowdec import cli
+
+    assert cli.main(["cell", "sram6t", "--build", str(tmp_path), "--size", pair]) == 1
+    assert "rowdec:" in capsys.readouterr().err
+    assert not (tmp_path / "gds" / "sram6t.gds").exists()

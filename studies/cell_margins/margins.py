@@ -189,9 +189,14 @@ def simulate(run, pdk_root, waveform):
 def load(path):
     with open(path) as table:
         names = table.readline().split()
-        rows = [[float(value) for value in line.split()] for line in table if line.strip()]
+        try:
+            rows = [[float(value) for value in line.split()] for line in table if line.strip()]
+        except ValueError as error:
+            raise ValueError(f"{path.name}: {error}") from None
     if not rows or any(len(row) != len(names) for row in rows):
         raise ValueError(f"{path.name} is empty or ragged")
+    if not all(math.isfinite(value) for row in rows for value in row):
+        raise ValueError(f"{path.name} holds a value that is not finite")
     return {name: [row[index] for row in rows] for index, name in enumerate(names)}
 
 
@@ -214,6 +219,9 @@ def rotated(points):
 
 def butterfly_snm(sweep, left, right):
     """Side of the largest square in the smaller butterfly lobe, None if the latch is monostable."""
+    if not len(sweep) == len(left) == len(right):
+        raise ValueError("butterfly curves and sweep differ in length")
+
     # the left half maps qb to q, the right half maps q to qb
     right_u, right_v = rotated(zip(sweep, right))
     left_u, left_v = rotated(zip(left, sweep))
@@ -223,17 +231,22 @@ def butterfly_snm(sweep, left, right):
     grid = [low + (high - low) * index / (count - 1) for index in range(count)]
     gap = [interpolate(right_u, right_v, u) - interpolate(left_u, left_v, u) for u in grid]
 
-    # the lobe around q high has the left curve above the right one
-    snm = min(max(gap), -min(gap)) / math.sqrt(2)
+    # the lobe around q high lies at positive u, with the left curve above the right one.
+    # each lobe is sought on its own side, because a loop gain below one gives gaps of both signs and no lobe
+    q_low = max(value for u, value in zip(grid, gap) if u < 0)
+    q_high = max(-value for u, value in zip(grid, gap) if u > 0)
+    snm = min(q_low, q_high) / math.sqrt(2)
     return snm if snm > 0 else None
 
 
 def trip(times, drive, q, qb, start, stop, q_starts_high):
     """Drive voltage where q and qb cross in the window, or None when the latch keeps its state."""
     events = []
+    covered = False
     for index in range(1, len(times)):
         if times[index] < start or times[index - 1] > stop:
             continue
+        covered = True
         before = q[index - 1] - qb[index - 1]
         after = q[index] - qb[index]
         if (before > 0) != (after > 0):
@@ -241,12 +254,16 @@ def trip(times, drive, q, qb, start, stop, q_starts_high):
                 raise ValueError("latch flipped the wrong way during a bitline ramp")
             fraction = before / (before - after)
             events.append(drive[index - 1] + fraction * (drive[index] - drive[index - 1]))
+    if not covered:
+        raise ValueError("no samples in the window of a bitline ramp")
     if len(events) > 1:
         raise ValueError("latch flipped more than once during a bitline ramp")
     return events[0] if events else None
 
 
 def charge(times, current):
+    if len(times) < 2 or len(current) != len(times):
+        raise ValueError("current waveform is missing or does not match its time axis")
     total = 0.0
     for index in range(1, len(times)):
         total += 0.5 * (current[index] + current[index - 1]) * (times[index] - times[index - 1])

@@ -4,8 +4,8 @@ python3 studies/final_stage/rise.py   (after `make` and `signoff extract signoff
 """
 
 import json
+import math
 import os
-import re
 import shutil
 import subprocess
 import sys
@@ -33,7 +33,28 @@ def wire_per_cell():
     return {"typical": squares * 0.110, "slow": squares * 0.135}
 
 
-def run(name, text):
+def parse_results(text, names):
+    """{name: value} from the lines `RESULT name value` of ngspice's output, each expected name exactly once."""
+    found = {}
+    for line in text.splitlines():
+        words = line.split()
+        if words[:1] != ["RESULT"]:
+            continue
+        if len(words) != 3 or words[1] in found:
+            raise ValueError(f"garbled or repeated line {line!r}")
+        try:
+            value = float(words[2])
+        except ValueError:
+            raise ValueError(f"no number in {line!r}") from None
+        if not math.isfinite(value):
+            raise ValueError(f"no finite number in {line!r}")
+        found[words[1]] = value
+    if sorted(found) != sorted(names):
+        raise ValueError(f"expected results {', '.join(names)} but found {', '.join(found) or 'none'}")
+    return found
+
+
+def run(name, text, names):
     folder = BUILD / name
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
@@ -41,10 +62,12 @@ def run(name, text):
     done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=900,
                           env=dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT)))
     (folder / "deck.log").write_text(done.stdout + done.stderr)
-    values = dict(re.findall(r"^RESULT (\S+) (\S+)$", done.stdout, re.M))
-    if done.returncode or not values:
+    if done.returncode:
         raise SystemExit(f"ngspice failed in {folder}; see deck.log")
-    return {key: float(value) for key, value in values.items()}
+    try:
+        return parse_results(done.stdout, names)
+    except ValueError as error:
+        raise SystemExit(f"{error} in {folder}; see deck.log") from None
 
 
 def main():
@@ -62,12 +85,15 @@ def main():
 
     process, vdd, temp = CORNERS["typical"]
     results["load"] = run("load", template.render(mode="load", models=MODELS, process=process, vdd=vdd, temp=temp,
-                                                  cells=CELLS, wire=wire["typical"], extracted=extracted, sweep=[], nand=nand))
+                                                  cells=CELLS, wire=wire["typical"], extracted=extracted, sweep=[], nand=nand),
+                          ["cwl"])
     process, vdd, temp = CORNERS["slow"]
     results["sweep"] = run("sweep", template.render(mode="sweep", models=MODELS, process=process, vdd=vdd, temp=temp,
-                                                    cells=CELLS, wire=wire["slow"], extracted=extracted, sweep=SWEEP, nand=nand))
+                                                    cells=CELLS, wire=wire["slow"], extracted=extracted, sweep=SWEEP, nand=nand),
+                           [f"{kind}{n}" for n in range(len(SWEEP)) for kind in ("rise", "delay")])
     results["wldrv2"] = run("wldrv2", template.render(mode="wldrv2", models=MODELS, process=process, vdd=vdd, temp=temp,
-                                                      cells=CELLS, wire=wire["slow"], extracted=extracted, sweep=[], nand=nand))
+                                                      cells=CELLS, wire=wire["slow"], extracted=extracted, sweep=[], nand=nand),
+                            ["rise", "delay"])
     results["drawn"] = folded.drawn
     (BUILD / "results.json").write_text(json.dumps(results, indent=2))
 

@@ -37,16 +37,17 @@ On a fresh machine with the tools below:
 only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that failed stands in
 `signoff/pending`.
 
-The Python packages come from PyPI under their usual names: Jinja2, and for the tests pytest and
-klayout (the KLayout Python module, which reads the GDS).
+The Python packages come from PyPI: Jinja2 (imported as `jinja2`), klayout (the KLayout Python
+module, imported as `klayout.db`, which places the tile and reads GDS in the tests) and, for the
+tests, pytest.
 
 ## Cells
 
 | cell | pitch (w x h) | pitch area | signoff area | content |
 |---|---|---|---|---|
 | `sram6t` | 2.900 x 2.625 um | 7.61 um2 | 9.46 um2 | 6T cell, PD 0.50, AX 0.20, PU 0.15 um wide, L 0.13 um |
-| `wldrv2` | 18.515 x 5.250 um | 97.20 um2 | 104.21 um2 | two word-driver rows, NAND2 2.00/2.00 um, inverter 5.94/11.97 um |
-| `drvtile` | 24.315 x 10.500 um | 255.31 um2 | 264.71 um2 | two `wldrv2` beside four rows of two `sram6t`, for abutment |
+| `wldrv2` | 17.990 x 5.250 um | 94.45 um2 | 101.26 um2 | two word-driver rows, NAND2 2.00/2.00 um, inverter 5.94/11.97 um |
+| `drvtile` | 23.790 x 10.500 um | 249.80 um2 | 259.01 um2 | two `wldrv2` beside four rows of two `sram6t`, for abutment |
 
 The cell height of `sram6t`, 2.625 um, is the wordline pitch, and `wldrv2` is exactly twice it.
 The pitch is the abutment box that the cells tile by, from the generators (`rowdec.sram6t.frame`,
