@@ -73,7 +73,7 @@ Wordline load
 figure                                          value      run
 ==============================================  =========  =========================
 access gates of one cell, at typical            0.530 fF   cell margins study
-wordline of 64 extracted cells, at typical      107.1 fF   final-stage study
+wordline of 64 extracted cells, at typical      107.0 fF   final-stage study
 wordline resistance across one cell (Metal1)    2.0 ohm    drawn width, 0.110 ohm/sq
 ==============================================  =========  =========================
 
@@ -82,7 +82,7 @@ wire. The gate capacitance is the charge that the wordline delivers to the two a
 cell as it rises, divided by VDD. The row's capacitance is the same measure on 64 extracted
 ``sram6t`` cells strung on their wordline, with both bitlines at VDD and alternating data. As a
 check, the sum of the parts, 64 times the access gates (33.9 fF) and the 1.28 fF of wordline
-wiring that Magic extracts in one cell (81.9 fF), is 115.8 fF, within 8 % of the measured row.
+wiring that Magic extracts in one cell (81.8 fF), is 115.7 fF, within 8 % of the measured row.
 
 Figures of this section: ``python3 studies/cell_margins/margins.py`` and
 ``python3 studies/final_stage/rise.py`` (after ``make`` and
@@ -114,17 +114,17 @@ Wn = 4.4 um (between the 4 and 5 um points). The default of about 6 um keeps a m
 =========  ==============  ========
 Wn (um)    far-end rise    delay
 =========  ==============  ========
-3.0        223.5 ps        202.7 ps
-4.0        183.6 ps        197.3 ps
-5.0        162.9 ps        196.6 ps
-6.0        151.8 ps        197.9 ps
-7.0        146.8 ps        200.5 ps
-8.0        147.3 ps        205.7 ps
+3.0        223.4 ps        202.6 ps
+4.0        183.5 ps        197.2 ps
+5.0        162.8 ps        196.6 ps
+6.0        151.7 ps        197.9 ps
+7.0        146.7 ps        200.4 ps
+8.0        147.2 ps        205.7 ps
 =========  ==============  ========
 
 Delay is taken from the NAND2 input at 50 % to the far end of the wordline at 50 %. The
-extracted ``wldrv2`` at its default sizes gives a far-end rise of 146.6 ps and a delay of
-203.6 ps on the same row at the slow corner, within 4 % of the schematic sweep at Wn = 6 um. The NAND2 then runs at a stage effort near 6,
+extracted ``wldrv2`` at its default sizes gives a far-end rise of 146.5 ps and a delay of
+203.5 ps on the same row at the slow corner, within 4 % of the schematic sweep at Wn = 6 um. The NAND2 then runs at a stage effort near 6,
 which the folding allows: its fingers must be at least 0.34 um each, so that the source straps
 clear the gate lanes, and an n and a p finger must share 0.86 um of height. The sizing methods
 will choose the word-driver input size against the predecode wire, as Section II of the paper
@@ -153,7 +153,9 @@ lane under the tracks: every finger's source strap crosses from the devices to a
 NAND2 output uses Metal2 only outside the tracks.
 
 Fingers are folded as the fewest that fit the row, each finger width rounded down to the 5 nm
-grid. The schematic template is rendered with the folded widths, so the drawn and the schematic
+grid. A size that folds into no whole number of fingers within the bounds of the row is refused
+with an error. A NAND2 of 1.0/1.0 um is one: two fingers each are too tall for the row and three
+are narrower than 0.34 um. The schematic template is rendered with the folded widths, so the drawn and the schematic
 sizes agree exactly. The well steps between the NAND2 and the inverter, whose n and p shares of
 the row differ, and it steps again at the array edge to meet the bit cell's own well.
 

@@ -1,4 +1,5 @@
 import dataclasses
+import os
 import subprocess
 from pathlib import Path
 
@@ -72,20 +73,12 @@ class Drawing:
         for one in boxes:
             self.box(one.layer, one.x1, one.y1, one.x2, one.y2)
 
-    @property
-    def ports(self):
-        return [label.text for label in self.labels]
-
-    def on(self, layer):
-        return [one for one in self.boxes if one.layer == layer]
-
     def tcl(self, folder):
         ordered = sorted(self.boxes, key=lambda one: PAINT_ORDER.index(one.layer))
         return render("magic_cell.tcl.j2", cell=self, boxes=ordered, folder=Path(folder).resolve(), um=lambda nm: f"{nm / 1000:.3f}")
 
 
 def magic_rc():
-    import os
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc"
 
 

@@ -1,9 +1,8 @@
 import dataclasses
 import math
 
-from . import tech
+from . import render, tech
 from .layout import Drawing
-from . import render
 from .render import nm
 
 PORTS = ["BL", "BLB", "WL", "VDD", "VSS"]
@@ -148,9 +147,9 @@ def drawing(sizes=Sizes()):
 
     # contacts of the strips
     for x in (f["bl"], f["q"], f["middle"]):
-        for at in {x, mirror(x)}:
+        for at in dict.fromkeys((x, mirror(x))):
             contact("ndc", at, ny)
-    for x in {f["q"], f["middle"], mirror(f["q"])}:
+    for x in (f["q"], f["middle"], mirror(f["q"])):
         contact("pdc", x, f["p_contact_y"])
 
     # metal 1: rails, wordline, straps and the two cross-coupling tracks
@@ -173,11 +172,11 @@ def drawing(sizes=Sizes()):
     pad = v + tech.METAL_AROUND_VIA
     wide = v + tech.METAL_PAST_VIA
     # the bitline pads grow up to the least Metal1 area, the source pad grows sideways under the Q track
-    tall = tech.up(-(-tech.METAL1_AREA // (2 * wide)))
+    tall = 2 * tech.half_for_area(tech.METAL1_AREA, wide)
     for x in (f["bl"], mirror(f["bl"])):
-        cell.box("m1", x - wide, ny - pad, x + wide, ny - pad + tech.up(tall))
+        cell.box("m1", x - wide, ny - pad, x + wide, ny - pad + tall)
         via(x, ny)
-    half = tech.up(-(-tech.METAL1_AREA // (2 * pad))) // 2 + tech.GRID
+    half = tech.half_for_area(tech.METAL1_AREA, pad)
     cell.box("m1", f["middle"] - half, ny - pad, f["middle"] + half, ny + pad)
     via(f["middle"], ny)
     via(f["middle"], 0)

@@ -1,3 +1,5 @@
+import math
+
 GRID = 5
 
 # active and poly
@@ -49,3 +51,8 @@ def on_grid(value):
 def up(value):
     """The least grid point at or above the value."""
     return -(-value // GRID) * GRID
+
+
+def half_for_area(area, other_half):
+    """Least half side, on the grid, of a rectangle of the given area whose other half side is given."""
+    return up(math.ceil(area / (4 * other_half)))

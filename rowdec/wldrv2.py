@@ -1,9 +1,8 @@
 import dataclasses
 import math
 
-from . import sram6t, tech
-from .layout import Box, Drawing
-from . import render
+from . import render, sram6t, tech
+from .layout import Drawing
 from .render import nm
 
 PORTS = ["A0", "B0", "WL0", "A1", "B1", "WL1", "VDD", "VSS"]
@@ -107,7 +106,7 @@ def frame(sizes=Sizes(), cell=sram6t.Sizes()):
     f["inverter_pc"] = f["handover"]
     # the well steps midway, a well margin from the diffusion on each side
     f["inv0"] = max(f["inverter_pc"] + GATE_PITCH,
-                    last + 2 * CONTACT_REGION // 2 + tech.NDIFF_TO_NWELL + tech.NWELL_AROUND_PDIFF)
+                    last + CONTACT_REGION + tech.NDIFF_TO_NWELL + tech.NWELL_AROUND_PDIFF)
     f["inv_nodes"] = [f["inv0"] + i * GATE_PITCH for i in range(folded.inverter + 1)]
     f["jog"] = f["inv_nodes"][-1] + c + tech.METAL1_SPACE + c
     f["track0"] = max(f["inv0"] - CONTACT_REGION // 2, f["handover"] + tech.VIA // 2 + tech.METAL2_SPACE + tech.METAL2_WIDTH // 2)
@@ -165,16 +164,13 @@ def _row(sizes, bit_cell):
     def contact(layer, x, y):
         cell.box(layer, x - c, y - c, x + c, y + c)
 
-    def half_for_area(other_half):
-        return tech.up(math.ceil(tech.METAL1_AREA / (4 * other_half)))
-
     def via1(x, y, grow="x"):
         """A via with its Metal1 pad, grown along x or y to the least area where nothing else joins it."""
         wide, tall = via_wide, via_pad
         if grow == "x":
-            wide = max(wide, half_for_area(tall))
+            wide = max(wide, tech.half_for_area(tech.METAL1_AREA, tall))
         elif grow == "y":
-            tall = max(tall, half_for_area(wide))
+            tall = max(tall, tech.half_for_area(tech.METAL1_AREA, wide))
         cell.box("via1", x - v, y - v, x + v, y + v)
         cell.box("m1", x - wide, y - tall, x + wide, y + tall)
 
@@ -221,18 +217,18 @@ def _row(sizes, bit_cell):
             cell.box("m1", x - c, py - c - end, x + c, pitch)
         else:
             via1(x, py)
-    y_bar = cell.box("m2", nodes[1] - v - tech.METAL_PAST_VIA, py - v, f["handover"] + v, py + v)
+    cell.box("m2", nodes[1] - v - tech.METAL_PAST_VIA, py - v, f["handover"] + v, py + v)
 
     # gate lanes and the input stacks, each Metal3 bar a port reachable from the Metal2 tracks
     ports = {}
-    tracks_x = [f["track0"] + i * TRACK_PITCH for i in range(TRACKS)]
+    tracks_x = _tracks(f)
     for name, stack, bar_y, group in (("A", f["a_stack"], f["bar_a"], tracks_x[:8]), ("B", f["b_stack"], f["bar_b"], tracks_x[8:])):
         y = lanes[name]
         cell.box("m1", stack - via_wide, y - c, max(reach[name]) + c + end, y + c)
         via1(stack, y, grow=None)
         via2(stack, bar_y)
         low, high = min(y, bar_y) - v - tech.METAL_PAST_VIA, max(y, bar_y) + v + tech.METAL_PAST_VIA
-        tall = max(high - low, tech.up(-(-tech.METAL2_AREA // tech.METAL2_WIDTH)))
+        tall = max(high - low, 2 * tech.half_for_area(tech.METAL2_AREA, tech.METAL2_WIDTH // 2))
         cell.box("m2", stack - v, high - tall, stack + v, high)
         ports[name] = cell.box("m3", stack - via_wide, bar_y - v, group[-1] + via_wide, bar_y + v)
 
@@ -278,7 +274,7 @@ def _row(sizes, bit_cell):
     cell.box("m2", vdd_x - v, 0, vdd_x + v, pitch)
     cell.box("via1", vss_x - v, -v, vss_x + v, v)
     cell.box("via1", vdd_x - v, pitch - v, vdd_x + v, pitch + v)
-    ports.update({"WL": wl, "VDD": vdd, "VSS": vss, "y_bar": y_bar})
+    ports.update({"WL": wl, "VDD": vdd, "VSS": vss})
     return cell, ports, f
 
 
@@ -296,7 +292,10 @@ def drawing(sizes=Sizes(), cell=sram6t.Sizes()):
     return pair
 
 
+def _tracks(f):
+    return [f["track0"] + i * TRACK_PITCH for i in range(TRACKS)]
+
+
 def track_x(sizes=Sizes(), cell=sram6t.Sizes()):
     """x of the sixteen predecode tracks: A lines 0 to 7, then B lines 0 to 7."""
-    f = frame(sizes, cell)
-    return [f["track0"] + i * TRACK_PITCH for i in range(TRACKS)]
+    return _tracks(frame(sizes, cell))

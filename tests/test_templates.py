@@ -118,3 +118,9 @@ def test_a_garbled_command_line_size_fails(tmp_path, pair, capsys):
     assert cli.main(["cell", "sram6t", "--build", str(tmp_path), "--size", pair]) == 1
     assert "rowdec:" in capsys.readouterr().err
     assert not (tmp_path / "gds" / "sram6t.gds").exists()
+
+
+def test_a_nand2_between_finger_counts_is_refused():
+    with pytest.raises(ValueError, match="can't be folded"):
+        wldrv2.fingers(wldrv2.Sizes(nand_wn=1.0, nand_wp=1.0))
+    assert wldrv2.fingers(wldrv2.Sizes(nand_wn=1.5, nand_wp=1.5)).nand == 4
