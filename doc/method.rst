@@ -86,7 +86,8 @@ wiring that Magic extracts in one cell (81.8 fF), is 115.7 fF, within 8 % of the
 
 Figures of this section: ``python3 studies/cell_margins/margins.py`` and
 ``python3 studies/final_stage/rise.py`` (after ``make`` and
-``signoff extract signoff/rowdec64.toml sram6t wldrv2``) of 2026-12-24.
+``signoff extract signoff/rowdec64.toml sram6t wldrv2``) of 2026-12-24, on the cells of commit
+6a70adf.
 
 Word driver
 -----------
@@ -130,7 +131,8 @@ clear the gate lanes, and an n and a p finger must share 0.86 um of height. The 
 will choose the word-driver input size against the predecode wire, as Section II of the paper
 describes, and replace this estimate.
 
-Figures of this section: ``python3 studies/final_stage/rise.py`` of 2026-12-24.
+Figures of this section: ``python3 studies/final_stage/rise.py`` of 2026-12-24, on the cells of
+commit 6a70adf.
 
 Word-driver layout
 ------------------

@@ -19,7 +19,7 @@ def netlist():
 
 
 def places():
-    """Where each instance sits, in nm: (cell, x, y, mirrored about its own bottom edge)."""
+    """Where each instance sits, in nm: (cell, x and y of its abutment box's lower left, upside down)."""
     pitch = sram6t.frame()["height"]
     cell_width = sram6t.frame()["width"]
     driver_width = wldrv2.frame()["width"]
@@ -70,8 +70,8 @@ def write(build):
             raise RuntimeError(f"{source} holds no cell {name}")
         made[name] = layout.create_cell(name)
         made[name].copy_tree(other.cell(name))
+    pitch = sram6t.frame()["height"]
     for name, x, y, mirrored in places():
-        pitch = sram6t.frame()["height"]
         move = db.Trans(0, True, x, y + pitch) if mirrored else db.Trans(0, False, x, y)
         top.insert(db.CellInstArray(made[name].cell_index(), move))
     for port, (layer, x, y) in labels().items():

@@ -103,9 +103,8 @@ def frame(sizes=Sizes(), cell=sram6t.Sizes()):
     last = f["nand_nodes"][-1]
     # the hand-over via lands on the inverter's gate contact, one Metal2 space past the last NAND2 node
     f["handover"] = last + max(tech.VIA + tech.METAL2_SPACE, c + tech.METAL1_SPACE + pad)
-    f["inverter_pc"] = f["handover"]
     # the well steps midway, a well margin from the diffusion on each side
-    f["inv0"] = max(f["inverter_pc"] + GATE_PITCH,
+    f["inv0"] = max(f["handover"] + GATE_PITCH,
                     last + CONTACT_REGION + tech.NDIFF_TO_NWELL + tech.NWELL_AROUND_PDIFF)
     f["inv_nodes"] = [f["inv0"] + i * GATE_PITCH for i in range(folded.inverter + 1)]
     f["jog"] = f["inv_nodes"][-1] + c + tech.METAL1_SPACE + c
@@ -237,7 +236,7 @@ def _row(sizes, bit_cell):
     gap = f["inv_gap"]
     cell.box("m2", x - v, gap - v - tech.METAL_PAST_VIA, x + v, py + v)
     via1(x, gap, grow="y")
-    xp = f["inverter_pc"]
+    xp = x
 
     # inverter fingers, drains to the output bus in the gap, sources to the rails
     nodes = f["inv_nodes"]

@@ -52,7 +52,7 @@ tests, pytest.
 The cell height of `sram6t`, 2.625 um, is the wordline pitch, and `wldrv2` is exactly twice it.
 The pitch is the abutment box that the cells tile by, from the generators (`rowdec.sram6t.frame`,
 `rowdec.wldrv2.frame`). The signoff area is `CELL.area_um2` of `signoff run
-signoff/rowdec64.toml` on the commit that last changed this table, which is the bounding box of
-every drawn shape. It is larger than the pitch because the shared rails, ties, wells and implants
+signoff/rowdec64.toml` in `.ci/run` on a clean clone of commit 6a70adf, 2026-12-24, which is the
+bounding box of every drawn shape. It is larger than the pitch because the shared rails, ties, wells and implants
 reach past the abutment box into the neighbouring cells, where they overlap the neighbours' own.
 The sizes and their reasons are in `doc/method.rst`.
