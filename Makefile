@@ -1,9 +1,9 @@
 PYTHON ?= python3
 BUILD ?= build
 CELLS := sram6t wldrv2
-SOURCES := $(wildcard rowdec/*.py rowdec/templates/*.j2)
+SOURCES := $(filter-out rowdec/rules.py,$(wildcard rowdec/*.py)) $(wildcard rowdec/templates/*.j2)
 
-.PHONY: all cells test signoff clean
+.PHONY: all cells test rules signoff clean
 
 all: cells
 
@@ -16,6 +16,9 @@ $(BUILD)/gds/%.gds: $(SOURCES)
 
 test:
 	$(PYTHON) -m pytest -q
+
+rules: cells
+	$(PYTHON) -m rowdec.rules $(foreach cell,$(CELLS) drvtile,$(BUILD)/gds/$(cell).gds)
 
 signoff: all
 	signoff run signoff/rowdec64.toml

@@ -100,3 +100,37 @@ def test_tile_abuts_drivers_and_cells_on_one_pitch():
     assert [y for _, _, y, _ in drivers] == [2 * pitch * leaf for leaf in range(tile.LEAVES)]
     assert {x for _, x, _, _ in cells} == {wldrv2.frame()["width"] + column * sram6t.frame()["width"] for column in range(tile.COLUMNS)}
     assert sorted({(y, mirrored) for _, _, y, mirrored in cells}) == [(row * pitch, row % 2 == 1) for row in range(tile.ROWS)]
+
+
+# latch-up ties of the leaf, measured on the written GDS
+
+TIE_LAYERS = {"psd", "nsd", "psc", "nsc"}
+
+
+def test_leaf_tie_reach_agrees_with_the_rule_script(built):
+    from rowdec import rules
+
+    found = next(one for one in rules.measure(built["wldrv2"]) if one.rule == "LU.b")
+    assert found.passed
+    assert 0 <= found.worst - wldrv2.frame()["reach"] / 1000 < 0.005
+
+
+def test_tile_holds_lu_b_on_the_leaf_ties_alone(tmp_path, built):
+    """The array's ties removed, so the driver column stands alone as it does in rowdec64."""
+    from rowdec import layout, rules
+
+    bare = layout.Drawing("sram6t", sram6t.frame()["width"], sram6t.frame()["height"])
+    bare.add(one for one in sram6t.drawing().boxes if one.layer not in TIE_LAYERS)
+    for label in sram6t.drawing().labels:
+        bare.port(label.text, label.box)
+    layout.write_cell(bare, tmp_path)
+    layout.write_cell(wldrv2.drawing(), tmp_path)
+    found = next(one for one in rules.measure(tile.write(tmp_path)) if one.rule == "LU.b")
+
+    # the farthest N+ is the top of the second cell's last contact region, at the far end of its n strip
+    cell = sram6t.frame()
+    far = wldrv2.frame()["width"] + 2 * cell["width"] - tech.ACTIVE_SPACE // 2
+    dx = far - wldrv2.LEFT_TIE[1]
+    dy = cell["n_bottom"] + sram6t.CONTACT_REGION - wldrv2.TIE_HALF
+    assert found.passed
+    assert 0 <= found.worst - ((dx ** 2 + dy ** 2) ** 0.5) / 1000 < 0.005

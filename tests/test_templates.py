@@ -44,9 +44,9 @@ def test_word_driver_renders_the_widths_it_draws():
         assert um(found[f"XNI{row}"][1]["w"]) == pytest.approx(folded.inverter * folded.inverter_n / 1000)
         assert um(found[f"XPI{row}"][1]["w"]) == pytest.approx(folded.inverter * folded.inverter_p / 1000)
         assert found[f"XPI{row}"][1]["ng"] == str(folded.inverter)
-    # folding loses at most one grid step a finger
-    assert 0 <= 1.6 - folded.nand * folded.nand_n / 1000 < folded.nand * 0.005 + 1e-9
-    assert 0 <= 8.0 - folded.inverter * folded.inverter_p / 1000 < folded.inverter * 0.005 + 1e-9
+    # folding adds at most one grid step a finger
+    assert 0 <= folded.nand * folded.nand_n / 1000 - 1.6 < folded.nand * 0.005
+    assert 0 <= folded.inverter * folded.inverter_p / 1000 - 8.0 < folded.inverter * 0.005
 
 
 def test_drawing_and_schematic_fold_alike():
@@ -87,11 +87,9 @@ def test_sizes_just_past_their_bounds_fail():
         wldrv2.Sizes(inv_wn=100.005)
 
 
-def test_a_size_that_cannot_fold_fails_clearly():
+def test_a_row_that_holds_no_finger_fails_clearly():
     with pytest.raises(ValueError, match="can't be folded"):
-        wldrv2.fingers(wldrv2.Sizes(nand_wn=0.35, nand_wp=0.30))
-    with pytest.raises(ValueError, match="can't be folded"):
-        wldrv2.fingers(wldrv2.Sizes(inv_wn=0.30, inv_wp=2.0))
+        wldrv2.fold(2000, 2000, lambda n, p: False, 300, 300)
 
 
 def test_tile_joins_each_driver_row_to_its_cells():
@@ -120,7 +118,11 @@ def test_a_garbled_command_line_size_fails(tmp_path, pair, capsys):
     assert not (tmp_path / "gds" / "sram6t.gds").exists()
 
 
-def test_a_nand2_between_finger_counts_is_refused():
-    with pytest.raises(ValueError, match="can't be folded"):
-        wldrv2.fingers(wldrv2.Sizes(nand_wn=1.0, nand_wp=1.0))
-    assert wldrv2.fingers(wldrv2.Sizes(nand_wn=1.5, nand_wp=1.5)).nand == 4
+def test_a_nand2_of_one_um_draws_and_its_netlist_carries_the_drawn_widths():
+    sizes = wldrv2.Sizes(nand_wn=1.0, nand_wp=1.0)
+    folded = wldrv2.fingers(sizes)
+    assert (folded.nand, folded.nand_n, folded.nand_p) == (2, 500, 500)
+    found = devices(wldrv2.netlist(sizes))
+    assert {um(found[f"XNA0_{pair}"][1]["w"]) for pair in range(2)} == {0.5}
+    assert um(found["XPA0"][1]["w"]) == 1.0 and found["XPA0"][1]["ng"] == "2"
+    wldrv2.drawing(sizes)
