@@ -4,7 +4,9 @@ Design review
 The plan went through one review before design work. Three reviews ran side by side, on ordinary
 operation, on limits and mode changes, and on budgets, each with worked cases and short ngspice
 runs on the kit's lv models. A second review read the plan and the specification without
-simulation and added R8 and R9. No limit was changed for any finding.
+simulation and added R8 and R9. The first cells, ``sram6t``, ``wldrv2`` and ``drvtile``, were
+then reviewed by re-extracting and re-simulating their stated figures, which added C1 to C5. No
+limit was changed for any finding.
 
 A finding is covered by the test or run named in its row. Where that test or run belongs to a
 later step of the order of work, it is written as not yet run.
@@ -94,3 +96,50 @@ later step of the order of work, it is written as not yet run.
        also keeps the slowest transitions that the worst-transition study finds at each corner.
      - The walk bench and the worst-transition study. Not yet run: they are listed as
        ``build:walk`` and ``study:worst_transition``.
+   * - C1
+     - The final-stage study gave the slow far-end rise of the extracted ``wldrv2`` on the typical
+       wiring of ``signoff extract`` (146.5 ps). With the wordline cell extracted at worst-case C
+       it is 155.8 ps, and the margin to the 176 ps floor falls from 29.5 ps to 20.2 ps.
+     - medium
+     - Every slow figure of a study names the extraction it used, and the final-stage study adds a
+       run on worst-case wiring.
+     - ``studies/final_stage/rise.py``, whose figures in the method document each name their
+       extraction.
+   * - C2
+     - The access-gate load per cell (0.530 fF) was measured with the model's default
+       ``pre_layout``, the 107.0 fF row on the extracted netlist with ``pre_layout=0``. On one
+       basis the row is 114.9 fF, and with worst-case C 123.3 fF.
+     - medium
+     - The load table gives gate and row on both bases, and the final-stage floor is held on the
+       heavier one.
+     - The load table and the slow sweep of ``studies/final_stage/rise.py`` in the method
+       document.
+   * - C3
+     - Each 2.625 um row of ``wldrv2`` spent 0.96 um on tie strips and 0.62 um on the well gap, so
+       an n and a p finger shared 1.05 um and the leaf was 17.99 um wide. A first fix that ended
+       the fingers 105 nm from the row edge would join the gates of the mirrored rows.
+     - high
+     - The ties move into a column, and every finger ends 270 nm from the shared row edge (the gate
+       end plus half the poly space), which leaves 2.085 um of each row to the fingers.
+     - ``tests/test_wldrv2.py`` (facing poly ends at the least, default and most sizes, every
+       finger count, the default leaf at most 14.5 um wide), and ``drc``, ``lvs`` and ``pex`` of
+       ``wldrv2`` and ``drvtile`` in CI. The default leaf is 14.010 um wide.
+   * - C4
+     - With the 16 predecode tracks placed after the hand-over, a final stage of Wn 4.0 to 4.8 um
+       gave one leaf width, because the tracks set it.
+     - medium
+     - The tie column stands at the left end under the supply straps. The NAND2 output reaches
+       the inverter without Metal2, so the tracks start past the NAND2's last output link, and
+       the frame states whether the tracks or the devices set the width.
+     - ``tests/test_wldrv2.py`` (the width set by the tracks at Wn 3.0 um and by the devices at
+       4.4 and 6.0 um) and the width table in the method document. The area method that reads
+       the frame comes with the sizing tool (``build:sizing_tool``).
+   * - C5
+     - At Wn 4.8 um or less every Metal1 piece of a wordline lies under the track band, so a
+       Metal2 bridge can't land, and a Metal1 bridge inside the leaf crosses a VSS rail.
+     - medium
+     - The bridge of ``shorted_wordlines`` is drawn where the wordlines leave the block, outside
+       the track band, so that it joins exactly two wordlines.
+     - The fault entries ``shorted_wordlines`` and ``shorted_wordlines_lvs``. Not yet run: they
+       come with ``rowdec64`` and are listed as ``build:fault:shorted_wordlines`` and
+       ``build:fault:shorted_wordlines_lvs``.

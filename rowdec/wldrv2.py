@@ -162,9 +162,9 @@ def drawn(sizes=Sizes(), cell=sram6t.Sizes()):
     return fingers(sizes, cell).drawn
 
 
-def netlist(sizes=Sizes(), cell=sram6t.Sizes()):
+def netlist(sizes=Sizes(), cell=sram6t.Sizes(), name="wldrv2"):
     folded = fingers(sizes, cell)
-    return render.render("wldrv2.spice.j2", ports=PORTS, fingers=folded, l=nm(sizes.l))
+    return render.render("wldrv2.spice.j2", name=name, ports=PORTS, fingers=folded, l=nm(sizes.l))
 
 
 def _apart(a, b):

@@ -126,3 +126,23 @@ def test_a_nand2_of_one_um_draws_and_its_netlist_carries_the_drawn_widths():
     assert {um(found[f"XNA0_{pair}"][1]["w"]) for pair in range(2)} == {0.5}
     assert um(found["XPA0"][1]["w"]) == 1.0 and found["XPA0"][1]["ng"] == "2"
     wldrv2.drawing(sizes)
+
+
+def test_a_leaf_written_under_its_own_name(tmp_path):
+    from rowdec import cli
+
+    assert cli.main(["cell", "wldrv2", "--build", str(tmp_path), "--name", "wldrv2_long", "--size", "inv_wn=30"]) == 0
+    text = (tmp_path / "schematic" / "wldrv2_long.spice").read_text()
+    assert re.search(r"^\.subckt wldrv2_long A0 B0 WL0 A1 B1 WL1 VDD VSS$", text, re.M)
+    assert re.search(r"^\.ends wldrv2_long$", text, re.M)
+    assert (tmp_path / "gds" / "wldrv2_long.gds").exists()
+
+
+@pytest.mark.parametrize("argv", [["sram6t", "--name", "cell2"], ["drvtile", "--name", "tile2"],
+                                  ["wldrv2", "--name", "wl-drv"], ["wldrv2", "sram6t", "--name", "both"]])
+def test_a_name_where_none_is_taken_fails(tmp_path, capsys, argv):
+    from rowdec import cli
+
+    assert cli.main(["cell", *argv, "--build", str(tmp_path)]) == 1
+    assert "rowdec:" in capsys.readouterr().err
+    assert not (tmp_path / "gds").exists() or not any((tmp_path / "gds").iterdir())

@@ -1,5 +1,5 @@
-* wldrv2, rendered by rowdec from templates/wldrv2.spice.j2
-.subckt wldrv2 {{ ports | join(" ") }}
+* {{ name }}, rendered by rowdec from templates/wldrv2.spice.j2
+.subckt {{ name }} {{ ports | join(" ") }}
 {% for row in (0, 1) %}
 * row {{ row }}: NAND2 of A{{ row }} and B{{ row }}, folded into {{ fingers.nand }} series pairs, then the wordline inverter
 {% for pair in range(fingers.nand) %}
@@ -11,4 +11,4 @@ XPB{{ row }} Y{{ row }} B{{ row }} VDD VDD sg13_lv_pmos w={{ (fingers.nand * fin
 XNI{{ row }} WL{{ row }} Y{{ row }} VSS VSS sg13_lv_nmos w={{ (fingers.inverter * fingers.inverter_n) | um }} l={{ l | um }} ng={{ fingers.inverter }}
 XPI{{ row }} WL{{ row }} Y{{ row }} VDD VDD sg13_lv_pmos w={{ (fingers.inverter * fingers.inverter_p) | um }} l={{ l | um }} ng={{ fingers.inverter }}
 {% endfor %}
-.ends wldrv2
+.ends {{ name }}

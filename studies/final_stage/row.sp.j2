@@ -1,8 +1,8 @@
-* wordline of {{ cells }} extracted sram6t cells, {{ mode }}
+* wordline of {{ cells }} sram6t cells, {{ mode }}
 .lib {{ models }}/cornerMOSlv.lib mos_{{ process }}
-.include {{ extracted }}/sram6t.spice
+.include sram6t.spice
 {% if mode == "wldrv2" %}
-.include {{ extracted }}/wldrv2.spice
+.include wldrv2.spice
 {% endif %}
 .temp {{ temp }}
 .param vdd={{ vdd }}
@@ -17,13 +17,15 @@ xc{{ k }} vdd vdd w{{ k }} vdd 0 sram6t
 rw{{ k }} w{{ k }} w{{ k + 1 }} {{ "%.4f" % wire }}
 {% endif %}
 {% endfor %}
+
+* transients start from the operating point, so that the pieces of q and qb and the driver settle to the data of .ic
 .ic {% for k in range(cells) %}v(xc{{ k }}.q)={{ 0 if k % 2 else vdd }} v(xc{{ k }}.qb)={{ vdd if k % 2 else 0 }} {% endfor %}
 
 {% if mode == "load" %}
 vwl w0 0 pwl(0 0 100p 0 300p {vdd} 2n {vdd})
 .control
 set num_threads=1
-tran 1p 2n uic
+tran 1p 2n
 meas tran q integ i(vwl) from=50p to=2n
 let cwl = -q / {{ vdd }}
 echo "RESULT cwl $&cwl"
@@ -41,7 +43,7 @@ set num_threads=1
 {% for wn in sweep %}
 alterparam wn={{ wn }}u
 reset
-tran 1p 1.5n uic
+tran 1p 1.5n
 meas tran rise trig v(w{{ cells - 1 }}) val={{ 0.1 * vdd }} rise=1 targ v(w{{ cells - 1 }}) val={{ 0.9 * vdd }} rise=1
 meas tran delay trig v(a) val={{ 0.5 * vdd }} rise=1 targ v(w{{ cells - 1 }}) val={{ 0.5 * vdd }} rise=1
 echo "RESULT rise{{ loop.index0 }} $&rise"
@@ -53,7 +55,7 @@ va a 0 pulse(0 {vdd} 100p 50p 50p 2n 4n)
 xd a vdd w0 0 0 wl1 vdd 0 wldrv2
 .control
 set num_threads=1
-tran 1p 1.5n uic
+tran 1p 1.5n
 meas tran rise trig v(w{{ cells - 1 }}) val={{ 0.1 * vdd }} rise=1 targ v(w{{ cells - 1 }}) val={{ 0.9 * vdd }} rise=1
 meas tran delay trig v(a) val={{ 0.5 * vdd }} rise=1 targ v(w{{ cells - 1 }}) val={{ 0.5 * vdd }} rise=1
 echo "RESULT rise $&rise"

@@ -18,9 +18,13 @@ On a fresh machine with the tools below:
     pip install -e '.[test]'
     make          # schematics and layouts of the default cells, in build/
     make test     # the project's own tests
+    make rules    # LU.b and the wide-metal spacings of the built layouts, worst case per cell
 
-`bash .ci/run` does the same in a virtual environment of its own, then runs
-`signoff run signoff/rowdec64.toml` and prints `signoff/pending`.
+`bash .ci/run` runs all three in a virtual environment of its own, then runs
+`signoff run signoff/rowdec64.toml` and prints `signoff/pending`. `make rules` fails on a
+violation of either rule. The kit's DRC deck in `signoff` remains the sign-off of both rules. The
+script prints the margin of each, and it holds LU.b to every point of an N+ area, where the deck
+asks only that each area touch the grown ties.
 
 ## Tools
 
@@ -28,7 +32,7 @@ On a fresh machine with the tools below:
 |---|---|
 | ngspice (45) | simulation, with the kit's OSDI models |
 | Magic (8.3) | layout from the generators' Tcl, extraction |
-| KLayout (0.30) | the kit's DRC deck, reading GDS in the tests |
+| KLayout (0.30) | the kit's DRC deck, `rowdec/rules.py`, reading GDS in the tests |
 | netgen | comparison tools that `signoff` may call |
 | `signoff` | the project's sign-off |
 | IHP SG13G2 kit | in `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`) |
@@ -38,21 +42,23 @@ only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that everything that fai
 `signoff/pending`.
 
 The Python packages come from PyPI: Jinja2 (imported as `jinja2`), klayout (the KLayout Python
-module, imported as `klayout.db`, which places the tile and reads GDS in the tests) and, for the
-tests, pytest.
+module, imported as `klayout.db`, which places the tile, measures the rules of `rowdec/rules.py` and
+reads GDS in the tests) and, for the tests, pytest.
 
 ## Cells
 
 | cell | pitch (w x h) | pitch area | signoff area | content |
 |---|---|---|---|---|
 | `sram6t` | 2.900 x 2.625 um | 7.61 um2 | 9.46 um2 | 6T cell, PD 0.50, AX 0.20, PU 0.15 um wide, L 0.13 um |
-| `wldrv2` | 17.990 x 5.250 um | 94.45 um2 | 101.26 um2 | two word-driver rows, NAND2 2.00/2.00 um, inverter 5.94/11.97 um |
-| `drvtile` | 23.790 x 10.500 um | 249.80 um2 | 259.01 um2 | two `wldrv2` beside four rows of two `sram6t`, for abutment |
+| `wldrv2` | 14.010 x 5.250 um | 73.55 um2 | 78.60 um2 | two word-driver rows, NAND2 2.000/2.000 um, inverter 6.045/12.025 um drawn |
+| `drvtile` | 19.810 x 10.500 um | 208.01 um2 | 215.46 um2 | two `wldrv2` beside four rows of two `sram6t`, for abutment |
 
 The cell height of `sram6t`, 2.625 um, is the wordline pitch, and `wldrv2` is exactly twice it.
 The pitch is the abutment box that the cells tile by, from the generators (`rowdec.sram6t.frame`,
 `rowdec.wldrv2.frame`). The signoff area is `CELL.area_um2` of `signoff run
-signoff/rowdec64.toml` in `.ci/run` on a clean clone of commit 6a70adf, 2026-12-24, which is the
-bounding box of every drawn shape. It is larger than the pitch because the shared rails, ties, wells and implants
-reach past the abutment box into the neighbouring cells, where they overlap the neighbours' own.
+signoff/rowdec64.toml` in `.ci/run` on a clean clone of commit c9eb04f, 2026-12-24, which is the
+bounding box of every drawn shape. It is larger than the pitch because the shared rails, ties,
+wells and implants reach past the abutment box into the neighbouring cells, where they overlap the
+neighbours' own. The word-driver leaf was 17.990 um wide before its ties moved into a column
+(101.26 um2 by signoff on commit 6a70adf).
 The sizes and their reasons are in `doc/method.rst`.
