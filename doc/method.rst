@@ -121,8 +121,8 @@ capacitance against 3.043 fF at typical (+9.9 %), 1.409 fF of it on the wordline
 checks the first of these on every run, so that both extractions are of one layout.
 
 Figures of this section: ``make``, ``signoff extract signoff/rowdec64.toml sram6t wldrv2`` and
-``python3 studies/final_stage/rise.py`` of 2026-12-24, on the cells of the working tree on top
-of commit 4bb4736.
+``python3 studies/final_stage/rise.py`` of 2026-12-24, on a clean clone of
+commit 64148bf.
 
 Word driver
 -----------
@@ -205,8 +205,8 @@ word-driver input size against the predecode wire, as Section II of the paper de
 replace this estimate.
 
 Figures of this section: ``make``, ``signoff extract signoff/rowdec64.toml sram6t wldrv2`` and
-``python3 studies/final_stage/rise.py`` of 2026-12-24, on the cells of the working tree on top
-of commit 4bb4736.
+``python3 studies/final_stage/rise.py`` of 2026-12-24, on a clean clone of
+commit 64148bf.
 
 Word-driver layout
 ------------------
@@ -305,7 +305,7 @@ The generator was also run at 31 sizes, the least, the most, five chosen sizes n
 the bounds and 24 sizes drawn at random (seed 1, evenly in log between the bounds), and every leaf passed the
 kit's DRC deck and LVS in ``signoff``. Figures of this section: ``python3 -c`` on
 ``wldrv2.frame`` and ``wldrv2.breakdown``, ``python3 studies/leaf_sizes/sweep.py`` and
-``make rules``, of 2026-12-24, on commit c9eb04f.
+``make rules``, of 2026-12-24, on a clean clone of commit 64148bf.
 
 CI signs off a second leaf, ``wldrv2_long`` (NAND2 3/3 um, inverter 30/60 um, 62 fingers), whose
 inverter holds two tie columns and whose well steps, so that both paths of the generator pass

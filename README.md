@@ -7,9 +7,9 @@ whose word drivers sit on the pitch of the project's own 6T bit cell, each wordl
 cells.
 
 Built so far are the bit cell `sram6t` and the word-driver leaf `wldrv2` (two mirrored rows of
-NAND2 and inverter on twice the bit-cell pitch), both drawn by Python that writes Magic Tcl, and
-the tile `drvtile` that places them side by side. All three pass DRC, LVS and extraction in
-`signoff`. What is not built yet is listed in `signoff/pending`.
+NAND2 and inverter on twice the bit-cell pitch), both drawn by Python that writes Magic Tcl, a
+second leaf `wldrv2_long` at larger sizes, and the tile `drvtile` that places the default cells
+side by side. All four pass DRC, LVS and extraction in `signoff`. What is not built yet is listed in `signoff/pending`.
 
 ## Commands
 
@@ -51,12 +51,13 @@ reads GDS in the tests) and, for the tests, pytest.
 |---|---|---|---|---|
 | `sram6t` | 2.900 x 2.625 um | 7.61 um2 | 9.46 um2 | 6T cell, PD 0.50, AX 0.20, PU 0.15 um wide, L 0.13 um |
 | `wldrv2` | 14.010 x 5.250 um | 73.55 um2 | 78.60 um2 | two word-driver rows, NAND2 2.000/2.000 um, inverter 6.045/12.025 um drawn |
+| `wldrv2_long` | 44.650 x 5.250 um | 234.41 um2 | 250.49 um2 | `wldrv2` at NAND2 3/3 um and inverter 30/60 um, with tie columns inside its inverter |
 | `drvtile` | 19.810 x 10.500 um | 208.01 um2 | 215.46 um2 | two `wldrv2` beside four rows of two `sram6t`, for abutment |
 
 The cell height of `sram6t`, 2.625 um, is the wordline pitch, and `wldrv2` is exactly twice it.
 The pitch is the abutment box that the cells tile by, from the generators (`rowdec.sram6t.frame`,
 `rowdec.wldrv2.frame`). The signoff area is `CELL.area_um2` of `signoff run
-signoff/rowdec64.toml` in `.ci/run` on a clean clone of commit c9eb04f, 2026-12-24, which is the
+signoff/rowdec64.toml` in `.ci/run` on a clean clone of commit 64148bf, 2026-12-24, which is the
 bounding box of every drawn shape. It is larger than the pitch because the shared rails, ties,
 wells and implants reach past the abutment box into the neighbouring cells, where they overlap the
 neighbours' own. The word-driver leaf was 17.990 um wide before its ties moved into a column
