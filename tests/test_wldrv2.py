@@ -155,3 +155,12 @@ def test_reach_is_the_farthest_point_from_the_nearest_tie():
     for order in (ties, ties[::-1]):
         assert wldrv2._reach([(30_000, 270, 30_500, 770), (1_000, 270, 1_500, 770)], order) == \
             pytest.approx(math.hypot(30_500 - 21_280, 620))
+
+
+def test_sizes_past_the_generator_bounds_fail():
+    wldrv2.Sizes(nand_wn=8.0, nand_wp=8.0)
+    with pytest.raises(ValueError, match="above the most"):
+        wldrv2.Sizes(nand_wn=8.005)
+    # the gate pitch is drawn for the least length only
+    with pytest.raises(ValueError, match="above the most"):
+        wldrv2.Sizes(l=0.135)
