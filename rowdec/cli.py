@@ -60,7 +60,7 @@ def main(argv=None):
                 raise ValueError("--size and --name apply to one cell at a time")
             for name in args.names:
                 schematic, gds = build_cell(name, args.build, args.size, args.name)
-                print(f"{name}: {schematic} and {gds}")
+                print(f"{args.name or name}: {schematic} and {gds}")
     except (ValueError, RuntimeError) as error:
         print(f"rowdec: {error}", file=sys.stderr)
         return 1

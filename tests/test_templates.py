@@ -82,9 +82,14 @@ def test_sizes_just_past_their_bounds_fail():
         sram6t.Sizes(l=0.125)
     with pytest.raises(ValueError, match="off the 5 nm grid"):
         sram6t.Sizes(ax_w=0.302)
-    wldrv2.Sizes(inv_wn=100.0)
+    wldrv2.Sizes(inv_wn=100.0, nand_wn=8.0)
     with pytest.raises(ValueError, match="above the most"):
         wldrv2.Sizes(inv_wn=100.005)
+    with pytest.raises(ValueError, match="above the most"):
+        wldrv2.Sizes(nand_wn=8.005)
+    # the leaf's gate pitch is drawn for the least length only
+    with pytest.raises(ValueError, match="above the most"):
+        wldrv2.Sizes(l=0.135)
 
 
 def test_a_row_that_holds_no_finger_fails_clearly():

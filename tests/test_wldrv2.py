@@ -28,39 +28,28 @@ def test_facing_poly_ends_keep_the_poly_space(sizes):
     assert max(one.y2 for one in row1) <= 2 * PITCH - tech.POLY_SPACE // 2
 
 
-def test_fingers_end_at_the_margin_from_the_row_edge():
-    f = wldrv2.frame()
-    assert wldrv2.EDGE == 270
-    for region in (f["nand"], f["inverter"]):
-        assert region["p_top"] == PITCH - 270
-        assert region["n_top"] - (region["n_top"] - 270) == 270
+@pytest.mark.parametrize("sizes", [LEAST, wldrv2.Sizes(), MOST], ids=["least", "default", "most"])
+def test_fingers_end_at_the_margin_from_the_row_edge(sizes):
+    # the gate end of 180 nm plus half the poly space of 180 nm
+    row0 = [one for one in wldrv2.drawing(sizes).boxes if one.layer in ("ndiff", "pdiff") and one.y2 <= PITCH]
+    assert min(one.y1 for one in row0 if one.layer == "ndiff") == 270
+    assert max(one.y2 for one in row0 if one.layer == "pdiff") == PITCH - 270
 
 
 # every finger count draws
 
-def test_every_inverter_finger_count_from_the_least_to_the_most_draws():
-    most = wldrv2.fingers(MOST).inverter
+@pytest.mark.parametrize("stage, per_finger, most", [("inv", 0.73, 100.0), ("nand", 0.535, 8.0)])
+def test_every_finger_count_from_the_least_to_the_most_draws(stage, per_finger, most):
+    count_of = (lambda folded: folded.inverter) if stage == "inv" else (lambda folded: folded.nand)
+    largest = count_of(wldrv2.fingers(MOST))
     counts = set()
-    for count in range(1, most + 1):
-        total = min(100.0, round(count * 0.73, 2))
-        sizes = wldrv2.Sizes(inv_wn=total, inv_wp=total)
+    for count in range(1, largest + 1):
+        total = min(most, round(count * per_finger, 3))
+        sizes = wldrv2.Sizes(**{f"{stage}_wn": total, f"{stage}_wp": total})
         folded = wldrv2.fingers(sizes)
-        counts.add(folded.inverter)
-        cell = wldrv2.drawing(sizes)
-        assert len(gate_polys(cell)) == 2 * (2 * folded.nand + folded.inverter)
-    assert counts == set(range(1, most + 1))
-
-
-def test_every_nand2_pair_count_from_the_least_to_the_most_draws():
-    most = wldrv2.fingers(MOST).nand
-    counts = set()
-    for count in range(1, most + 1):
-        total = min(8.0, round(count * 0.535, 3))
-        sizes = wldrv2.Sizes(nand_wn=total, nand_wp=total)
-        folded = wldrv2.fingers(sizes)
-        counts.add(folded.nand)
+        counts.add(count_of(folded))
         assert len(gate_polys(wldrv2.drawing(sizes))) == 2 * (2 * folded.nand + folded.inverter)
-    assert counts == set(range(1, most + 1))
+    assert counts == set(range(1, largest + 1))
 
 
 # drawn sizes
@@ -156,11 +145,3 @@ def test_reach_is_the_farthest_point_from_the_nearest_tie():
         assert wldrv2._reach([(30_000, 270, 30_500, 770), (1_000, 270, 1_500, 770)], order) == \
             pytest.approx(math.hypot(30_500 - 21_280, 620))
 
-
-def test_sizes_past_the_generator_bounds_fail():
-    wldrv2.Sizes(nand_wn=8.0, nand_wp=8.0)
-    with pytest.raises(ValueError, match="above the most"):
-        wldrv2.Sizes(nand_wn=8.005)
-    # the gate pitch is drawn for the least length only
-    with pytest.raises(ValueError, match="above the most"):
-        wldrv2.Sizes(l=0.135)
