@@ -4,10 +4,24 @@ CELLS := sram6t wldrv2
 # a long leaf at other sizes, with a tie column inside its inverter and a step in its well
 LONG := --name wldrv2_long --size nand_wn=3 --size nand_wp=3 --size inv_wn=30 --size inv_wp=60
 SOURCES := $(filter-out rowdec/rules.py,$(wildcard rowdec/*.py)) $(wildcard rowdec/templates/*.j2)
+LIMITS := signoff/rowdec64.limits.toml
+CORNERS := $(shell $(PYTHON) -m rowdec characterise --list --limits $(LIMITS))
+GATES := $(foreach corner,$(CORNERS),$(BUILD)/gates/$(corner).json)
 
-.PHONY: all cells test rules signoff clean
+.PHONY: all cells gates sizing test rules signoff clean
 
-all: cells
+all: cells sizing
+
+# one ngspice process a corner; make -j runs them side by side
+gates: $(GATES)
+
+$(BUILD)/gates/%.json: rowdec/sizing/gates.py rowdec/templates/gates.sp.j2 $(LIMITS)
+	$(PYTHON) -m rowdec characterise --corner $* --limits $(LIMITS) --build $(BUILD)
+
+sizing: $(BUILD)/rowdec64/sizing.json
+
+$(BUILD)/rowdec64/sizing.json: $(GATES) $(wildcard rowdec/sizing/*.py) $(SOURCES)
+	$(PYTHON) -m rowdec size --limits $(LIMITS) --build $(BUILD)
 
 cells: $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds) $(BUILD)/gds/drvtile.gds $(BUILD)/gds/wldrv2_long.gds
 
@@ -19,7 +33,7 @@ $(BUILD)/gds/wldrv2_long.gds: $(SOURCES)
 $(BUILD)/gds/%.gds: $(SOURCES)
 	$(PYTHON) -m rowdec cell $* --build $(BUILD)
 
-test:
+test: $(GATES)
 	$(PYTHON) -m pytest -q
 
 rules: cells

@@ -4,6 +4,8 @@ import sys
 from pathlib import Path
 
 from . import layout, sram6t, tile, wldrv2
+from .sizing import gates, model, report
+from .sizing.model import Decoder
 
 CELLS = {"sram6t": sram6t, "wldrv2": wldrv2}
 TILES = {tile.NAME: tile}
@@ -44,18 +46,73 @@ def build_cell(name, build, pairs=(), called=None):
     return schematic, layout.write_cell(module.drawing(chosen, **named), build)
 
 
+def characterise(args):
+    if args.list:
+        print(" ".join(gates.corners(args.limits)))
+        return
+    for name in args.corner or list(gates.corners(args.limits)):
+        path = gates.characterise(args.limits, name, args.build)
+        print(f"{name}: {path}")
+
+
+def size(args):
+    decoder = model.Decoder(rows=args.rows, cells=args.cells, wl_ohm=tuple(args.wl_ohm), wl_ff=tuple(args.wl_ff),
+                            access_ff=args.access_ff, pd_ohm_um=tuple(args.pd_ohm_um), pd_ff_um=tuple(args.pd_ff_um),
+                            route_um=args.route_um, pin_ff=args.pin_ff, target_ps=args.target_ps, rise_ps=args.rise_ps)
+    found = report.size(decoder, args.limits, args.build, at=args.at)
+    out = args.out or Path(args.build) / f"rowdec{args.rows}" / "sizing.json"
+    print(report.table(found))
+    print(f"sizing: {report.write(found, out)}")
+
+
 def main(argv=None):
-    parser = argparse.ArgumentParser(prog="rowdec", description="two-level static CMOS row decoders for SRAM on IHP SG13G2")
+    parser = argparse.ArgumentParser(prog="rowdec",
+                                     description="two-level static CMOS row decoders for SRAM on IHP SG13G2")
     commands = parser.add_subparsers(dest="command", required=True)
     cell = commands.add_parser("cell", help="write the schematic and layout of a cell or tile")
     cell.add_argument("names", nargs="+", choices=sorted({**CELLS, **TILES}))
     cell.add_argument("--build", default="build")
     cell.add_argument("--size", action="append", default=[], metavar="NAME=UM", help="a size of the one cell named")
     cell.add_argument("--name", help="write the one cell named under this cell name (wldrv2 only)")
+    limits = "signoff/rowdec64.limits.toml"
+    fits = commands.add_parser("characterise", help="fit g, p, tau and output transitions of every gate at a corner")
+    fits.add_argument("--corner", action="append", help="a corner of the limits file (default: every corner)")
+    fits.add_argument("--list", action="store_true", help="print the corners of the limits file and stop")
+    fits.add_argument("--limits", default=limits)
+    fits.add_argument("--build", default="build")
+    sizing = commands.add_parser("size", help="size the decoder by every method and write its sizing report")
+    defaults = Decoder()
+    sizing.add_argument("--rows", type=int, default=defaults.rows)
+    sizing.add_argument("--cells", type=int, default=defaults.cells, help="bit cells on a wordline")
+    sizing.add_argument("--wl-ohm", type=float, nargs=2, default=defaults.wl_ohm, metavar=("TYPICAL", "WORST"),
+                        help="wordline resistance across one cell, ohm")
+    sizing.add_argument("--wl-ff", type=float, nargs=2, default=defaults.wl_ff, metavar=("TYPICAL", "WORST"),
+                        help="wordline wiring capacitance of one cell, fF")
+    sizing.add_argument("--access-ff", type=float, default=defaults.access_ff, help="access-gate load of one cell, fF")
+    sizing.add_argument("--pd-ohm-um", type=float, nargs=2, default=defaults.pd_ohm_um, metavar=("TYPICAL", "WORST"),
+                        help="predecode wire resistance, ohm per um")
+    sizing.add_argument("--pd-ff-um", type=float, nargs=2, default=defaults.pd_ff_um, metavar=("TYPICAL", "WORST"),
+                        help="predecode wire capacitance, fF per um")
+    sizing.add_argument("--route-um", type=float, default=defaults.route_um,
+                        help="predecode wire from the predecoders to row 0, um")
+    sizing.add_argument("--pin-ff", type=float, default=defaults.pin_ff,
+                        help="most input capacitance of an address pin, fF")
+    sizing.add_argument("--target-ps", type=float, default=defaults.target_ps,
+                        help="delay target at the sizing corner, ps")
+    sizing.add_argument("--rise-ps", type=float, default=defaults.rise_ps,
+                        help="most far-end rise at the sizing corner, ps")
+    sizing.add_argument("--at", default="slow", help="the sizing corner")
+    sizing.add_argument("--limits", default=limits)
+    sizing.add_argument("--build", default="build")
+    sizing.add_argument("--out", help="the sizing report (default BUILD/rowdecROWS/sizing.json)")
     args = parser.parse_args(argv)
 
     try:
-        if args.command == "cell":
+        if args.command == "characterise":
+            characterise(args)
+        elif args.command == "size":
+            size(args)
+        elif args.command == "cell":
             if (args.size or args.name) and len(args.names) > 1:
                 raise ValueError("--size and --name apply to one cell at a time")
             for name in args.names:

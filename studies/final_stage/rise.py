@@ -22,6 +22,7 @@ sys.path.insert(0, str(HERE))
 
 import wiring
 from rowdec import sram6t, wldrv2
+from rowdec.sizing.gates import parse as parse_results
 
 BUILD = ROOT / "build" / "studies" / "final_stage"
 PDK_ROOT = Path(os.environ.get("PDK_ROOT", "/opt/pdk"))
@@ -45,27 +46,6 @@ def wire_per_cell():
     frame = sram6t.frame()
     squares = frame["width"] / (frame["wl"][1] - frame["wl"][0])
     return {name: squares * sheet for name, sheet in SHEET.items()}
-
-
-def parse_results(text, names):
-    """{name: value} from the lines `RESULT name value` of ngspice's output, each expected name exactly once."""
-    found = {}
-    for line in text.splitlines():
-        words = line.split()
-        if words[:1] != ["RESULT"]:
-            continue
-        if len(words) != 3 or words[1] in found:
-            raise ValueError(f"garbled or repeated line {line!r}")
-        try:
-            value = float(words[2])
-        except ValueError:
-            raise ValueError(f"no number in {line!r}") from None
-        if not math.isfinite(value):
-            raise ValueError(f"no finite number in {line!r}")
-        found[words[1]] = value
-    if sorted(found) != sorted(names):
-        raise ValueError(f"expected results {', '.join(names)} but found {', '.join(found) or 'none'}")
-    return found
 
 
 def rise_floor(points, limit):

@@ -1,0 +1,304 @@
+import math
+
+from .. import wldrv2
+from .model import (Chain, Design, Stage, area, evaluate, predecoder_logic, rise_floor, word_rise, word_sizes,
+                    word_stages)
+
+MOST_STAGES = 10
+GRID_UM = 0.05
+NAND_UM = wldrv2.Sizes.BOUNDS["nand_wn"]
+INVERTER_UM = wldrv2.Sizes.BOUNDS["inv_wn"]
+GOLDEN = (math.sqrt(5) - 1) / 2
+
+
+class SizingError(ValueError):
+    pass
+
+
+def golden(function, low, high, steps=120):
+    """(argument, value) of the least value of a convex function on [low, high]."""
+    a, b = low, high
+    c, d = b - GOLDEN * (b - a), a + GOLDEN * (b - a)
+    fc, fd = function(c), function(d)
+    for _ in range(steps):
+        if fc <= fd:
+            b, d, fd = d, c, fc
+            c = b - GOLDEN * (b - a)
+            fc = function(c)
+        else:
+            a, c, fc = c, d, fd
+            d = a + GOLDEN * (b - a)
+            fd = function(d)
+    ends = [(low, function(low)), (high, function(high)), (c, fc), (d, fd)]
+    return min(ends, key=lambda pair: pair[1])
+
+
+class Problem:
+    """One decoder and the gate tables of every corner, sized at one corner (the slow one)."""
+
+    def __init__(self, decoder, tables, at="slow"):
+        if at not in tables:
+            raise SizingError(f"no gate table of the sizing corner {at}")
+        self.decoder, self.tables, self.at = decoder, tables, at
+        self.table = table = tables[at]
+        self.wire = decoder.wire(table.wiring)
+        self.load = self.wire["wl_ff"] + self.wire["access_ff"]
+        self.logic = {name: predecoder_logic(bits, decoder.rows) for name, bits in decoder.predecoders()}
+        self.pin_scale = decoder.pin_ff / max(t.cin("address", "true") for t in tables.values())
+        self.cin = self.pin_scale * table.cin("address", "true")
+        self.floor = rise_floor(table, self.wire, decoder.rise_ps)
+        self.hmax = self.load / (self.floor * table.cin("inverter", "a"))
+        if self.hmax <= 1:
+            raise SizingError(f"no final inverter holds the far-end rise to {decoder.rise_ps:g} ps at {at}: "
+                              f"it would need a fan-out of {self.hmax:.2f} into the row")
+        self.word_pin = table.worst("nand2", ["a1", "a2"])
+
+    # averaged logical-effort terms at the sizing corner
+
+    def _gp(self, stage):
+        pin = Chain.pin(stage, self.table)
+        return self.table.g(stage.gate, pin), self.table.p(stage.gate, pin)
+
+    def _unit(self, stage):
+        return self.table.cin(stage.gate, Chain.pin(stage, self.table))
+
+    def predecode_delay(self, name, stages_count, x):
+        """Delay of one predecoder chain and its wire, in tau, with equal stage efforts (stages may be real)."""
+        stages, drivers = self.logic[name]
+        effort, parasitic, branching = 1.0, 0.0, 1.0
+        for stage in stages:
+            g, p = self._gp(stage)
+            effort, parasitic, branching = effort * g, parasitic + p, branching * stage.branch
+        p_inv = self.table.p("inverter", "a")
+        total = effort * branching * (self.wire["pd_ff"] + drivers * x) / self.cin
+        wire = self.wire["pd_ohm"] * (self.wire["pd_ff"] / 2 + drivers * x) * 1e-3 / self.table.tau
+        return stages_count * total ** (1 / stages_count) + parasitic + (stages_count - len(stages)) * p_inv + wire
+
+    def word_delay(self, stages_count, x):
+        """Delay of the word-driver chain and the wordline, in tau, the final fan-out held by the rise limit."""
+        g, p = self.table.g("nand2", self.word_pin), self.table.p("nand2", self.word_pin)
+        p_inv = self.table.p("inverter", "a")
+        effort = g * self.load / x
+        wire = self.wire["wl_ohm"] * self.load / 2 * 1e-3 / self.table.tau
+        parasitic = p + (stages_count - 1) * p_inv
+        if effort ** (1 / stages_count) <= self.hmax:
+            return stages_count * effort ** (1 / stages_count) + parasitic + wire
+        ahead = g * self.load / self.hmax / x
+        return (stages_count - 1) * ahead ** (1 / (stages_count - 1)) + self.hmax + parasitic + wire
+
+    # sized chains
+
+    def size(self, stages, first, load, hmax=None):
+        """Input capacitances of a chain for speed: equal stage efforts, the last fan-out held to hmax."""
+        efforts = [self._gp(stage)[0] * stage.branch for stage in stages]
+        efforts[-1] = self._gp(stages[-1])[0]
+        total = math.prod(efforts) * load / first
+        count = len(stages)
+        last = None
+        if hmax is not None and total ** (1 / count) > hmax * self._gp(stages[-1])[0]:
+            last = load / hmax
+            count -= 1
+            total = math.prod(efforts[:-1]) * last / first
+        caps = [first]
+        if count:
+            effort = total ** (1 / count)
+            for index in range(1, count):
+                caps.append(caps[-1] * effort / efforts[index - 1])
+        if last is not None:
+            caps.append(last)
+        return caps
+
+    def scales(self, stages, caps):
+        return [cap / self._unit(stage) for stage, cap in zip(stages, caps)]
+
+    def predecoder_counts(self, name):
+        """Stage counts that give an active-high predecode line: the logic and an odd number of inverters."""
+        logic = len(self.logic[name][0])
+        return [count for count in range(logic + 1, MOST_STAGES + 1, 2)]
+
+    def predecoder(self, name, count, x):
+        stages, drivers = self.logic[name]
+        lines = 2 ** dict(self.decoder.predecoders())[name]
+        stages = stages + [Stage("inverter", ("a",), count=lines)] * (count - len(stages))
+        caps = self.size(stages, self.cin, self.wire["pd_ff"] + drivers * x)
+        return Chain(stages, self.scales(stages, caps))
+
+    def word(self, count, nand_um, inverter_um=None):
+        """The word-driver chain from a NAND2 width (Wn = Wp), snapped to what wldrv2 draws. Without an inverter
+        width the chain is sized for speed under the rise limit, its last inverter snapped up, and widened in
+        grid steps while a slow NAND2 edge still keeps the far-end rise past the limit."""
+        stages = word_stages(count, self.decoder.rows)
+        table = self.table
+        nand_scale = nand_um / (2 * table.unit)
+        x = nand_scale * self._unit(stages[0])
+        if inverter_um is None:
+            caps = self.size(stages, x, self.load, hmax=self.hmax)
+            scales = self.scales(stages, caps)
+        else:
+            scales = [nand_scale, inverter_um / table.unit]
+        chain = Chain(stages, scales)
+        previous = math.inf
+        while True:
+            sizes = word_sizes(Design("", {}, Chain(stages[:1] + stages[-1:], [scales[0], scales[-1]])), table)
+            drawn = wldrv2.drawn(sizes)
+            scales[0] = (drawn["nand_wn"] + drawn["nand_wp"]) / (4 * table.unit)
+            scales[-1] = (drawn["inv_wn"] + drawn["inv_wp"]) / (3 * table.unit)
+            if inverter_um is not None:
+                return chain
+            rise = word_rise(chain, self.decoder, table)
+            if rise <= self.decoder.rise_ps:
+                return chain
+            if rise >= previous:
+                raise SizingError(f"no final inverter holds the far-end rise behind a NAND2 of {nand_um:g} um")
+            previous = rise
+            scales[-1] = (drawn["inv_wn"] + GRID_UM) / table.unit
+
+    def design(self, method, counts, word_count, nand_um, inverter_um=None):
+        word = self.word(word_count, nand_um, inverter_um)
+        x = word.caps(self.table)[0]
+        predecoders = {name: self.predecoder(name, counts[name], x) for name in self.logic}
+        return Design(method, predecoders, word)
+
+    def fastest(self, method, word_count, nand_um, inverter_um=None):
+        """The design with this word driver whose predecoders each take their fastest stage count."""
+        word = self.word(word_count, nand_um, inverter_um)
+        x = word.caps(self.table)[0]
+        counts = {name: min(self.predecoder_counts(name), key=lambda n: self.predecode_delay(name, n, x))
+                  for name in self.logic}
+        return self.design(method, counts, word_count, nand_um, inverter_um)
+
+    def check(self, design):
+        return evaluate(design, self.decoder, self.table)
+
+    def accepts(self, design):
+        """True if the sizing meets the delay target and the rise limit at the sizing corner."""
+        found = self.check(design)
+        return found["path_ps"] <= self.decoder.target_ps and found["rise_ps"] <= self.decoder.rise_ps
+
+
+def nand_widths():
+    low, high = NAND_UM
+    steps = round((high - low) / GRID_UM)
+    return [round(low + step * GRID_UM, 3) for step in range(steps + 1)]
+
+
+def lower_bound(problem):
+    """LB: real stage counts and a real word-driver input, the last fan-out held by the rise limit."""
+    table = problem.table
+    lows = {name: len(problem.logic[name][0]) for name in problem.logic}
+
+    def delay(log_x):
+        x = math.exp(log_x)
+        pre = max(golden(lambda n: problem.predecode_delay(name, n, x), lows[name], MOST_STAGES)[1]
+                  for name in problem.logic)
+        return pre + golden(lambda n: problem.word_delay(n, x), 2, MOST_STAGES)[1]
+
+    log_x, value = golden(delay, math.log(1e-3), math.log(1e6), steps=160)
+    x = math.exp(log_x)
+    counts = {name: golden(lambda n: problem.predecode_delay(name, n, x), lows[name], MOST_STAGES)[0]
+              for name in problem.logic}
+    word_count = golden(lambda n: problem.word_delay(n, x), 2, MOST_STAGES)[0]
+    return {"method": "LB", "n1": counts, "n2": word_count, "x_ff": x, "average_ps": value * table.tau,
+            "nand_um": x / problem._unit(Stage("nand2", ("a1", "a2"))) * 2 * table.unit}
+
+
+def fastest_of(problem, method, widths):
+    """The least delay D over every even word-driver stage count and the NAND2 widths given; the first of
+    equals."""
+    best = None
+    for word_count in range(2, MOST_STAGES + 1, 2):
+        for nand_um in widths:
+            try:
+                design = problem.fastest(method, word_count, nand_um)
+            except ValueError:
+                continue
+            found = problem.check(design)
+            if best is None or found["average_ps"] < best[1]["average_ps"]:
+                best = (design, found)
+    if best is None:
+        raise SizingError(f"no drawable word driver for {method}")
+    return best[0]
+
+
+def optimum(problem):
+    """OPT: every integer stage count, the word-driver input over every drawable NAND2 width."""
+    return fastest_of(problem, "OPT", nand_widths())
+
+
+def nearest_width(um):
+    low, high = NAND_UM
+    return min(max(round(um / 0.005) * 0.005, low), high)
+
+
+def heuristic_one(problem, bound):
+    """H1: the word-driver input of LB, both chains then sized as buffer chains for their own loads."""
+    return fastest_of(problem, "H1", [round(nearest_width(bound["nand_um"]), 3)])
+
+
+def heuristic_two(problem, bound):
+    """H2: n2 of LB rounded to an even count, the word-driver input from a fan-out of four (the last held by the
+    rise limit), and the predecoders sized for that load."""
+    word_count = max(2, 2 * round(bound["n2"] / 2))
+    last = min(4.0, problem.hmax)
+    g = problem.table.g("nand2", problem.word_pin)
+    x = g * problem.load / last / 4 ** (word_count - 1)
+    nand_um = round(nearest_width(x / problem._unit(Stage("nand2", ("a1", "a2"))) * 2 * problem.table.unit), 3)
+    return problem.fastest("H2", word_count, nand_um)
+
+
+def trade(problem, start):
+    """The trade curve: the word-driver input of a sizing reduced in grid steps, both chains re-sized for speed."""
+    word_count = start.n2
+    top = (start.word.scales[0] * 4 * problem.table.unit) / 2
+    points = []
+    for nand_um in reversed([width for width in nand_widths() if width <= top + 1e-9]):
+        try:
+            points.append(problem.fastest("trade", word_count, nand_um))
+        except ValueError:
+            break
+    return points
+
+
+def smallest(problem):
+    """The area method: the least area that meets the delay target and the rise limit at the sizing corner, over
+    every drawable NAND2 width and every final inverter on the grid; of equal areas the larger final inverter.
+    The rise floor moves with the NAND2's edge, so the inverters are scanned from the least drawable up."""
+    decoder, table = problem.decoder, problem.table
+    low, high = INVERTER_UM
+    best = None
+    for nand_um in nand_widths():
+        inverter_um = low
+        previous = math.inf
+        while inverter_um <= high:
+            try:
+                design = problem.fastest("area", 2, nand_um, inverter_um)
+            except ValueError:
+                break
+            size = area(design, decoder, table)["total_um2"]
+            if size is None:
+                break
+            if best is not None and size > best[0] + 1e-9:
+                break
+            found = problem.check(design)
+            if problem.accepts(design):
+                best = prefer((size, design.word.scales[-1], design), best)
+            elif found["path_ps"] > max(previous, decoder.target_ps):
+                # past the fastest final inverter for this input and still late, a larger one is only slower
+                break
+            previous = found["path_ps"]
+            inverter_um = round(inverter_um + GRID_UM, 3)
+    if best is None:
+        raise SizingError(f"no drawable sizing meets {decoder.target_ps:g} ps at {problem.at}")
+    return best[2]
+
+
+def prefer(candidate, best):
+    """The better of two (area, final inverter scale, design) entries: the smaller area, and of equal areas the
+    larger final inverter, which keeps more rise margin."""
+    if best is None:
+        return candidate
+    if candidate[0] < best[0] - 1e-9:
+        return candidate
+    if abs(candidate[0] - best[0]) <= 1e-9 and candidate[1] > best[1]:
+        return candidate
+    return best

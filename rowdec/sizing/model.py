@@ -1,0 +1,400 @@
+import json
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+from .. import render, sram6t, wldrv2
+from .gates import EDGES, PINS, SLOPE_GATES, GatesError
+
+# the kit's wiring corners as the decoder's wire figures name them; best case is taken at typical
+WIRINGS = {"typical": "typical", "wcs": "worst", "bcs": "typical"}
+WORD_PINS = ("a1", "a2")
+ROUTE_UM = 20.0
+FO4 = 4
+
+
+class Table:
+    """One corner's gate fits, as `rowdec characterise` wrote them."""
+
+    def __init__(self, data, source="gate table"):
+        self.source = source
+        try:
+            corner = data["corner"]
+            self.name = str(corner["name"])
+            self.vdd = _number(corner["vdd"], "vdd", positive=True)
+            self.wiring = WIRINGS[corner["res"]]
+            if WIRINGS[corner["cap"]] != self.wiring:
+                raise GatesError(f"res {corner['res']} and cap {corner['cap']} name different wirings")
+            self.tau = _number(data["tau_ps"], "tau_ps", positive=True)
+            self.unit = _number(data["unit_um"], "unit_um", positive=True)
+            self.gates = {}
+            for gate, pins in PINS.items():
+                for pin in pins:
+                    entry = data["gates"][gate][pin]
+                    checked = {"cin_ff": _number(entry["cin_ff"], "cin_ff", positive=True),
+                               "g": _number(entry["g"], "g", positive=True), "p": _number(entry["p"], "p")}
+                    for edge in EDGES:
+                        fits = entry[edge]
+                        checked[edge] = {
+                            "slope": _number(fits["slope_ps"], "slope_ps", positive=True),
+                            "intercept": _number(fits["intercept_ps"], "intercept_ps"),
+                            "t_slope": _number(fits["transition"]["slope_ps"], "transition slope_ps", positive=True),
+                            "t_intercept": _number(fits["transition"]["intercept_ps"], "transition intercept_ps")}
+                    if gate in SLOPE_GATES:
+                        checked["input_slope"] = {
+                            edge: {kind: {key: _number(entry["input_slope"][edge][kind][key], f"input_slope {key}")
+                                          for key in ("intercept_ps", "fanout_ps", "input")}
+                                   for kind in ("transition", "delay")} for edge in EDGES}
+                    self.gates[gate, pin] = checked
+        except GatesError as error:
+            raise GatesError(f"{source}: {error}") from None
+        except (KeyError, TypeError) as error:
+            raise GatesError(f"{source}: missing or malformed entry {error}") from None
+
+    @classmethod
+    def read(cls, path, corner=None):
+        path = Path(path)
+        try:
+            data = json.loads(path.read_text())
+        except FileNotFoundError:
+            raise GatesError(f"no gate table {path}: run `rowdec characterise --corner {path.stem}`") from None
+        except (json.JSONDecodeError, UnicodeDecodeError) as error:
+            raise GatesError(f"{path} is not a gate table: {error}") from None
+        if not isinstance(data, dict):
+            raise GatesError(f"{path} is not a gate table")
+        table = cls(data, source=str(path))
+        if corner is not None and table.name != corner:
+            raise GatesError(f"{path} holds corner {table.name}, not {corner}")
+        return table
+
+    def g(self, gate, pin):
+        return self.gates[gate, pin]["g"]
+
+    def p(self, gate, pin):
+        return self.gates[gate, pin]["p"]
+
+    def cin(self, gate, pin):
+        """Input capacitance of the unit gate on this pin, fF."""
+        return self.gates[gate, pin]["cin_ff"]
+
+    def delay(self, gate, pin, edge, fanout):
+        fits = self.gates[gate, pin][edge]
+        return fits["slope"] * fanout + fits["intercept"]
+
+    def transition(self, gate, pin, edge, fanout):
+        fits = self.gates[gate, pin][edge]
+        return fits["t_slope"] * fanout + fits["t_intercept"]
+
+    def stage(self, gate, pin, edge, fanout, excess=0.0):
+        """(delay, output transition) of a stage whose input edge is `excess` ps slower than that of a copy of
+        itself at the same fan-out; only the inverters carry the correction."""
+        delay, transition = self.delay(gate, pin, edge, fanout), self.transition(gate, pin, edge, fanout)
+        if excess and "input_slope" in self.gates[gate, pin]:
+            slope = self.gates[gate, pin]["input_slope"][edge]
+            delay += slope["delay"]["input"] * excess
+            transition += slope["transition"]["input"] * excess
+        return delay, transition
+
+    def worst(self, gate, pins):
+        """The slowest of the pins at a fan-out of four, edges averaged; the first listed of equals."""
+        return max(pins, key=lambda pin: (FO4 * self.g(gate, pin) + self.p(gate, pin), -pins.index(pin)))
+
+
+def _number(value, name, positive=False):
+    if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value):
+        raise GatesError(f"{name} is not a finite number: {value!r}")
+    if positive and value <= 0:
+        raise GatesError(f"{name} must be positive, not {value!r}")
+    return float(value)
+
+
+def tables(build, names):
+    return {name: Table.read(Path(build) / "gates" / f"{name}.json", corner=name) for name in names}
+
+
+@dataclass(frozen=True)
+class Decoder:
+    """What the decoder drives: rows, cells a row, and the wire figures of each wiring (typical, worst)."""
+
+    rows: int = 64
+    cells: int = 64
+    pitch_um: float = sram6t.frame()["height"] / 1000
+    wl_ohm: tuple = (1.99, 2.45)
+    wl_ff: tuple = (1.278, 1.409)
+    # access gates of one cell on the extracted netlist's basis and on the heavier one (pre_layout=1)
+    access_ff: tuple = (0.410, 0.529)
+    pd_ohm_um: tuple = (0.440, 0.515)
+    pd_ff_um: tuple = (0.496, 0.550)
+    route_um: float = ROUTE_UM
+    pin_ff: float = 35.0
+    target_ps: float = 600.0
+    rise_ps: float = 176.0
+
+    def __post_init__(self):
+        if not (isinstance(self.rows, int) and self.rows >= 8 and self.rows & (self.rows - 1) == 0):
+            raise ValueError(f"rows must be a power of two of 8 or more, not {self.rows}")
+        if not (isinstance(self.cells, int) and self.cells >= 1):
+            raise ValueError(f"cells must be a whole number of 1 or more, not {self.cells}")
+        for name in ("wl_ohm", "wl_ff", "pd_ohm_um", "pd_ff_um", "access_ff"):
+            pair = getattr(self, name)
+            if len(pair) != 2 or not all(math.isfinite(v) and v >= 0 for v in pair):
+                raise ValueError(f"{name} must be two figures of 0 or more, not {pair}")
+        for name in ("pitch_um", "pin_ff", "target_ps", "rise_ps"):
+            value = getattr(self, name)
+            if not (math.isfinite(value) and value > 0):
+                raise ValueError(f"{name} must be positive, not {value}")
+        if not (math.isfinite(self.route_um) and self.route_um >= 0):
+            raise ValueError(f"route_um must be 0 or more, not {self.route_um}")
+
+    @property
+    def bits(self):
+        return self.rows.bit_length() - 1
+
+    def wire(self, wiring):
+        """Totals of one wiring: wordline R (ohm) and C (fF), predecode R and C of one line, and the access gates
+        of a row on both device bases."""
+        index = 0 if wiring == "typical" else 1
+        length = self.rows * self.pitch_um + self.route_um
+        return {"wl_ohm": self.wl_ohm[index] * self.cells, "wl_ff": self.wl_ff[index] * self.cells,
+                "access_ff": self.access_ff[0] * self.cells, "access_heavy_ff": self.access_ff[1] * self.cells,
+                "pd_ohm": self.pd_ohm_um[index] * length, "pd_ff": self.pd_ff_um[index] * length}
+
+    def predecoders(self):
+        """(name, address bits) of the two predecoders, the larger first."""
+        return [("A", (self.bits + 1) // 2), ("B", self.bits // 2)]
+
+
+@dataclass(frozen=True)
+class Stage:
+    gate: str
+    pins: tuple
+    branch: float = 1.0
+    # gates of this stage in the decoder, for the area and energy
+    count: int = 1
+
+
+def predecoder_logic(bits, rows):
+    """The logic stages of a predecoder of `bits` address bits and EN, and the word drivers on each line.
+
+    Up to three bits the gate is one NAND with EN on the input nearest ground. A wider predecoder ANDs two
+    groups of inputs, each a NAND and an inverter, in a NAND2; the path through the group with EN is taken,
+    and the other group's gates are drawn at the same sizes."""
+    inputs = bits + 1
+    lines = 2 ** bits
+    if inputs <= 4:
+        gate = f"nand{inputs}" if inputs > 1 else "inverter"
+        return [Stage("address", PINS["address"], branch=2 ** (bits - 1), count=bits),
+                Stage(gate, PINS[gate][1:], count=lines)], rows // lines
+    first = (inputs + 1) // 2
+    second = inputs - first
+    first_bits = first - 1
+    return [Stage("address", PINS["address"], branch=2 ** (first_bits - 1), count=bits),
+            Stage(f"nand{first}", PINS[f"nand{first}"][1:], count=2 ** first_bits + 2 ** second),
+            Stage("inverter", ("a",), branch=2 ** second, count=2 ** first_bits + 2 ** second),
+            Stage("nand2", WORD_PINS, count=lines)], rows // lines
+
+
+@dataclass
+class Chain:
+    """Stages and their scales (multiples of the unit gate)."""
+
+    stages: list
+    scales: list
+
+    def caps(self, table):
+        return [scale * table.cin(stage.gate, self.pin(stage, table)) for stage, scale in zip(self.stages, self.scales)]
+
+    @staticmethod
+    def pin(stage, table):
+        return table.worst(stage.gate, list(stage.pins))
+
+
+@dataclass
+class Design:
+    """A sizing: the chain of each predecoder and the word-driver chain."""
+
+    method: str
+    predecoders: dict
+    word: Chain
+    drawn: dict = field(default_factory=dict)
+
+    @property
+    def n1(self):
+        return {name: len(chain.stages) for name, chain in self.predecoders.items()}
+
+    @property
+    def n2(self):
+        return len(self.word.stages)
+
+
+def word_stages(n2, rows):
+    return [Stage("nand2", WORD_PINS, count=rows)] + [Stage("inverter", ("a",), count=rows)] * (n2 - 1)
+
+
+def far_rise(table, wire, last_scale, basis="inverter_heavy", excess=0.0):
+    """Far-end 10 to 90 % rise of the wordline: the final inverter's rising transition into the whole row, and
+    the wire's own Elmore delay counted as a single pole of 2.2 RC. The heavier basis takes the inverter and
+    the access gates at pre_layout=1. `excess` is how much slower the inverter's input falls than in a chain
+    of its own copies."""
+    load = wire["wl_ff"] + wire["access_heavy_ff" if basis == "inverter_heavy" else "access_ff"]
+    _, near = table.stage(basis, "a", "rise", load / (last_scale * table.cin(basis, "a")), excess)
+    return near + 2.2 * wire["wl_ohm"] * load / 2 * 1e-3
+
+
+def rise_floor(table, wire, limit):
+    """The least scale of the final inverter whose far-end rise on the heavier basis meets the limit."""
+    load = wire["wl_ff"] + wire["access_heavy_ff"]
+    fits = table.gates["inverter_heavy", "a"]["rise"]
+    fanout = (limit - 2.2 * wire["wl_ohm"] * load / 2 * 1e-3 - fits["t_intercept"]) / fits["t_slope"]
+    if fanout <= 0:
+        return math.inf
+    return load / fanout / table.cin("inverter_heavy", "a")
+
+
+def _chain(stages, caps, load, table):
+    """Averaged and edge-followed delay of a sized chain, the capacitance of each output node, the fan-outs,
+    and how much slower than self-loaded the last stage's input edge is."""
+    total_avg = total_path = 0.0
+    nodes, outs = [], []
+    before = None
+    excess = 0.0
+    for index, (stage, cap) in enumerate(zip(stages, caps)):
+        following = caps[index + 1] * stage.branch if index + 1 < len(caps) else load
+        fanout = following / cap
+        pin = Chain.pin(stage, table)
+        total_avg += (table.g(stage.gate, pin) * fanout + table.p(stage.gate, pin)) * table.tau
+        edge = "rise" if (len(stages) - 1 - index) % 2 == 0 else "fall"
+        other = "fall" if edge == "rise" else "rise"
+        pins = stage.pins if stage.gate == "address" else (pin,)
+        if before is not None:
+            excess = before - table.transition(stage.gate, pin, other, fanout)
+        delay, before = max(table.stage(stage.gate, p, edge, fanout, excess) for p in pins)
+        total_path += delay
+        parasitic = table.p(stage.gate, pin) / table.g(stage.gate, pin) * cap
+        nodes.append(following + parasitic)
+        outs.append(fanout)
+    return total_avg, total_path, nodes, outs, excess
+
+
+def evaluate(design, decoder, table):
+    """Delay, rise and energy of a sizing at one corner.
+
+    `average` is the plan's delay D in ps, edges averaged; `path` follows the edges of the selected wordline
+    rising, the slower address copy and NAND input taken at each stage."""
+    wire = decoder.wire(table.wiring)
+    word_caps = design.word.caps(table)
+    x = word_caps[0]
+    average, path, energy_ff, fanouts = {}, {}, 0.0, {}
+    pin_word = Chain.pin(design.word.stages[0], table)
+
+    worst_pre = None
+    for name, bits in decoder.predecoders():
+        stages, drivers = predecoder_logic(bits, decoder.rows)
+        pre = design.predecoders[name]
+        caps = pre.caps(table)
+        line = wire["pd_ff"] + drivers * x
+        wire_delay = wire["pd_ohm"] * (wire["pd_ff"] / 2 + drivers * x) * 1e-3
+        avg, edge_path, nodes, outs, _ = _chain(pre.stages, caps, line, table)
+        average[name], path[name] = avg + wire_delay, edge_path + wire_delay
+        fanouts[name] = outs
+
+        # one address-stage output rises for each bit that changes, half of them on average, and every other node
+        # of the predecoder chain rises once in an access (in the new line's chain or in the old one's)
+        energy_ff += bits / 2 * nodes[0] + sum(nodes[1:])
+        if worst_pre is None or path[name] > path[worst_pre]:
+            worst_pre = name
+
+    row = wire["wl_ff"] + wire["access_ff"]
+    avg, edge_path, nodes, outs, excess = _chain(design.word.stages, word_caps, row, table)
+    wl_delay = wire["wl_ohm"] * row / 2 * 1e-3
+    fanouts["word"] = outs
+    energy_ff += sum(nodes)
+    return {"average_ps": max(average.values()) + avg + wl_delay, "path_ps": path[worst_pre] + edge_path + wl_delay,
+            "rise_ps": word_rise(design.word, decoder, table),
+            "rise_extracted_ps": far_rise(table, wire, design.word.scales[-1], basis="inverter", excess=excess),
+            "energy_pj": energy(energy_ff, table.vdd),
+            "fanouts": fanouts, "word_pin": pin_word, "predecoder_ps": path}
+
+
+def heavy_excess(word, table, load):
+    """How much slower the final inverter's input falls than in a chain of its own copies, on the heavier basis:
+    the stage ahead of it and the inverter at pre_layout=1 where the tables hold them."""
+    ahead, last = word.stages[-2], word.stages[-1]
+    name = f"{ahead.gate}_heavy" if (f"{ahead.gate}_heavy", "a1" if ahead.gate == "nand2" else "a") in table.gates \
+        else ahead.gate
+    pin = Chain.pin(Stage(name, tuple(p for p in ahead.pins)), table)
+    last_cap = word.scales[-1] * table.cin("inverter_heavy", "a")
+    fanout = last_cap / (word.scales[-2] * table.cin(name, pin))
+    return table.transition(name, pin, "fall", fanout) - table.transition("inverter_heavy", "a", "fall",
+                                                                            load / last_cap)
+
+
+def word_rise(word, decoder, table):
+    """Far-end rise of a word-driver chain on the heavier basis."""
+    wire = decoder.wire(table.wiring)
+    load = wire["wl_ff"] + wire["access_heavy_ff"]
+    return far_rise(table, wire, word.scales[-1], excess=heavy_excess(word, table, load))
+
+
+def energy(rising_ff, vdd):
+    """Energy drawn from VDD in pJ by the capacitance that rises in one access; a falling node draws nothing."""
+    return rising_ff * vdd ** 2 * 1e-3
+
+
+def word_sizes(design, table):
+    """The wldrv2 sizes that a two-stage word driver asks for, on the 5 nm grid and rounded up."""
+    nand, inverter = design.word.scales
+    unit = table.unit
+
+    def grid(um):
+        return math.ceil(round(um * 1000, 6) / 5) * 5 / 1000
+
+    nand_w = grid(2 * unit * nand)
+    return wldrv2.Sizes(nand_wn=nand_w, nand_wp=nand_w, inv_wn=grid(unit * inverter), inv_wp=grid(2 * unit * inverter))
+
+
+def drawable(design, table):
+    """True if wldrv2 draws the word driver: two stages within its bounds."""
+    if design.n2 != 2:
+        return False
+    try:
+        word_sizes(design, table)
+    except ValueError:
+        return False
+    return True
+
+
+def density():
+    """Area of the default leaf per um of device width, um: the stated estimate for the predecoders."""
+    sizes = wldrv2.Sizes()
+    f = wldrv2.frame(sizes)
+    drawn = wldrv2.drawn(sizes)
+    widths = 2 * (2 * drawn["nand_wn"] + 2 * drawn["nand_wp"] + drawn["inv_wn"] + drawn["inv_wp"])
+    return f["width"] / 1000 * 2 * f["pitch"] / 1000 / widths
+
+
+def gate_width(gate, scale, unit):
+    """Total device width of one gate at a scale, um."""
+    if gate == "inverter":
+        return 3 * unit * scale
+    if gate == "address":
+        return 9 * unit * scale
+    inputs = int(gate[4:])
+    return inputs * (inputs + 2) * unit * scale
+
+
+def area(design, decoder, table):
+    """Area in um2: the word-driver column from the wldrv2 generator's frame, and the predecoders and address
+    stages at the default leaf's area per um of device width (an estimate until their generator exists)."""
+    predecoders = 0.0
+    for chain in design.predecoders.values():
+        for stage, scale in zip(chain.stages, chain.scales):
+            predecoders += stage.count * gate_width(stage.gate, scale, table.unit)
+    predecoders *= density()
+    if not drawable(design, table):
+        return {"word_um2": None, "predecoders_um2": predecoders, "total_um2": None}
+    sizes = word_sizes(design, table)
+    f = wldrv2.frame(sizes)
+    word = decoder.rows // 2 * f["width"] / 1000 * 2 * f["pitch"] / 1000
+    return {"word_um2": word, "predecoders_um2": predecoders, "total_um2": word + predecoders,
+            "leaf_width_um": f["width"] / 1000, "set_by": f["set_by"], "wldrv2": wldrv2.drawn(sizes)}

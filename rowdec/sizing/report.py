@@ -1,0 +1,125 @@
+import json
+import math
+import time
+from dataclasses import asdict
+from pathlib import Path
+
+from .gates import corners
+from .methods import Problem, heuristic_one, heuristic_two, lower_bound, optimum, smallest, trade, SizingError
+from .model import Chain, area, drawable, evaluate, tables, word_sizes
+from .. import wldrv2
+
+METHODS = ("OPT", "H1", "H2", "area")
+
+
+def widths(stage, scale, unit):
+    """(Wn, Wp) of one device of the gate in um; the address stage's inverters and transmission gate alike."""
+    if stage.gate in ("inverter", "address"):
+        return unit * scale, 2 * unit * scale
+    return int(stage.gate[4:]) * unit * scale, 2 * unit * scale
+
+
+def describe(design, problem, tables_by_corner):
+    table, decoder = problem.table, problem.decoder
+
+    def chain(found):
+        caps = found.caps(table)
+        rows = []
+        for stage, scale, cap in zip(found.stages, found.scales, caps):
+            wn, wp = widths(stage, scale, table.unit)
+            rows.append({"gate": stage.gate, "pin": Chain.pin(stage, table), "scale": scale, "wn_um": wn,
+                         "wp_um": wp, "cin_ff": cap, "branch": stage.branch})
+        return rows
+
+    at = {name: evaluate(design, decoder, found) for name, found in tables_by_corner.items()}
+    sized = at[problem.at]
+    entry = {"method": design.method, "n1": design.n1, "n2": design.n2,
+             "predecoders": {name: chain(found) for name, found in design.predecoders.items()},
+             "word": chain(design.word), "fanouts": sized["fanouts"],
+             "wldrv2": wldrv2.drawn(word_sizes(design, table)) if drawable(design, table) else None,
+             "corners": {name: {"path_ps": found["path_ps"], "average_ps": found["average_ps"],
+                                "rise_ps": found["rise_ps"], "energy_pj": found["energy_pj"]}
+                         for name, found in at.items()},
+             "area": area(design, decoder, table)}
+    return entry
+
+
+def size(decoder, limits, build, at="slow"):
+    """Every method's sizing of the decoder, as the report holds it. Raises SizingError on an impossible target."""
+    started = time.monotonic()
+    names = list(corners(limits))
+    found = tables(build, names)
+    problem = Problem(decoder, found, at)
+    bound = lower_bound(problem)
+    designs = {"OPT": optimum(problem)}
+    designs["H1"] = heuristic_one(problem, bound)
+    designs["H2"] = heuristic_two(problem, bound)
+    designs["area"] = smallest(problem)
+    curve = trade(problem, designs["OPT"])
+    methods = {name: describe(design, problem, found) for name, design in designs.items()}
+
+    fastest = methods["OPT"]
+    if fastest["corners"][at]["path_ps"] > decoder.target_ps:
+        raise SizingError(f"OPT is {fastest['corners'][at]['path_ps']:.0f} ps at {at}, past the target of "
+                          f"{decoder.target_ps:g} ps")
+    chosen = methods["area"]
+    saving = None
+    if fastest["area"]["total_um2"] is not None:
+        saving = (fastest["area"]["total_um2"] - chosen["area"]["total_um2"]) / fastest["area"]["total_um2"] * 100
+    typical = "typical" if "typical" in found else at
+    points = []
+    for design in curve:
+        sized = evaluate(design, decoder, found[at])
+        points.append({"nand_um": design.word.scales[0] * 4 * problem.table.unit / 2, "n1": design.n1,
+                       "n2": design.n2, "path_ps": sized["path_ps"], "average_ps": sized["average_ps"],
+                       "rise_ps": sized["rise_ps"],
+                       "energy_pj": evaluate(design, decoder, found[typical])["energy_pj"],
+                       "area_um2": area(design, decoder, problem.table)["total_um2"]})
+    return {"decoder": asdict(decoder), "sized_at": at, "corners": names,
+            "gates": {name: str(Path(build) / "gates" / f"{name}.json") for name in names},
+            "tau_ps": {name: table.tau for name, table in found.items()},
+            "pin_scale": problem.pin_scale, "rise_fanout": problem.hmax,
+            "LB": bound, "methods": methods, "trade": points, "chosen": "area", "area_saving_pct": saving,
+            "seconds": time.monotonic() - started}
+
+
+def table(report):
+    """The method table in the manner of Table I of the paper, as plain text."""
+    names = report["corners"]
+    at = report["sized_at"]
+    typical = "typical" if "typical" in names else at
+    head = (f"{'method':7s} {'n1':>9s} {'n2':>5s}  {'fan-outs, predecoder A | word driver':38s}"
+            + "".join(f" {name:>9s}" for name in names) + f" {'rise':>6s} {'energy':>7s} {'area':>7s}")
+    unit = (f"{'':7s} {'':>9s} {'':>5s}  {'':38s}" + "".join(f" {'ps':>9s}" for _ in names)
+            + f" {'ps':>6s} {'pJ':>7s} {'um2':>7s}")
+    lines = [head, unit]
+    bound = report["LB"]
+    counts = "/".join(f"{value:.2f}" for value in bound["n1"].values())
+    lines.append(f"{'LB':7s} {counts:>9s} {bound['n2']:5.2f}  {'x = %.2f fF' % bound['x_ff']:38s}"
+                 + "".join(f" {bound['average_ps']:9.0f}" if name == at else f" {'':>9s}" for name in names))
+    for method in METHODS:
+        entry = report["methods"][method]
+        counts = "/".join(str(value) for value in entry["n1"].values())
+        fanouts = " ".join(f"{value:.1f}" for value in entry["fanouts"]["A"]) + " | " + " ".join(
+            f"{value:.1f}" for value in entry["fanouts"]["word"])
+        total = entry["area"]["total_um2"]
+        lines.append(f"{method:7s} {counts:>9s} {entry['n2']:5d}  {fanouts:38s}"
+                     + "".join(f" {entry['corners'][name]['path_ps']:9.0f}" for name in names)
+                     + f" {entry['corners'][at]['rise_ps']:6.0f} {entry['corners'][typical]['energy_pj']:7.3f}"
+                     + (f" {total:7.0f}" if total is not None else f" {'-':>7s}"))
+    lines.append(f"delay: address pin to the far end of the selected wordline, edges followed; LB is the plan's "
+                 f"delay D at {at}, edges averaged")
+    lines.append(f"rise: far-end 10 to 90 % at {at}; energy at {typical}; area from the wldrv2 frame and the "
+                 f"predecoder estimate")
+    if report["area_saving_pct"] is not None:
+        lines.append(f"area saving of the chosen sizing (area) against OPT: {report['area_saving_pct']:.1f} %")
+    return "\n".join(lines)
+
+
+def write(report, path):
+    path = Path(path)
+    path.parent.mkdir(parents=True, exist_ok=True)
+    partial = path.with_suffix(".json.partial")
+    partial.write_text(json.dumps(report, indent=1) + "\n")
+    partial.replace(path)
+    return path

@@ -1,0 +1,159 @@
+import json
+import math
+import tomllib
+from pathlib import Path
+
+import pytest
+
+from rowdec import cli
+from rowdec.sizing import gates, methods, model, report
+from rowdec.sizing.methods import SizingError
+
+ROOT = Path(__file__).resolve().parents[1]
+LIMITS = ROOT / "signoff" / "rowdec64.limits.toml"
+BUILD = ROOT / "build"
+
+
+@pytest.fixture(scope="module")
+def tables():
+    """The gate tables of every corner, which `make test` characterises first."""
+    names = list(gates.corners(LIMITS))
+    missing = [name for name in names if not (BUILD / "gates" / f"{name}.json").exists()]
+    assert not missing, f"no gate tables of {', '.join(missing)} in build/gates: run `make test`, which writes them"
+    return model.tables(BUILD, names)
+
+
+@pytest.fixture(scope="module")
+def problem(tables):
+    return methods.Problem(model.Decoder(), tables)
+
+
+@pytest.fixture(scope="module")
+def sized(problem):
+    """Every method's sizing of rowdec64."""
+    bound = methods.lower_bound(problem)
+    return {"OPT": methods.optimum(problem), "H1": methods.heuristic_one(problem, bound),
+            "H2": methods.heuristic_two(problem, bound), "area": methods.smallest(problem)}
+
+
+def grid():
+    cases = tomllib.loads((ROOT / "tests" / "cases" / "lb_grid.toml").read_text())["case"]
+    return [model.Decoder(**{key: tuple(value) if isinstance(value, list) else value for key, value in case.items()})
+            for case in cases]
+
+
+@pytest.mark.parametrize("decoder", grid(), ids=lambda d: f"{d.rows}x{d.cells}")
+def test_the_lower_bound_never_exceeds_opt(tables, decoder):
+    problem = methods.Problem(decoder, tables)
+    bound = methods.lower_bound(problem)
+    best = methods.optimum(problem)
+    assert bound["average_ps"] <= problem.check(best)["average_ps"]
+
+
+def test_every_method_keeps_the_polarity_of_its_chains(problem, sized):
+    for design in sized.values():
+        assert design.n2 % 2 == 0
+        for name, count in design.n1.items():
+            assert (count - len(problem.logic[name][0])) % 2 == 1
+
+
+def test_a_final_stage_at_fan_out_six_is_rejected_at_slow(problem):
+    table = problem.table
+    inverter_um = problem.load / 6 / table.cin("inverter", "a") * table.unit
+    inverter_um = math.ceil(inverter_um / 0.005) * 0.005
+    design = problem.fastest("fan-out 6", 2, 2.0, inverter_um)
+    assert problem.load / design.word.caps(table)[-1] == pytest.approx(6, rel=0.02)
+    assert problem.check(design)["rise_ps"] > problem.decoder.rise_ps
+    assert not problem.accepts(design)
+
+
+def test_every_sizing_holds_the_far_end_rise_at_slow(problem, sized):
+    for design in sized.values():
+        assert problem.check(design)["rise_ps"] <= problem.decoder.rise_ps
+
+
+def test_opt_meets_the_delay_target_at_slow(problem, sized):
+    assert problem.check(sized["OPT"])["path_ps"] < 600
+
+
+def test_the_area_method_takes_the_least_area_that_meets_the_target(problem, sized):
+    chosen = sized["area"]
+    found = problem.check(chosen)
+    assert found["path_ps"] <= problem.decoder.target_ps
+    chosen_area = model.area(chosen, problem.decoder, problem.table)["total_um2"]
+    best = sized["OPT"]
+    assert chosen_area <= model.area(best, problem.decoder, problem.table)["total_um2"]
+
+    # one grid step less on either the NAND2 or the final inverter misses the target or the rise
+    nand_um = chosen.word.scales[0] * 2 * problem.table.unit
+    inverter_um = chosen.word.scales[-1] * problem.table.unit
+    for smaller in ((nand_um - 0.05, inverter_um), (nand_um, inverter_um - 0.05)):
+        if smaller[0] < methods.NAND_UM[0] or smaller[1] < methods.INVERTER_UM[0]:
+            continue
+        design = problem.fastest("smaller", 2, round(smaller[0], 3), round(smaller[1], 3))
+        less = model.area(design, problem.decoder, problem.table)["total_um2"] < chosen_area - 1e-9
+        assert not (less and problem.accepts(design))
+
+
+def test_energy_counts_only_the_charge_drawn_from_vdd():
+    # a 60 fF wordline and one 80 fF predecode line, each rising once and falling once in an access at 1.2 V
+    assert model.energy(60 + 80, 1.2) == pytest.approx(0.2016)
+
+
+def test_an_impossible_target_writes_no_report(tmp_path, tables, capsys):
+    out = tmp_path / "sizing.json"
+    code = cli.main(["size", "--target-ps", "100", "--out", str(out), "--build", str(BUILD),
+                     "--limits", str(LIMITS)])
+    assert code == 1 and not out.exists()
+    assert "100 ps" in capsys.readouterr().err
+
+
+def test_the_report_holds_every_method_and_the_chosen_sizing(tmp_path, tables):
+    out = tmp_path / "sizing.json"
+    assert cli.main(["size", "--out", str(out), "--build", str(BUILD), "--limits", str(LIMITS)]) == 0
+    found = json.loads(out.read_text())
+    assert set(found["methods"]) == {"OPT", "H1", "H2", "area"} and found["chosen"] == "area"
+    for entry in found["methods"].values():
+        assert set(entry["corners"]) == {"typical", "slow", "fast", "slow_fast"}
+    assert found["methods"]["area"]["wldrv2"] is not None
+    assert found["area_saving_pct"] >= 0
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_the_area_method_prefers_less_area_then_the_larger_final_stage(order):
+    pairs = [((10.0, 5.0, "small"), (10.0, 6.0, "large")), ((9.0, 5.0, "less"), (10.0, 6.0, "more"))]
+    for first, second in pairs:
+        a, b = (first, second) if order == 0 else (second, first)
+        chosen = methods.prefer(a, methods.prefer(b, None))
+        assert chosen[2] in ("large", "less")
+
+
+@pytest.mark.parametrize("slow", ["A", "B"])
+def test_the_path_takes_the_slower_predecoder(tables, slow):
+    problem = methods.Problem(model.Decoder(rows=32, cells=32), tables)
+    design = problem.design("check", {"A": 3, "B": 3}, 2, 2.0)
+    chain = design.predecoders[slow]
+    chain.scales[-1] /= 20
+    found = problem.check(design)
+    other = "B" if slow == "A" else "A"
+    assert found["predecoder_ps"][slow] > found["predecoder_ps"][other]
+    word = found["path_ps"] - max(found["predecoder_ps"].values())
+    assert found["path_ps"] == pytest.approx(found["predecoder_ps"][slow] + word)
+    assert word > 0
+
+
+def test_each_limit_is_held_just_past_it(tables, problem, sized):
+    design = sized["area"]
+    found = problem.check(design)
+    for field, figure in (("target_ps", "path_ps"), ("rise_ps", "rise_ps")):
+        for step, accepted in ((-0.01, False), (0.01, True)):
+            decoder = model.Decoder(**{field: found[figure] + step})
+            assert methods.Problem(decoder, tables).accepts(design) is accepted
+
+
+@pytest.mark.parametrize("values", [{"rows": 48}, {"rows": 4}, {"cells": 0}, {"wl_ohm": (1.0,)},
+                                    {"pd_ff_um": (0.5, float("nan"))}, {"access_ff": (-0.1, 0.5)}, {"pin_ff": 0.0},
+                                    {"target_ps": float("inf")}])
+def test_a_decoder_out_of_range_fails(values):
+    with pytest.raises(ValueError):
+        model.Decoder(**values)

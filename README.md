@@ -9,16 +9,24 @@ cells.
 Built so far are the bit cell `sram6t` and the word-driver leaf `wldrv2` (two mirrored rows of
 NAND2 and inverter on twice the bit-cell pitch), both drawn by Python that writes Magic Tcl, a
 second leaf `wldrv2_long` at larger sizes, and the tile `drvtile` that places the default cells
-side by side. All four pass DRC, LVS and extraction in `signoff`. What is not built yet is listed in `signoff/pending`.
+side by side. All four pass DRC, LVS and extraction in `signoff`. The sizing tool is built as
+well: `rowdec characterise` fits the gates at every corner of the specification in ngspice, and
+`rowdec size` sizes the decoder by the methods of the paper and writes its sizing report. What is
+not built yet is listed in `signoff/pending`.
 
 ## Commands
 
 On a fresh machine with the tools below:
 
     pip install -e '.[test]'
-    make          # schematics and layouts of the default cells, in build/
-    make test     # the project's own tests
+    make          # gate tables, the sizing report of rowdec64 and the default cells, in build/
+    make test     # the project's own tests, after the gate tables that they read
     make rules    # LU.b and the wide-metal spacings of the built layouts, worst case per cell
+
+`make` characterises each corner of `signoff/rowdec64.limits.toml` in one ngspice process
+(`build/gates/CORNER.json`), and `make -j` runs the corners side by side. It then writes
+`build/rowdec64/sizing.json` and prints the method table. `rowdec size --help` lists the
+decoder's figures that the sizing takes, with the defaults of `rowdec64`.
 
 `bash .ci/run` runs all three in a virtual environment of its own, then runs
 `signoff run signoff/rowdec64.toml` and prints `signoff/pending`. `make rules` fails on a
