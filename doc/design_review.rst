@@ -26,18 +26,19 @@ later step of the order of work, it is written as not yet run.
      - high
      - The gate sweeps fit the output transition against fan-out. Every method holds the
        predicted far-end rise at slow to 176 ps, which puts a floor under the last stage.
-     - Tool test that rejects a last stage at fan-out 6 and holds the chosen sizing to 176 ps,
-       and ``walk`` at slow (``spec:wl_rise``). Not yet run: both come with gate
-       characterisation and sizing, and with the walk bench. The default ``wldrv2`` final stage
-       is sized to the floor by the hand estimate in the method document.
+     - ``tests/test_sizing.py`` rejects a last stage at fan-out 6 at slow and holds every
+       method's sizing to 176 ps (the chosen one at 175.1 ps on the heavier basis), run in
+       ``make test``. ``walk`` at slow (``spec:wl_rise``) is not yet run: it comes with the walk
+       bench.
    * - R2
      - A 10 fF address pin is a fan-out of 1.1 from the 8.7 fF bench driver, and the model's best
        slow delay (645 ps) misses the target, so the area method finds no sizing.
      - high
      - The address pin is held at 35 fF, a fan-out of four from the bench driver, and EN is placed
        on the NAND4 input nearest ground. The tool's target at slow is 600 ps.
-     - Tool test that OPT stays below 600 ps at slow for ``rowdec64``, and one path run at ss.
-       Not yet run: they come with gate characterisation and sizing.
+     - ``tests/test_sizing.py`` holds OPT below 600 ps at slow for ``rowdec64`` (544 ps on its
+       model), run in ``make test``. The path run at ss is not yet run: it comes with the
+       ``rowdec64`` schematic.
    * - R3
      - The glitch window opened only after the old row fell below 0.1 VDD, which floors the figure
        at 132 mV at fast, and rows not yet selected were never watched.
@@ -67,8 +68,9 @@ later step of the order of work, it is written as not yet run.
      - Counting each swing at C VDD squared gives 0.63 pJ where the supply delivers 0.32 pJ.
      - medium
      - Only the capacitance charged from VDD in one access is counted.
-     - Tool test on a hand-worked two-node case, and the typical energy against
-       ``walk.energy_pj`` within 30 %. Not yet run: they come with sizing and the walk bench.
+     - ``tests/test_sizing.py`` checks a hand-worked two-node case (60 fF and 80 fF at 1.2 V,
+       0.2016 pJ), run in ``make test``. The typical energy against ``walk.energy_pj`` within
+       30 % is not yet run: it comes with the walk bench.
    * - R7
      - One sizing serves all rows, so a patch to the sizing can't weaken row 63 alone, and a
        per-row override would be a switch in the product.

@@ -3,9 +3,9 @@ Method
 
 ``rowdec`` sizes a two-level static CMOS row decoder by the method of *Fast Low-Power Decoders
 for RAMs* (Amrutur and Horowitz), Section II, and draws it on the pitch of the project's bit cell.
-This page gives the design of the cells that the decoder is built from and the reasons for their
-sizes. The sizing tool itself, with its gate fits and methods, is not built yet and is listed in
-``signoff/pending``.
+This page gives the design of the cells that the decoder is built from, the reasons for their
+sizes, and the sizing tool: its gate characterisation, its models and its methods, with the
+sizing that it gives ``rowdec64``.
 
 All lengths are drawn lengths. Every device is an ``sg13_lv_nmos`` or ``sg13_lv_pmos`` at
 L = 0.13 um.
@@ -127,9 +127,9 @@ commit 64148bf.
 Word driver
 -----------
 
-The sizes of ``wldrv2`` are arguments of its generator. Until the sizing methods exist, the
-default sizes are a hand logical-effort estimate, checked by ngspice at the slow corner (ss,
-1.08 V, 125 C).
+The sizes of ``wldrv2`` are arguments of its generator. Its default sizes are a hand
+logical-effort estimate, checked by ngspice at the slow corner (ss, 1.08 V, 125 C). The sizing
+tool's choice for ``rowdec64`` is given under Sizing of rowdec64 below.
 
 =============  ==================  ======================================
 stage          drawn W (um)        folded as
@@ -200,9 +200,7 @@ no junction area. The default sizes are therefore not shown to meet R1 on the he
 Delay is taken from the NAND2 input at 50 % to the far end of the wordline at 50 %. Every
 transient starts from the operating point, with the data held by ``.ic``. A start with ``uic``
 would leave the driver's nodes and the resistor nodes of every extracted net at 0 V, which lifts
-the wordline before the input edge and shortens the delay. The sizing methods will choose the
-word-driver input size against the predecode wire, as Section II of the paper describes, and
-replace this estimate.
+the wordline before the input edge and shortens the delay.
 
 Figures of this section: ``make``, ``signoff extract signoff/rowdec64.toml sram6t wldrv2`` and
 ``python3 studies/final_stage/rise.py`` of 2026-12-24, on a clean clone of
@@ -314,3 +312,214 @@ DRC and LVS on every run.
 The tile ``drvtile`` places two ``wldrv2`` beside four rows of two ``sram6t``. It is signed off
 with the cells, so that DRC judges the abutment of word drivers, array and mirrored rows, and LVS
 judges that every wordline joins its driver to its cells.
+
+Gate characterisation
+---------------------
+
+``rowdec characterise --corner NAME`` measures every gate that the decoder is built from at one
+corner of ``signoff/rowdec64.limits.toml`` and writes ``build/gates/NAME.json``. All benches of a
+corner are one deck, rendered from ``rowdec/templates/gates.sp.j2``, and run in one batch ngspice
+process with one thread and one model load.
+
+====================  ===================  ===========  ==============================================
+gate                  n devices            p devices    inputs
+====================  ===================  ===========  ==============================================
+inverter              1.0 um               2.0 um       a
+NAND2, NAND3, NAND4   k um each, k inputs  2.0 um each  a1 (nearest ground) to ak
+address stage         1.0 um each          2.0 um each  a; two inverters and a transmission gate
+====================  ===================  ===========  ==============================================
+
+The address stage drives its true copy through two inverters, and its complement through the
+first inverter and an always-on transmission gate, so both copies pass two devices after the
+pin's inverter and arrive together. The sizing counts it as one stage of n1, fitted whole.
+
+Every device is folded into two fingers of half its width at L = 0.13 um, each finger with
+diffusion of its own as the extracted netlist gives it, and at ``pre_layout=0``, the basis of the
+extracted netlist that signoff simulates. A gate at scale s has 2 s such fingers. The word
+driver's NAND2 and inverter are measured again at ``pre_layout=1``, for the heavier basis on
+which the rise floor of R1 is held (finding C2 of the design review).
+
+For each gate, input and fan-out h of 1, 2, 3, 4, 6 and 8, five copies stand in a chain, each h
+times the scale of the one before, so that every load is a gate which itself drives a fan-out of
+h. The third copy is measured, so its input edge is made by a copy of itself at the same fan-out.
+Unused NAND inputs are tied to VDD. The bench measures the delay from input to output at 50 % and
+the 10 to 90 % output transition, for the rising and the falling output apart. The inverters are
+measured once more with their input driven at fan-outs of 1, 3, 6 and 9, which gives how their
+delay and output transition follow their input transition. The input capacitance of a gate is
+the charge that a source delivers into the unit gate, loaded by a fan-out of four, averaged over
+both edges and divided by VDD.
+
+The delay of each edge is fitted to a line in h. The inverter's slope is tau of that edge, and g
+and p of every gate are its slope and intercept in units of tau. The sizing methods take g, p and
+tau as the mean of the two edges, and the path delay below keeps them apart. The transitions are
+fitted to lines in h, and the inverters' dependence on the input transition to a plane in h and
+input transition. No fitted value is typed into the code.
+
+At each corner, with the slowest address input of the NAND4 (a2, next to EN) and the slower copy
+of the address stage:
+
+==========  =======  ========  =====  =============  =============  =============  =============
+corner      tau ps   FO4 ps    p inv  NAND2 a1 g, p  NAND3 a2 g, p  NAND4 a2 g, p  address g, p
+==========  =======  ========  =====  =============  =============  =============  =============
+typical     10.60    52.0      0.90   1.21, 2.00     1.46, 2.85     1.71, 4.48     1.73, 3.92
+slow        16.74    82.9      0.95   1.20, 2.07     1.43, 2.95     1.66, 4.64     1.74, 4.10
+fast        6.94     34.4      0.96   1.25, 2.00     1.53, 2.82     1.82, 4.48     1.76, 3.84
+slow_fast   10.57    51.9      0.91   1.19, 1.95     1.42, 2.76     1.65, 4.34     1.74, 3.97
+==========  =======  ========  =====  =============  =============  =============  =============
+
+The unit inverter's input is 4.00 fF at slow and 4.19 fF at typical, and 5.66 fF and 5.96 fF at
+``pre_layout=1``. No delay point lies more than 2.5 ps off its line at slow, and no transition
+point more than 11 ps. An inverter's delay and output transition each grow by 0.27 to 0.30 ps for
+every picosecond that its input edge is slower than a copy of itself would make it.
+
+The fits are checked against second simulations in ``tests/test_second_simulation.py`` at slow,
+and against the extracted default ``wldrv2`` of the final-stage study:
+
+==============================================================  ========  =========
+case                                                            fit       simulated
+==============================================================  ========  =========
+FO4 inverter, rising output, four separate unit loads           79.7 ps   78.7 ps
+FO4 inverter, falling output                                    86.2 ps   85.6 ps
+inverter, NAND4 (a2), inverter into a 64-cell RC wordline       253.6 ps  236.9 ps
+the same, far-end rise                                          124.5 ps  116.4 ps
+extracted ``wldrv2``, typical wiring, delay                     223.4 ps  214.2 ps
+extracted ``wldrv2``, typical wiring, far-end rise              142.9 ps  145.7 ps
+extracted ``wldrv2``, worst-case wiring, far-end rise           154.3 ps  156.3 ps
+extracted ``wldrv2``, heavier basis, far-end rise               174.7 ps  179.7 ps
+==============================================================  ========  =========
+
+With every edge of the three-stage chain swapped the model gives 280.6 ps, further from the
+simulation. The leaf's fit is the tool's word-driver model at the leaf's drawn sizes, whose NAND2
+input edge comes from a copy of itself, while the study drives the NAND2 from a 50 ps ramp.
+Figures of this section: ``.ci/run`` and the same scripts on its build, on a clean clone of commit
+ab7764a, 2026-12-24; the extracted leaf is the final-stage study's run on commit 64148bf.
+
+Sizing models
+-------------
+
+``rowdec size`` sizes a decoder from its rows, cells a row, wire figures and limits, whose
+defaults are those of ``rowdec64``. The slow corner takes worst-case wiring and the other corners
+typical wiring. The fast corner's best-case wiring is taken at typical, because no best-case
+figures exist yet.
+
+============================  ==============  ==============  ================================================
+figure                        typical         worst case      source
+============================  ==============  ==============  ================================================
+wordline R, one cell          1.99 ohm        2.45 ohm        final-stage study
+wordline wiring C, one cell   1.278 fF        1.409 fF        final-stage study
+access gates, one cell        0.410 fF        0.529 fF        final-stage study, pre_layout=0 and 1
+predecode R                   0.440 ohm/um    0.515 ohm/um    predecode wire study
+predecode C                   0.496 fF/um     0.550 fF/um     predecode wire study, heaviest inner track
+predecode length              188 um          188 um          64 rows of 2.625 um and 20 um to the predecoders
+address pin                   35 fF           35 fF           the most input capacitance at any corner
+delay target                  600 ps at slow                  design review R2
+far-end rise                  176 ps at slow                  design review R1
+============================  ==============  ==============  ================================================
+
+The access gates are taken at ``pre_layout=0`` for delay and at ``pre_layout=1`` for the rise
+floor. The 20 um of predecode wire below row 0 is an estimate until the predecoders are drawn.
+
+The decoder is split into two predecoders of n/2 address bits each, the larger first where n is
+odd. A predecoder of up to three bits is one NAND of the bits and EN, with EN on the input
+nearest ground. A wider one ANDs two groups, each a NAND and an inverter, in a NAND2. n1 counts
+the address stage, the predecoder's logic and an odd number of inverters, so that the predecode
+line is active high. n2 counts the NAND2 and an odd number of inverters, and is even. Each
+address copy drives half the NAND gates of its predecoder (four of eight in ``rowdec64``), and
+each predecode line drives the NAND2 of every row that it selects (eight in ``rowdec64``).
+
+The methods minimise the delay D of the architecture, in which the predecode wire is an Elmore
+term with the NAND2 loads at its far end, and the wordline one with its gate load spread along
+it. The reported delay follows the edges of the selected wordline rising, through the slower
+address copy and the slowest used input of each gate, from the fits of each edge. Each inverter's
+input edge is compared with that of a self-loaded copy, and its delay and transition are
+corrected by the fitted sensitivities.
+
+The far-end rise is the final inverter's rising transition into the whole row, with the
+wordline's own Elmore delay added as a single pole of 2.2 RC in quadrature. Added in full, the
+wire term would give 143.0 ps for the three-stage chain above, against 116.4 ps simulated. The
+rise limit is held on the
+heavier basis: the final inverter and the NAND2 ahead of it at ``pre_layout=1``, the access gates
+at 0.529 fF and worst-case wiring. The rise on the basis of the extracted netlist is reported
+beside it.
+
+The energy of an access is VDD squared times the capacitance that rises in it, since a falling
+node draws nothing from VDD. A node is the input of every gate that it drives and the output of
+its driver, p C / g for a gate of input C. In an access every node of one predecoder chain after
+the address stage rises in each predecoder, in the new line's chain or in the old one's, one
+address copy rises for each address bit that changes, taken as half the bits of the field, and
+every node of one word-driver chain rises, the wordline among them. The internal node of the
+address stage, the series nodes of the NANDs, short-circuit current and leakage are not counted.
+
+The area of a sizing is the word-driver column, 32 leaves at the width that ``wldrv2.frame``
+gives for the sizes, plus an estimate of the predecoders and address stages: their total device
+width at the default leaf's area per micron of device width (1.411 um2/um). Only a two-stage word
+driver is drawable by ``wldrv2``, and a sizing with a longer one has no area.
+
+Sizing methods
+--------------
+
+Every method sizes at the slow corner and holds the far-end rise there. LB, OPT, H1 and H2 size
+the word driver for speed with the last fan-out held to the self-loaded floor (Wn = 5.51 um into
+the row of ``rowdec64``), and widen the final inverter in grid steps where the NAND2's edge still
+leaves the rise above the limit. The word driver is snapped to what ``wldrv2`` draws before it
+is judged, so every method's delay, rise and area are those of a drawable leaf.
+
+=======  ===============================================================================================
+method   search
+=======  ===============================================================================================
+LB       real n1 (from the logic's stage count to 10), n2 (2 to 10) and x, by nested golden sections;
+         D is convex in each, so LB never exceeds OPT
+OPT      every n2 of 2 to 10 and every NAND2 width of 0.30 to 8.0 um in 0.05 um steps, each predecoder
+         at its fastest n1
+H1       the NAND2 of LB, both chains then at their fastest stage counts
+H2       n2 of LB rounded to an even count, the NAND2 from a fan-out of four (the last stage held by the
+         rise limit), the predecoders at their fastest n1
+trade    OPT's stage counts, the NAND2 reduced in 0.05 um steps, both chains re-sized for speed, until
+         no final inverter holds the rise
+area     every NAND2 width and every final inverter from 0.30 um up in 0.05 um steps, two-stage word
+         driver; the least area that meets 600 ps and the rise, and of equal areas the larger inverter
+=======  ===============================================================================================
+
+Sizing of rowdec64
+------------------
+
+``rowdec size`` prints the table and writes ``build/rowdec64/sizing.json``. Delay is the path
+delay from the address pin to the far end of the selected wordline; LB gives only D at slow.
+Rise is at slow on the heavier basis, energy at typical, and area as above.
+
+=======  =====  ==  ===============  ===============  =======  =====  =====  =========  ====  ======  =====
+method   n1     n2  fan-outs, pre-   fan-outs, word   typical  slow   fast   slow_fast  rise  energy  area
+                    decoder          driver           ps       ps     ps     ps         ps    pJ      um2
+=======  =====  ==  ===============  ===============  =======  =====  =====  =========  ====  ======  =====
+LB       3.52   2   x = 17.32 fF                               553
+OPT      3      2   2.5 2.6 4.3      2.5 3.0          341      544    233    339        121   2.086   7077
+H1       3      2   2.6 2.7 4.4      2.4 2.8          342      544    234    340        115   2.182   7669
+H2       3      2   2.3 2.4 4.0      3.3 4.0          344      553    233    342        148   1.799   5451
+area     3      2   2.2 2.2 3.7      4.9 4.6          365      588    245    364        175   1.636   4716
+=======  =====  ==  ===============  ===============  =======  =====  =====  =========  ====  ======  =====
+
+The chosen sizing is the area method's. It meets the 600 ps target at slow with 12 ps to spare
+and the rise with 1 ps, and its area is 33.4 % below OPT's, both meeting the same target.
+
+==================  ==============  ==============  ==========================================
+stage               n W (um)        p W (um)        note
+==================  ==============  ==============  ==========================================
+address stage       7.98            15.97           each of its three devices, pin 35 fF at fast
+NAND4               8.12            4.06            each input, drives one predecode chain
+predecode inverter  9.67            19.35           drives 188 um of wire and eight NAND2
+NAND2               1.90            1.90            each input, ``wldrv2`` nand_wn and nand_wp
+final inverter      6.305           12.61           ``wldrv2`` inv_wn and inv_wp, as drawn
+==================  ==============  ==============  ==========================================
+
+The leaf at these sizes is 14.0 um wide, and the word-driver column 2,354 um2. The predecoders
+and address stages are estimated at 2,363 um2, so the block is estimated at 4,716 um2. The NAND2
+runs at a fan-out of 4.9 into the final inverter, which runs at 4.6 into the row. Figures of this
+section: ``.ci/run`` on a clean clone of commit ab7764a, 2026-12-24.
+
+Run times
+---------
+
+Each corner's characterisation took 73 s to 81 s of one core, and ``rowdec size`` for
+``rowdec64`` 2.9 s, in ``.ci/run`` on a clean clone of commit ab7764a restricted to two cores
+(``taskset -c 0,1``), 2026-12-24. The whole of ``.ci/run`` took 207 s there. The times are recorded
+here and are not a test.

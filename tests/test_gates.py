@@ -177,3 +177,12 @@ def test_the_worst_input_is_the_slowest_in_either_order(tmp_path, order):
     data["gates"]["nand2"][slow_pin]["p"] += 1.0
     table = model.Table.read(written(tmp_path, data))
     assert table.worst("nand2", list(order)) == slow_pin
+
+
+def test_a_missing_simulator_or_kit_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("PATH", str(tmp_path))
+    with pytest.raises(GatesError, match="ngspice"):
+        gates.simulate("* empty\n.end\n", tmp_path / "run", ["a"])
+    monkeypatch.setenv("PDK_ROOT", str(tmp_path / "nokit"))
+    with pytest.raises(GatesError, match="PDK_ROOT"):
+        gates.deck(SLOW)

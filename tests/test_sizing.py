@@ -6,8 +6,7 @@ from pathlib import Path
 import pytest
 
 from rowdec import cli
-from rowdec.sizing import gates, methods, model, report
-from rowdec.sizing.methods import SizingError
+from rowdec.sizing import gates, methods, model
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "rowdec64.limits.toml"

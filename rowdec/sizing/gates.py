@@ -24,7 +24,6 @@ SLOPE_GATES = ("inverter", "inverter_heavy")
 SLOPE_FANOUTS = (2, 4, 6)
 DRIVES = (1, 3, 6, 9)
 RISE_AT, FALL_AT, EDGE, STEP = 100, 3100, 50, 10
-TIMEOUT = 1800
 
 
 class GatesError(ValueError):
@@ -103,9 +102,9 @@ def _taper(gate, pin, prefix, node, scales, lines):
 def cases():
     """Every bench: five copies of one gate and pin in a chain that grows by the fan-out at each copy, so that
     every load is a real gate switching at the rate of a chain. The third copy is measured, so its input edge
-    comes from a copy of itself that is itself driven by one. The two copies ahead of the measured output
-    invert alike with it. An inverting gate is driven from the falling source, so the first edge that the measured
-    copy makes is a rising one either way."""
+    comes from a copy of itself that is itself driven by one. The chain of an inverting gate starts from the
+    falling source and that of the address stage's true copy from the rising one, so the first edge of every
+    measured copy is a rising one."""
     benches = []
     for gate, pins in PINS.items():
         for pin in pins:
@@ -285,12 +284,10 @@ def simulate(text, folder, expected):
     (folder / "deck.sp").write_text(text)
     try:
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,
-                              timeout=TIMEOUT, stdin=subprocess.DEVNULL,
+                              stdin=subprocess.DEVNULL,
                               env=dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(root.parent), OMP_NUM_THREADS="1"))
     except FileNotFoundError:
         raise GatesError("ngspice is not on the PATH") from None
-    except subprocess.TimeoutExpired:
-        raise GatesError(f"ngspice ran past {TIMEOUT} s in {folder}") from None
     (folder / "deck.log").write_text(done.stdout + done.stderr)
     if done.returncode:
         raise GatesError(f"ngspice failed in {folder}; see deck.log")

@@ -3,7 +3,7 @@ import math
 from dataclasses import dataclass, field
 from pathlib import Path
 
-from .. import render, sram6t, wldrv2
+from .. import sram6t, wldrv2
 from .gates import EDGES, PINS, SLOPE_GATES, GatesError
 
 # the kit's wiring corners as the decoder's wire figures name them; best case is taken at typical
@@ -279,8 +279,8 @@ def _chain(stages, caps, load, table):
 def evaluate(design, decoder, table):
     """Delay, rise and energy of a sizing at one corner.
 
-    `average` is the plan's delay D in ps, edges averaged; `path` follows the edges of the selected wordline
-    rising, the slower address copy and NAND input taken at each stage."""
+    `average` is the delay D of the sizing methods in ps, edges averaged; `path` follows the edges of the
+    selected wordline rising, the slower address copy and NAND input taken at each stage."""
     wire = decoder.wire(table.wiring)
     word_caps = design.word.caps(table)
     x = word_caps[0]

@@ -1,5 +1,4 @@
 import json
-import math
 import time
 from dataclasses import asdict
 from pathlib import Path
@@ -107,7 +106,7 @@ def table(report):
                      + "".join(f" {entry['corners'][name]['path_ps']:9.0f}" for name in names)
                      + f" {entry['corners'][at]['rise_ps']:6.0f} {entry['corners'][typical]['energy_pj']:7.3f}"
                      + (f" {total:7.0f}" if total is not None else f" {'-':>7s}"))
-    lines.append(f"delay: address pin to the far end of the selected wordline, edges followed; LB is the plan's "
+    lines.append(f"delay: address pin to the far end of the selected wordline, edges followed; LB is the methods' "
                  f"delay D at {at}, edges averaged")
     lines.append(f"rise: far-end 10 to 90 % at {at}; energy at {typical}; area from the wldrv2 frame and the "
                  f"predecoder estimate")

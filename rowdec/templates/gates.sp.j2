@@ -9,8 +9,8 @@ vsrcn srcn 0 pulse({{ corner.vdd }} 0 {{ rise_at }}p {{ edge }}p {{ edge }}p {{ 
 * every gate on the extracted netlist's basis, and the word driver's NAND2 and inverter again on the model's
 * default basis
 * s scales a gate by its finger count: every device is 2 s fingers of half the unit width, each with the
-* diffusion of a finger of its own, as the extracted netlist gives it; one wide finger would be slowed by its
-* gate resistance
+* diffusion of a finger of its own, as the extracted netlist gives it. Copies drawn as one wide finger
+* gave rising edges that grew faster than the fan-out once a pmos passed about 30 um.
 .subckt inverter a y vdd vss s=1
 xn y a vss vss sg13_lv_nmos w={{ unit / 2 }}u l={{ length }}u ng=1 m={2*s} pre_layout=0
 xp y a vdd vdd sg13_lv_pmos w={{ 2 * unit / 2 }}u l={{ length }}u ng=1 m={2*s} pre_layout=0
