@@ -493,7 +493,7 @@ method   n1     n2  fan-outs, pre-   fan-outs, word   typical  slow   fast   slo
 =======  =====  ==  ===============  ===============  =======  =====  =====  =========  ====  ======  =====
 LB       3.52   2   x = 17.32 fF                               553
 OPT      3      2   2.5 2.6 4.3      2.5 3.0          341      544    233    339        121   2.086   7077
-H1       3      2   2.6 2.7 4.4      2.4 2.8          342      544    234    340        115   2.182   7669
+H1       3      2   2.6 2.7 4.4      2.4 2.8          342      544    234    339        115   2.182   7669
 H2       3      2   2.3 2.4 4.0      3.3 4.0          344      553    233    342        148   1.799   5451
 area     3      2   2.2 2.2 3.7      4.9 4.6          365      588    245    364        175   1.636   4716
 =======  =====  ==  ===============  ===============  =======  =====  =====  =========  ====  ======  =====
@@ -514,7 +514,8 @@ final inverter      6.305           12.61           ``wldrv2`` inv_wn and inv_wp
 The leaf at these sizes is 14.0 um wide, and the word-driver column 2,354 um2. The predecoders
 and address stages are estimated at 2,363 um2, so the block is estimated at 4,716 um2. The NAND2
 runs at a fan-out of 4.9 into the final inverter, which runs at 4.6 into the row. Figures of this
-section: ``.ci/run`` on a clean clone of commit ab7764a, 2026-12-24.
+section: ``.ci/run`` on clean clones of commits ab7764a and 47530fe, 2026-12-24, which gave
+the same table.
 
 Run times
 ---------
