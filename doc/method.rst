@@ -435,9 +435,10 @@ input edge is compared with that of a self-loaded copy, and its delay and transi
 corrected by the fitted sensitivities.
 
 The far-end rise is the final inverter's rising transition into the whole row, with the
-wordline's own Elmore delay added as a single pole of 2.2 RC in quadrature. Added in full, the
-wire term would give 143.0 ps for the three-stage chain above, against 116.4 ps simulated. The
-rise limit is held on the
+wordline's own Elmore delay added in full as a single pole of 2.2 RC. For the three-stage chain
+above that gives 124.5 ps against 116.4 ps simulated. Added in quadrature, the wire term would
+give 106.3 ps, which is below the simulation, so the full sum is kept (both from the gate tables
+of the clean clone of commit 47530fe). The rise limit is held on the
 heavier basis: the final inverter and the NAND2 ahead of it at ``pre_layout=1``, the access gates
 at 0.529 fF and worst-case wiring. The rise on the basis of the extracted netlist is reported
 beside it.
@@ -460,7 +461,7 @@ Sizing methods
 
 Every method sizes at the slow corner and holds the far-end rise there. LB, OPT, H1 and H2 size
 the word driver for speed with the last fan-out held to the self-loaded floor (Wn = 5.51 um into
-the row of ``rowdec64``), and widen the final inverter in grid steps where the NAND2's edge still
+the row of ``rowdec64``, from the run on the clean clone of commit ab7764a), and widen the final inverter in grid steps where the NAND2's edge still
 leaves the rise above the limit. The word driver is snapped to what ``wldrv2`` draws before it
 is judged, so every method's delay, rise and area are those of a drawable leaf.
 

@@ -273,14 +273,17 @@ def fit(results, corner):
             "gates": table}
 
 
-def simulate(text, folder, expected):
-    """Run one deck in batch ngspice in its own folder: {name: value} of its RESULT lines."""
+def simulate(text, folder, expected, files=None):
+    """Run one deck in batch ngspice in its own folder, beside the files given by name and text: {name: value}
+    of its RESULT lines."""
     root, _ = models()
     folder = Path(folder)
     if folder.exists():
         shutil.rmtree(folder)
     folder.mkdir(parents=True)
     shutil.copy(root / "libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
+    for name, content in (files or {}).items():
+        (folder / name).write_text(content)
     (folder / "deck.sp").write_text(text)
     try:
         done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True,

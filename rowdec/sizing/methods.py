@@ -139,8 +139,7 @@ class Problem:
         chain = Chain(stages, scales)
         previous = math.inf
         while True:
-            sizes = word_sizes(Design("", {}, Chain(stages[:1] + stages[-1:], [scales[0], scales[-1]])), table)
-            drawn = wldrv2.drawn(sizes)
+            drawn = wldrv2.drawn(word_sizes(scales[0], scales[-1], table.unit))
             scales[0] = (drawn["nand_wn"] + drawn["nand_wp"]) / (4 * table.unit)
             scales[-1] = (drawn["inv_wn"] + drawn["inv_wp"]) / (3 * table.unit)
             if inverter_um is not None:
@@ -154,10 +153,7 @@ class Problem:
             scales[-1] = (drawn["inv_wn"] + GRID_UM) / table.unit
 
     def design(self, method, counts, word_count, nand_um, inverter_um=None):
-        word = self.word(word_count, nand_um, inverter_um)
-        x = word.caps(self.table)[0]
-        predecoders = {name: self.predecoder(name, counts[name], x) for name in self.logic}
-        return Design(method, predecoders, word)
+        return self._around(method, counts, self.word(word_count, nand_um, inverter_um))
 
     def fastest(self, method, word_count, nand_um, inverter_um=None):
         """The design with this word driver whose predecoders each take their fastest stage count."""
@@ -165,7 +161,12 @@ class Problem:
         x = word.caps(self.table)[0]
         counts = {name: min(self.predecoder_counts(name), key=lambda n: self.predecode_delay(name, n, x))
                   for name in self.logic}
-        return self.design(method, counts, word_count, nand_um, inverter_um)
+        return self._around(method, counts, word)
+
+    def _around(self, method, counts, word):
+        """A design of a word-driver chain and predecoders of the given stage counts sized for its load."""
+        x = word.caps(self.table)[0]
+        return Design(method, {name: self.predecoder(name, counts[name], x) for name in self.logic}, word)
 
     def check(self, design):
         return evaluate(design, self.decoder, self.table)

@@ -1,6 +1,6 @@
 import json
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 from .. import sram6t, wldrv2
@@ -9,6 +9,8 @@ from .gates import EDGES, PINS, SLOPE_GATES, GatesError
 # the kit's wiring corners as the decoder's wire figures name them; best case is taken at typical
 WIRINGS = {"typical": "typical", "wcs": "worst", "bcs": "typical"}
 WORD_PINS = ("a1", "a2")
+# the word driver's gates as measured again at pre_layout=1
+HEAVY = {"nand2": "nand2_heavy", "inverter": "inverter_heavy"}
 ROUTE_UM = 20.0
 FO4 = 4
 
@@ -182,9 +184,8 @@ def predecoder_logic(bits, rows):
     inputs = bits + 1
     lines = 2 ** bits
     if inputs <= 4:
-        gate = f"nand{inputs}" if inputs > 1 else "inverter"
         return [Stage("address", PINS["address"], branch=2 ** (bits - 1), count=bits),
-                Stage(gate, PINS[gate][1:], count=lines)], rows // lines
+                Stage(f"nand{inputs}", PINS[f"nand{inputs}"][1:], count=lines)], rows // lines
     first = (inputs + 1) // 2
     second = inputs - first
     first_bits = first - 1
@@ -216,7 +217,6 @@ class Design:
     method: str
     predecoders: dict
     word: Chain
-    drawn: dict = field(default_factory=dict)
 
     @property
     def n1(self):
@@ -318,11 +318,10 @@ def evaluate(design, decoder, table):
 
 def heavy_excess(word, table, load):
     """How much slower the final inverter's input falls than in a chain of its own copies, on the heavier basis:
-    the stage ahead of it and the inverter at pre_layout=1 where the tables hold them."""
-    ahead, last = word.stages[-2], word.stages[-1]
-    name = f"{ahead.gate}_heavy" if (f"{ahead.gate}_heavy", "a1" if ahead.gate == "nand2" else "a") in table.gates \
-        else ahead.gate
-    pin = Chain.pin(Stage(name, tuple(p for p in ahead.pins)), table)
+    the stage ahead of it and the inverter at pre_layout=1."""
+    ahead = word.stages[-2]
+    name = HEAVY[ahead.gate]
+    pin = Chain.pin(Stage(name, ahead.pins), table)
     last_cap = word.scales[-1] * table.cin("inverter_heavy", "a")
     fanout = last_cap / (word.scales[-2] * table.cin(name, pin))
     return table.transition(name, pin, "fall", fanout) - table.transition("inverter_heavy", "a", "fall",
@@ -341,10 +340,9 @@ def energy(rising_ff, vdd):
     return rising_ff * vdd ** 2 * 1e-3
 
 
-def word_sizes(design, table):
-    """The wldrv2 sizes that a two-stage word driver asks for, on the 5 nm grid and rounded up."""
-    nand, inverter = design.word.scales
-    unit = table.unit
+def word_sizes(nand, inverter, unit):
+    """The wldrv2 sizes that a NAND2 and a final inverter of these scales ask for, on the 5 nm grid and rounded
+    up."""
 
     def grid(um):
         return math.ceil(round(um * 1000, 6) / 5) * 5 / 1000
@@ -358,7 +356,7 @@ def drawable(design, table):
     if design.n2 != 2:
         return False
     try:
-        word_sizes(design, table)
+        word_sizes(*design.word.scales, table.unit)
     except ValueError:
         return False
     return True
@@ -373,14 +371,19 @@ def density():
     return f["width"] / 1000 * 2 * f["pitch"] / 1000 / widths
 
 
+def widths(gate, scale, unit):
+    """(Wn, Wp) of one device pair of the gate in um, and the count of pairs: a NAND's inputs, or the address
+    stage's two inverters and transmission gate, each of the inverter's widths."""
+    if gate in ("inverter", "address"):
+        return unit * scale, 2 * unit * scale, 3 if gate == "address" else 1
+    inputs = int(gate[4:])
+    return inputs * unit * scale, 2 * unit * scale, inputs
+
+
 def gate_width(gate, scale, unit):
     """Total device width of one gate at a scale, um."""
-    if gate == "inverter":
-        return 3 * unit * scale
-    if gate == "address":
-        return 9 * unit * scale
-    inputs = int(gate[4:])
-    return inputs * (inputs + 2) * unit * scale
+    n, p, pairs = widths(gate, scale, unit)
+    return pairs * (n + p)
 
 
 def area(design, decoder, table):
@@ -393,7 +396,7 @@ def area(design, decoder, table):
     predecoders *= density()
     if not drawable(design, table):
         return {"word_um2": None, "predecoders_um2": predecoders, "total_um2": None}
-    sizes = word_sizes(design, table)
+    sizes = word_sizes(*design.word.scales, table.unit)
     f = wldrv2.frame(sizes)
     word = decoder.rows // 2 * f["width"] / 1000 * 2 * f["pitch"] / 1000
     return {"word_um2": word, "predecoders_um2": predecoders, "total_um2": word + predecoders,

@@ -5,17 +5,9 @@ from pathlib import Path
 
 from .gates import corners
 from .methods import Problem, heuristic_one, heuristic_two, lower_bound, optimum, smallest, trade, SizingError
-from .model import Chain, area, drawable, evaluate, tables, word_sizes
-from .. import wldrv2
+from .model import Chain, area, evaluate, tables, widths
 
 METHODS = ("OPT", "H1", "H2", "area")
-
-
-def widths(stage, scale, unit):
-    """(Wn, Wp) of one device of the gate in um; the address stage's inverters and transmission gate alike."""
-    if stage.gate in ("inverter", "address"):
-        return unit * scale, 2 * unit * scale
-    return int(stage.gate[4:]) * unit * scale, 2 * unit * scale
 
 
 def describe(design, problem, tables_by_corner):
@@ -25,21 +17,21 @@ def describe(design, problem, tables_by_corner):
         caps = found.caps(table)
         rows = []
         for stage, scale, cap in zip(found.stages, found.scales, caps):
-            wn, wp = widths(stage, scale, table.unit)
+            wn, wp, _ = widths(stage.gate, scale, table.unit)
             rows.append({"gate": stage.gate, "pin": Chain.pin(stage, table), "scale": scale, "wn_um": wn,
                          "wp_um": wp, "cin_ff": cap, "branch": stage.branch})
         return rows
 
     at = {name: evaluate(design, decoder, found) for name, found in tables_by_corner.items()}
     sized = at[problem.at]
+    drawn = area(design, decoder, table)
     entry = {"method": design.method, "n1": design.n1, "n2": design.n2,
              "predecoders": {name: chain(found) for name, found in design.predecoders.items()},
-             "word": chain(design.word), "fanouts": sized["fanouts"],
-             "wldrv2": wldrv2.drawn(word_sizes(design, table)) if drawable(design, table) else None,
+             "word": chain(design.word), "fanouts": sized["fanouts"], "wldrv2": drawn.pop("wldrv2", None),
              "corners": {name: {"path_ps": found["path_ps"], "average_ps": found["average_ps"],
                                 "rise_ps": found["rise_ps"], "energy_pj": found["energy_pj"]}
                          for name, found in at.items()},
-             "area": area(design, decoder, table)}
+             "area": drawn}
     return entry
 
 

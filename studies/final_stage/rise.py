@@ -6,8 +6,6 @@ python3 studies/final_stage/rise.py   (after `make` and `signoff extract signoff
 import json
 import math
 import os
-import shutil
-import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
@@ -22,6 +20,7 @@ sys.path.insert(0, str(HERE))
 
 import wiring
 from rowdec import sram6t, wldrv2
+from rowdec.sizing.gates import GatesError, simulate
 from rowdec.sizing.gates import parse as parse_results
 
 BUILD = ROOT / "build" / "studies" / "final_stage"
@@ -66,23 +65,10 @@ def rise_floor(points, limit):
 
 
 def run(name, text, names, files):
-    folder = BUILD / name
-    if folder.exists():
-        shutil.rmtree(folder)
-    folder.mkdir(parents=True)
-    shutil.copy(PDK_ROOT / "ihp-sg13g2/libs.tech/ngspice/.spiceinit", folder / ".spiceinit")
-    for file, content in files.items():
-        (folder / file).write_text(content)
-    (folder / "deck.sp").write_text(text)
-    done = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True, timeout=900,
-                          stdin=subprocess.DEVNULL, env=dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(PDK_ROOT)))
-    (folder / "deck.log").write_text(done.stdout + done.stderr)
-    if done.returncode:
-        raise SystemExit(f"ngspice failed in {folder}; see deck.log")
     try:
-        return parse_results(done.stdout, names)
-    except ValueError as error:
-        raise SystemExit(f"{error} in {folder}; see deck.log") from None
+        return simulate(text, BUILD / name, names, files)
+    except GatesError as error:
+        raise SystemExit(str(error)) from None
 
 
 def main():
