@@ -3,7 +3,7 @@ BUILD ?= build
 CELLS := sram6t wldrv2
 # a long leaf at other sizes, with a tie column inside its inverter and a step in its well
 LONG := --name wldrv2_long --size nand_wn=3 --size nand_wp=3 --size inv_wn=30 --size inv_wp=60
-SOURCES := $(filter-out rowdec/rules.py,$(wildcard rowdec/*.py)) $(wildcard rowdec/templates/*.j2)
+SOURCES := $(filter-out rowdec/rules.py,$(wildcard rowdec/*.py rowdec/cells/*.py)) $(wildcard rowdec/templates/*.j2)
 LIMITS := signoff/rowdec64.limits.toml
 CORNERS := $(shell $(PYTHON) -m rowdec characterise --list --limits $(LIMITS))
 GATES := $(foreach corner,$(CORNERS),$(BUILD)/gates/$(corner).json)

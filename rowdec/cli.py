@@ -3,7 +3,8 @@ import dataclasses
 import sys
 from pathlib import Path
 
-from . import layout, sram6t, tile, wldrv2
+from . import layout
+from .cells import sram6t, tile, wldrv2
 from .sizing import gates, model, report
 from .sizing.model import Decoder
 

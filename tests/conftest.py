@@ -1,6 +1,7 @@
 import pytest
 
-from rowdec import layout, sram6t, tile, wldrv2
+from rowdec import layout
+from rowdec.cells import sram6t, tile, wldrv2
 
 
 @pytest.fixture(scope="session")

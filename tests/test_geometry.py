@@ -1,7 +1,8 @@
 import klayout.db as db
 import pytest
 
-from rowdec import sram6t, tech, tile, wldrv2
+from rowdec import tech
+from rowdec.cells import sram6t, tile, wldrv2
 
 # GDS layers as Magic writes them for IHP SG13G2: drawing and label purpose of each metal
 METALS = {"m1": (8, 0), "m2": (10, 0), "m3": (30, 0)}

@@ -3,7 +3,7 @@ import re
 
 import pytest
 
-from rowdec import sram6t, tile, wldrv2
+from rowdec.cells import sram6t, tile, wldrv2
 
 
 def devices(text):

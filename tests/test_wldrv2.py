@@ -2,7 +2,8 @@ import math
 
 import pytest
 
-from rowdec import sram6t, tech, wldrv2
+from rowdec import tech
+from rowdec.cells import sram6t, wldrv2
 
 PITCH = sram6t.frame()["height"]
 LEAST = wldrv2.Sizes(**{name: least for name, (least, _) in wldrv2.Sizes.BOUNDS.items()})

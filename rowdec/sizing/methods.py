@@ -1,6 +1,6 @@
 import math
 
-from .. import wldrv2
+from ..cells import wldrv2
 from .model import (Chain, Design, Stage, area, evaluate, predecoder_logic, rise_floor, word_rise, word_sizes,
                     word_stages)
 

@@ -3,7 +3,7 @@ import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from .. import sram6t, wldrv2
+from ..cells import sram6t, wldrv2
 from .gates import EDGES, PINS, SLOPE_GATES, GatesError
 
 # the kit's wiring corners as the decoder's wire figures name them; best case is taken at typical

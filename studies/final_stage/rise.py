@@ -19,7 +19,7 @@ sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(HERE))
 
 import wiring
-from rowdec import sram6t, wldrv2
+from rowdec.cells import sram6t, wldrv2
 from rowdec.sizing.gates import GatesError, simulate
 from rowdec.sizing.gates import parse as parse_results
 

@@ -12,7 +12,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from rowdec import layout, wldrv2
+from rowdec import layout
+from rowdec.cells import wldrv2
 
 BUILD = ROOT / "build" / "studies" / "leaf_sizes"
 SEED = 1

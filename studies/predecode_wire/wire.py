@@ -11,7 +11,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
-from rowdec import layout, tech, wldrv2
+from rowdec import layout, tech
+from rowdec.cells import wldrv2
 
 BUILD = ROOT / "build" / "studies" / "predecode_wire"
 LEAF = ROOT / "build" / "mag" / "wldrv2.mag"

@@ -1,9 +1,9 @@
 import dataclasses
 import math
 
-from . import render, tech
-from .layout import Drawing
-from .render import nm
+from .. import render, tech
+from ..layout import Drawing
+from ..render import nm
 
 PORTS = ["BL", "BLB", "WL", "VDD", "VSS"]
 

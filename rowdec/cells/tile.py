@@ -1,7 +1,7 @@
 from pathlib import Path
 
 from . import sram6t, wldrv2
-from .render import render
+from ..render import render
 
 NAME = "drvtile"
 LEAVES = 2

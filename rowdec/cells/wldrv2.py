@@ -2,9 +2,10 @@ import dataclasses
 import functools
 import math
 
-from . import render, sram6t, tech
-from .layout import Drawing
-from .render import nm
+from .. import render, tech
+from . import sram6t
+from ..layout import Drawing
+from ..render import nm
 
 PORTS = ["A0", "B0", "WL0", "A1", "B1", "WL1", "VDD", "VSS"]
 TRACKS = 16

@@ -63,8 +63,8 @@ reads GDS in the tests) and, for the tests, pytest.
 | `drvtile` | 19.810 x 10.500 um | 208.01 um2 | 215.46 um2 | two `wldrv2` beside four rows of two `sram6t`, for abutment |
 
 The cell height of `sram6t`, 2.625 um, is the wordline pitch, and `wldrv2` is exactly twice it.
-The pitch is the abutment box that the cells tile by, from the generators (`rowdec.sram6t.frame`,
-`rowdec.wldrv2.frame`). The signoff area is `CELL.area_um2` of `signoff run
+The pitch is the abutment box that the cells tile by, from the generators (`rowdec.cells.sram6t.frame`,
+`rowdec.cells.wldrv2.frame`). The signoff area is `CELL.area_um2` of `signoff run
 signoff/rowdec64.toml` in `.ci/run` on a clean clone of commit 64148bf, 2026-12-24, which is the
 bounding box of every drawn shape. It is larger than the pitch because the shared rails, ties,
 wells and implants reach past the abutment box into the neighbouring cells, where they overlap the
