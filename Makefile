@@ -8,9 +8,11 @@ LIMITS := signoff/rowdec64.limits.toml
 CORNERS := $(shell $(PYTHON) -m rowdec characterise --list --limits $(LIMITS))
 GATES := $(foreach corner,$(CORNERS),$(BUILD)/gates/$(corner).json)
 
-.PHONY: all cells gates sizing test rules signoff clean
+BLOCK := $(BUILD)/gds/rowdec64.gds
 
-all: cells sizing
+.PHONY: all cells gates sizing block test rules signoff clean
+
+all: cells sizing block
 
 # one ngspice process a corner; make -j runs them side by side
 gates: $(GATES)
@@ -23,6 +25,12 @@ sizing: $(BUILD)/rowdec64/sizing.json
 $(BUILD)/rowdec64/sizing.json: $(GATES) $(wildcard rowdec/sizing/*.py) $(SOURCES)
 	$(PYTHON) -m rowdec size --limits $(LIMITS) --build $(BUILD)
 
+# the block's schematic, layout, LEF and Verilog, drawn from the chosen sizing
+block: $(BLOCK)
+
+$(BLOCK): $(BUILD)/rowdec64/sizing.json $(SOURCES)
+	$(PYTHON) -m rowdec block --sizing $< --build $(BUILD)
+
 cells: $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds) $(BUILD)/gds/drvtile.gds $(BUILD)/gds/wldrv2_long.gds
 
 $(BUILD)/gds/drvtile.gds: $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds)
@@ -33,11 +41,11 @@ $(BUILD)/gds/wldrv2_long.gds: $(SOURCES)
 $(BUILD)/gds/%.gds: $(SOURCES)
 	$(PYTHON) -m rowdec cell $* --build $(BUILD)
 
-test: $(GATES)
+test: $(GATES) $(BLOCK)
 	$(PYTHON) -m pytest -q
 
-rules: cells
-	$(PYTHON) -m rowdec.rules $(foreach cell,$(CELLS) drvtile wldrv2_long,$(BUILD)/gds/$(cell).gds)
+rules: cells block
+	$(PYTHON) -m rowdec.rules $(foreach cell,$(CELLS) drvtile wldrv2_long rowdec64,$(BUILD)/gds/$(cell).gds)
 
 signoff: all
 	signoff run signoff/rowdec64.toml

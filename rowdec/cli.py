@@ -4,7 +4,7 @@ import sys
 from pathlib import Path
 
 from . import layout
-from .cells import sram6t, tile, wldrv2
+from .cells import rowdec64, sram6t, tile, wldrv2
 from .sizing import gates, model, report
 from .sizing.model import Decoder
 
@@ -57,13 +57,23 @@ def characterise(args):
 
 
 def size(args):
+    defaults = Decoder()
     decoder = model.Decoder(rows=args.rows, cells=args.cells, wl_ohm=tuple(args.wl_ohm), wl_ff=tuple(args.wl_ff),
                             access_ff=args.access_ff, pd_ohm_um=tuple(args.pd_ohm_um), pd_ff_um=tuple(args.pd_ff_um),
-                            route_um=args.route_um, pin_ff=args.pin_ff, target_ps=args.target_ps, rise_ps=args.rise_ps)
-    found = report.size(decoder, args.limits, args.build, at=args.at)
+                            route_um=defaults.route_um if args.route_um is None else args.route_um,
+                            pin_ff=args.pin_ff, target_ps=args.target_ps, rise_ps=args.rise_ps)
+    found = report.size(decoder, args.limits, args.build, at=args.at, drawn_route=args.route_um is None)
     out = args.out or Path(args.build) / f"rowdec{args.rows}" / "sizing.json"
     print(report.table(found))
     print(f"sizing: {report.write(found, out)}")
+
+
+def block(args):
+    sizes = rowdec64.read_sizes(args.sizing)
+    for path in rowdec64.write(sizes, args.build):
+        print(f"{rowdec64.NAME}: {path}")
+    f = rowdec64.frame(sizes)
+    print(f"{rowdec64.NAME}: {f['width'] / 1000:.3f} x {f['height'] / 1000:.3f} um, {f['area_um2']:.1f} um2")
 
 
 def main(argv=None):
@@ -81,6 +91,10 @@ def main(argv=None):
     fits.add_argument("--list", action="store_true", help="print the corners of the limits file and stop")
     fits.add_argument("--limits", default=limits)
     fits.add_argument("--build", default="build")
+    whole = commands.add_parser("block", help="write rowdec64 from a sizing report: schematic, layout, LEF and "
+                                              "behavioural Verilog")
+    whole.add_argument("--sizing", default="build/rowdec64/sizing.json")
+    whole.add_argument("--build", default="build")
     sizing = commands.add_parser("size", help="size the decoder by every method and write its sizing report")
     defaults = Decoder()
     sizing.add_argument("--rows", type=int, default=defaults.rows)
@@ -94,8 +108,9 @@ def main(argv=None):
                         help="predecode wire resistance, ohm per um")
     sizing.add_argument("--pd-ff-um", type=float, nargs=2, default=defaults.pd_ff_um, metavar=("TYPICAL", "WORST"),
                         help="predecode wire capacitance, fF per um")
-    sizing.add_argument("--route-um", type=float, default=defaults.route_um,
-                        help="predecode wire from the predecoders to row 0, um")
+    sizing.add_argument("--route-um", type=float,
+                        help="predecode wire from the predecoders to row 0, um (default: as the chosen sizing's "
+                             f"block draws it, from a first pass at {defaults.route_um:g} um)")
     sizing.add_argument("--pin-ff", type=float, default=defaults.pin_ff,
                         help="most input capacitance of an address pin, fF")
     sizing.add_argument("--target-ps", type=float, default=defaults.target_ps,
@@ -113,6 +128,8 @@ def main(argv=None):
             characterise(args)
         elif args.command == "size":
             size(args)
+        elif args.command == "block":
+            block(args)
         elif args.command == "cell":
             if (args.size or args.name) and len(args.names) > 1:
                 raise ValueError("--size and --name apply to one cell at a time")

@@ -1,9 +1,10 @@
+import dataclasses
 import json
 import math
 from dataclasses import dataclass
 from pathlib import Path
 
-from ..cells import sram6t, wldrv2
+from ..cells import rowdec64, sram6t, wldrv2
 from .gates import EDGES, PINS, SLOPE_GATES, GatesError
 
 # the kit's wiring corners as the decoder's wire figures name them; best case is taken at typical
@@ -13,6 +14,8 @@ WORD_PINS = ("a1", "a2")
 HEAVY = {"nand2": "nand2_heavy", "inverter": "inverter_heavy"}
 ROUTE_UM = 20.0
 FO4 = 4
+# EN is static while the addresses change, so its second inverter drives the EN inputs at this fan-out
+ENABLE_FANOUT = 4
 
 
 class Table:
@@ -363,7 +366,7 @@ def drawable(design, table):
 
 
 def density():
-    """Area of the default leaf per um of device width, um: the stated estimate for the predecoders."""
+    """Area of the default leaf per um of device width, um: the estimate for predecoders that no generator draws."""
     sizes = wldrv2.Sizes()
     f = wldrv2.frame(sizes)
     drawn = wldrv2.drawn(sizes)
@@ -386,18 +389,80 @@ def gate_width(gate, scale, unit):
     return pairs * (n + p)
 
 
+def _grid_up(um):
+    return math.ceil(round(um * 1000, 6) / 5) * 5 / 1000
+
+
+def _grid_down(um):
+    return math.floor(round(um * 1000, 6) / 5) * 5 / 1000
+
+
+def enable_scale(design, decoder, table):
+    """The EN stage's second inverter: the EN inputs of every predecoder gate at ENABLE_FANOUT."""
+    load = 0.0
+    for name, bits in decoder.predecoders():
+        stage = predecoder_logic(bits, decoder.rows)[0][1]
+        scale = design.predecoders[name].scales[1]
+        load += stage.count * scale * table.cin(stage.gate, PINS[stage.gate][0])
+    return load / ENABLE_FANOUT / table.cin("inverter", "a")
+
+
+def block_sizes(design, decoder, table):
+    """The sizes of rowdec64 for a sizing, on the 5 nm grid and rounded up, or None where the block generator
+    can't draw it: 64 rows, two predecoders of an address stage, a NAND4 and one driver, and a drawable word
+    driver."""
+    gates = ["address", "nand4", "inverter"]
+    if decoder.rows != rowdec64.ROWS or not drawable(design, table):
+        return None
+    chains = list(design.predecoders.values())
+    if any([stage.gate for stage in chain.stages] != gates for chain in chains):
+        return None
+    values = {}
+    for gate, name in zip(gates, ("address", "nand", "driver")):
+        index = gates.index(gate)
+        wn, wp, _ = widths(gate, max(chain.scales[index] for chain in chains), table.unit)
+        # the address stage's scale is the pin's most, so it rounds down
+        grid = _grid_down if gate == "address" else _grid_up
+        values[f"{name}_wn"], values[f"{name}_wp"] = grid(wn), grid(wp)
+    wn, wp, _ = widths("inverter", enable_scale(design, decoder, table), table.unit)
+    values["enable_wn"], values["enable_wp"] = _grid_up(wn), _grid_up(wp)
+    word = word_sizes(*design.word.scales, table.unit)
+    values.update(word_nand_wn=word.nand_wn, word_nand_wp=word.nand_wp, word_inv_wn=word.inv_wn,
+                  word_inv_wp=word.inv_wp)
+    try:
+        return rowdec64.Sizes.of(values)
+    except ValueError:
+        return None
+
+
 def area(design, decoder, table):
-    """Area in um2: the word-driver column from the wldrv2 generator's frame, and the predecoders and address
-    stages at the default leaf's area per um of device width (an estimate until their generator exists)."""
+    """Area in um2. Where the block generator draws the sizing, the outline of rowdec64 from its frame; otherwise
+    the word-driver column from the wldrv2 frame and the predecoders at the default leaf's area per um of device
+    width, which is an estimate."""
+    sizes = block_sizes(design, decoder, table)
+    if sizes is not None:
+        try:
+            f = rowdec64.frame(sizes)
+        except ValueError:
+            f = None
+        if f is not None:
+            leaf = f["leaf"]
+            word = decoder.rows // 2 * f["width"] / 1000 * 2 * leaf["pitch"] / 1000
+            return {"word_um2": word, "predecoders_um2": f["area_um2"] - word, "total_um2": f["area_um2"],
+                    "leaf_width_um": leaf["width"] / 1000, "width_um": f["width"] / 1000,
+                    "height_um": f["height"] / 1000, "route_um": f["route"] / 1000, "set_by": leaf["set_by"],
+                    "basis": "generator",
+                    "wldrv2": wldrv2.drawn(sizes.leaf), "rowdec64": dataclasses.asdict(sizes)}
     predecoders = 0.0
     for chain in design.predecoders.values():
         for stage, scale in zip(chain.stages, chain.scales):
             predecoders += stage.count * gate_width(stage.gate, scale, table.unit)
     predecoders *= density()
-    if not drawable(design, table):
-        return {"word_um2": None, "predecoders_um2": predecoders, "total_um2": None}
+    if not drawable(design, table) or decoder.rows == rowdec64.ROWS:
+        return {"word_um2": None, "predecoders_um2": predecoders, "total_um2": None, "basis": "estimate"}
     sizes = word_sizes(*design.word.scales, table.unit)
     f = wldrv2.frame(sizes)
     word = decoder.rows // 2 * f["width"] / 1000 * 2 * f["pitch"] / 1000
     return {"word_um2": word, "predecoders_um2": predecoders, "total_um2": word + predecoders,
-            "leaf_width_um": f["width"] / 1000, "set_by": f["set_by"], "wldrv2": wldrv2.drawn(sizes)}
+            "leaf_width_um": f["width"] / 1000, "set_by": f["set_by"], "basis": "estimate",
+            "wldrv2": wldrv2.drawn(sizes)}

@@ -1,6 +1,6 @@
 import json
 import time
-from dataclasses import asdict
+from dataclasses import asdict, replace
 from pathlib import Path
 
 from .gates import corners
@@ -8,6 +8,8 @@ from .methods import Problem, heuristic_one, heuristic_two, lower_bound, optimum
 from .model import Chain, area, evaluate, tables, widths
 
 METHODS = ("OPT", "H1", "H2", "area")
+ROUTE_PASSES = 8
+ROUTE_SETTLED_UM = 0.5
 
 
 def describe(design, problem, tables_by_corner):
@@ -28,6 +30,7 @@ def describe(design, problem, tables_by_corner):
     entry = {"method": design.method, "n1": design.n1, "n2": design.n2,
              "predecoders": {name: chain(found) for name, found in design.predecoders.items()},
              "word": chain(design.word), "fanouts": sized["fanouts"], "wldrv2": drawn.pop("wldrv2", None),
+             "rowdec64": drawn.pop("rowdec64", None),
              "corners": {name: {"path_ps": found["path_ps"], "average_ps": found["average_ps"],
                                 "rise_ps": found["rise_ps"], "energy_pj": found["energy_pj"]}
                          for name, found in at.items()},
@@ -35,11 +38,30 @@ def describe(design, problem, tables_by_corner):
     return entry
 
 
-def size(decoder, limits, build, at="slow"):
-    """Every method's sizing of the decoder, as the report holds it. Raises SizingError on an impossible target."""
+def size(decoder, limits, build, at="slow", drawn_route=False):
+    """Every method's sizing of the decoder, as the report holds it. Raises SizingError on an impossible target.
+
+    With drawn_route, the predecode wire below row 0 is taken from the block that the chosen sizing draws, and
+    the decoder is sized again until that length settles; the first pass takes the decoder's own figure."""
     started = time.monotonic()
     names = list(corners(limits))
     found = tables(build, names)
+    routes = [decoder.route_um]
+    for _ in range(ROUTE_PASSES):
+        report = _size(decoder, found, names, build, at)
+        drawn = report["methods"][report["chosen"]]["area"].get("route_um")
+        if not drawn_route or drawn is None or abs(drawn - decoder.route_um) <= ROUTE_SETTLED_UM:
+            break
+        decoder = replace(decoder, route_um=round(drawn, 3))
+        routes.append(decoder.route_um)
+    else:
+        raise SizingError(f"the drawn route below row 0 did not settle in {ROUTE_PASSES} passes: {routes} um")
+    report["routes_um"] = routes
+    report["seconds"] = time.monotonic() - started
+    return report
+
+
+def _size(decoder, found, names, build, at):
     problem = Problem(decoder, found, at)
     bound = lower_bound(problem)
     designs = {"OPT": optimum(problem)}
@@ -70,8 +92,7 @@ def size(decoder, limits, build, at="slow"):
             "gates": {name: str(Path(build) / "gates" / f"{name}.json") for name in names},
             "tau_ps": {name: table.tau for name, table in found.items()},
             "pin_scale": problem.pin_scale, "rise_fanout": problem.hmax,
-            "LB": bound, "methods": methods, "trade": points, "chosen": "area", "area_saving_pct": saving,
-            "seconds": time.monotonic() - started}
+            "LB": bound, "methods": methods, "trade": points, "chosen": "area", "area_saving_pct": saving}
 
 
 def table(report):
@@ -100,8 +121,8 @@ def table(report):
                      + (f" {total:7.0f}" if total is not None else f" {'-':>7s}"))
     lines.append(f"delay: address pin to the far end of the selected wordline, edges followed; LB is the methods' "
                  f"delay D at {at}, edges averaged")
-    lines.append(f"rise: far-end 10 to 90 % at {at}; energy at {typical}; area from the wldrv2 frame and the "
-                 f"predecoder estimate")
+    lines.append(f"rise: far-end 10 to 90 % at {at}; energy at {typical}; area from the block generator's outline "
+                 f"(an estimate where it draws no block)")
     if report["area_saving_pct"] is not None:
         lines.append(f"area saving of the chosen sizing (area) against OPT: {report['area_saving_pct']:.1f} %")
     return "\n".join(lines)

@@ -1,0 +1,376 @@
+import dataclasses
+import math
+
+from .. import tech
+from ..layout import Drawing
+from . import sram6t
+from .wldrv2 import (CONTACT_IN, CONTACT_REGION, DRAIN_Y, EDGE, GATE_PITCH, HALF, LANE_PITCH, LEFT_TIE, POLY_PAD,
+                     REACH, STRAP_END, TIE_CONTACT_PITCH, TIE_HALF, TRACK_PITCH, VIA_HALF, VIA_PAD, VIA_WIDE)
+
+REGION = CONTACT_REGION // 2
+GATE_HALF = tech.POLY_WIDTH // 2
+M1_END = tech.METAL1_PAST_CONTACT
+WELL_GAP = tech.NDIFF_TO_NWELL + tech.NWELL_AROUND_PDIFF
+
+# supply straps and the seven address columns, one Metal2 track pitch apart from the left edge
+VSS_STRAP = tech.METAL2_SPACE // 2 + tech.METAL2_WIDTH // 2
+VDD_STRAP = VSS_STRAP + TRACK_PITCH
+COLUMNS = [VDD_STRAP + (index + 1) * TRACK_PITCH for index in range(7)]
+ENABLE_COLUMN = 6
+# where an address row's outputs come down from Metal2 to reach the columns in Metal1
+LANDING = COLUMNS[-1] + tech.METAL2_WIDTH // 2 + tech.METAL2_SPACE + VIA_HALF + tech.METAL_PAST_VIA
+# an inverter's input contact, a poly space left of its first gate
+INPUT_BACK = POLY_PAD + tech.POLY_SPACE + GATE_HALF - GATE_PITCH // 2
+# first NAND4 node, a tie spacing past the tie column
+UNIT_START = LEFT_TIE[1] + tech.FET_TO_TIE + REGION
+
+# unit rows: the output run over the NAND4's n fingers, a space above the source straps with room for a via pad
+SOURCE_TOP = EDGE + CONTACT_IN + STRAP_END
+RUN_Y = SOURCE_TOP + tech.METAL1_SPACE + VIA_PAD
+# NAND4 gap, bottom up: n-line, four lanes, p-line, each a lane pitch apart
+LINE_OVER_N = HALF + M1_END - CONTACT_IN + HALF
+GAP_LEVELS = 5
+NAND_GAP = 2 * LINE_OVER_N + GAP_LEVELS * LANE_PITCH
+# least fingers: the n output contact clears the run, the p supply strap clears the p-line, the inverter's drain
+# contact sits on the run
+NAND_LEAST_N = RUN_Y + VIA_PAD + tech.METAL1_SPACE + HALF + M1_END + CONTACT_IN - EDGE
+NAND_LEAST_P = CONTACT_IN + STRAP_END - LINE_OVER_N + tech.METAL1_SPACE + HALF
+DRIVER_LEAST_N = RUN_Y + CONTACT_IN - EDGE
+# address rows: Metal2 levels of the stage's outputs, one track pitch below and above the gate bar
+LEVEL = TRACK_PITCH
+# the transmission gate's poly bars and their contacts need this much between n and p fingers
+TG_GAP = tech.POLY_TO_ACTIVE + GATE_HALF + POLY_PAD + tech.POLY_SPACE + tech.POLY_TO_ACTIVE + tech.POLY_WIDTH
+TG_LEAST = DRAIN_Y + CONTACT_IN - EDGE
+
+
+@dataclasses.dataclass(frozen=True)
+class Gate:
+    """A folded gate: finger count and the n and p finger widths in nm."""
+
+    count: int
+    n: int
+    p: int
+
+    @property
+    def wn(self):
+        return self.count * self.n / 1000
+
+    @property
+    def wp(self):
+        return self.count * self.p / 1000
+
+
+def share(total, count, least, down=False):
+    """A finger's share of a total width on the grid: rounded up, or down where the total is a most."""
+    return max(least, _grid(total // count) if down else tech.up(math.ceil(total / count)))
+
+
+def fold(total_n, total_p, n_most, p_most, least_n=CONTACT_REGION, least_p=CONTACT_REGION, step=1, down=False):
+    """Fewest fingers (a multiple of step) whose widths, each the share of its total, fit the most."""
+    if n_most < least_n or p_most < least_p:
+        return None
+    for count in range(step, 400, step):
+        n, p = share(total_n, count, least_n, down), share(total_p, count, least_p, down)
+        if n <= n_most and p <= p_most:
+            return Gate(count, n, p)
+    return None
+
+
+def _grid(value):
+    return tech.GRID * int(value // tech.GRID)
+
+
+@dataclasses.dataclass(frozen=True)
+class Widths:
+    """The drawn sizes of the gates below row 0, in nm of total width."""
+
+    address_n: int
+    address_p: int
+    nand_n: int
+    nand_p: int
+    driver_n: int
+    driver_p: int
+    enable_n: int
+    enable_p: int
+
+
+def unit_row(widths, height):
+    """The NAND4 and predecode driver of one line in a row of this height: the narrowest fold, or None."""
+    best = None
+    for pairs in range(1, 17):
+        nand = Gate(2 * pairs, share(widths.nand_n, 2 * pairs, NAND_LEAST_N), share(widths.nand_p, 2 * pairs, NAND_LEAST_P))
+        n_top = EDGE + nand.n
+        p_bottom = height - EDGE - nand.p
+        if p_bottom - n_top < NAND_GAP:
+            continue
+        low, high = n_top + tech.NDIFF_TO_NWELL, p_bottom - tech.NWELL_AROUND_PDIFF
+        ideal = EDGE + tech.NDIFF_TO_NWELL + (height - 2 * EDGE - WELL_GAP) * widths.driver_n \
+            // (widths.driver_n + widths.driver_p)
+        well = _grid(min(max(ideal, low), high))
+        driver = fold(widths.driver_n, widths.driver_p, well - tech.NDIFF_TO_NWELL - EDGE,
+                      height - EDGE - tech.NWELL_AROUND_PDIFF - well, DRIVER_LEAST_N)
+        if driver is None:
+            continue
+        plan = _unit_places(nand, driver, height, well)
+        if best is None or plan["width"] < best["width"]:
+            best = plan
+    return best
+
+
+def _unit_places(nand, driver, height, well):
+    gates = 4 * nand.count
+    n_top = EDGE + nand.n
+    line_n = n_top + LINE_OVER_N
+    lanes = [line_n + level * LANE_PITCH for level in range(1, 5)]
+    line_p = line_n + GAP_LEVELS * LANE_PITCH
+    nodes = [UNIT_START + index * GATE_PITCH for index in range(gates + 1)]
+    last_gate = nodes[-1] - GATE_PITCH // 2
+    # the driver's input contact keeps a poly space from the pads of the last NAND4 gate
+    join = tech.up(last_gate + 2 * POLY_PAD + tech.POLY_SPACE)
+    start = max(join + POLY_PAD + tech.POLY_SPACE + GATE_HALF - GATE_PITCH // 2, nodes[-1] + CONTACT_REGION
+                + tech.ACTIVE_SPACE)
+    driver_nodes = [start + index * GATE_PITCH for index in range(driver.count + 1)]
+    width = driver_nodes[-1] + REGION + tech.NWELL_AROUND_PDIFF
+    return {"kind": "unit", "height": height, "well": well, "nand": nand, "driver": driver, "nodes": nodes,
+            "line_n": line_n, "lanes": lanes, "line_p": line_p, "join": join, "driver_nodes": driver_nodes,
+            "bar": well, "run": RUN_Y, "width": width,
+            "reach": driver_nodes[-1] + REGION - LEFT_TIE[1]}
+
+
+def address_row(widths, height, enable=False):
+    """An address stage (two inverters and the transmission gate) or the EN stage (two inverters) in a row of
+    this height, or None."""
+    usable = height - 2 * EDGE - max(WELL_GAP, TG_GAP)
+    well = _grid(EDGE + tech.NDIFF_TO_NWELL + usable // 3)
+    n_most = well - tech.NDIFF_TO_NWELL - EDGE
+    p_most = height - EDGE - tech.NWELL_AROUND_PDIFF - well
+    if usable <= 0 or well - LEVEL - VIA_WIDE < sram6t.RAIL_HALF + tech.METAL1_SPACE \
+            or well + LEVEL + VIA_WIDE > height - sram6t.RAIL_HALF - tech.METAL1_SPACE:
+        return None
+    # the input inverter sets the pin's load, which the sizing holds to a most, so its fingers round down
+    first = fold(widths.address_n, widths.address_p, n_most, p_most, down=True)
+    second = fold(widths.enable_n if enable else widths.address_n, widths.enable_p if enable else widths.address_p,
+                  n_most, p_most)
+    gate = None if enable else fold(widths.address_n, widths.address_p, n_most, p_most, TG_LEAST, TG_LEAST)
+    if first is None or second is None or (gate is None and not enable):
+        return None
+    if not enable and (height - 2 * EDGE - gate.n - gate.p) < TG_GAP:
+        return None
+    first_node = LANDING + VIA_WIDE + tech.METAL1_SPACE + HALF
+    one = [first_node + index * GATE_PITCH for index in range(first.count + 1)]
+    start = one[-1] + CONTACT_REGION + tech.ACTIVE_SPACE
+    two = [start + index * GATE_PITCH for index in range(second.count + 1)]
+    plan = {"kind": "enable" if enable else "address", "height": height, "well": well, "bar": well,
+            "first": first, "second": second, "one": one, "two": two}
+    end = two[-1] + REGION + tech.NWELL_AROUND_PDIFF
+    if not enable:
+        start = two[-1] + CONTACT_REGION + tech.ACTIVE_SPACE
+        plan["gate"] = gate
+        plan["three"] = [start + index * GATE_PITCH for index in range(gate.count + 1)]
+        plan["vdd_tie"] = plan["three"][-1] + REGION + tech.POLY_TO_ACTIVE + POLY_PAD
+        plan["vss_tie"] = plan["vdd_tie"] + 2 * POLY_PAD + tech.POLY_SPACE
+        end = max(plan["three"][-1] + REGION + tech.NWELL_AROUND_PDIFF, plan["vss_tie"] + POLY_PAD)
+    plan["width"] = end
+    plan["reach"] = end - LEFT_TIE[1]
+    return plan
+
+
+def _contact(cell, layer, x, y):
+    cell.box(layer, x - HALF, y - HALF, x + HALF, y + HALF)
+
+
+def via1(cell, x, y, along="x"):
+    """A via with its Metal1 pad, whose end caps lie along x or y."""
+    wide, tall = (VIA_WIDE, VIA_PAD) if along == "x" else (VIA_PAD, VIA_WIDE)
+    cell.box("via1", x - VIA_HALF, y - VIA_HALF, x + VIA_HALF, y + VIA_HALF)
+    cell.box("m1", x - wide, y - tall, x + wide, y + tall)
+
+
+def _poly_contact(cell, x, y, along="x"):
+    cell.box("poly", x - POLY_PAD, y - POLY_PAD, x + POLY_PAD, y + POLY_PAD)
+    _contact(cell, "pc", x, y)
+    end = HALF + M1_END
+    if along == "x":
+        cell.box("m1", x - end, y - HALF, x + end, y + HALF)
+    else:
+        cell.box("m1", x - HALF, y - end, x + HALF, y + end)
+
+
+def _source(cell, x, height):
+    low, high = EDGE + CONTACT_IN, height - EDGE - CONTACT_IN
+    _contact(cell, "ndc", x, low)
+    _contact(cell, "pdc", x, high)
+    cell.box("m1", x - HALF, 0, x + HALF, low + STRAP_END)
+    cell.box("m1", x - HALF, high - STRAP_END, x + HALF, height)
+
+
+def _diffusion(cell, nodes, gate, height):
+    cell.box("ndiff", nodes[0] - REGION, EDGE, nodes[-1] + REGION, EDGE + gate.n)
+    cell.box("pdiff", nodes[0] - REGION, height - EDGE - gate.p, nodes[-1] + REGION, height - EDGE)
+
+
+def _gates(nodes):
+    return [(one + other) // 2 for one, other in zip(nodes, nodes[1:])]
+
+
+def _gate_lines(cell, nodes, height):
+    for x in _gates(nodes):
+        cell.box("poly", x - GATE_HALF, EDGE - tech.GATE_END, x + GATE_HALF, height - EDGE + tech.GATE_END)
+
+
+def frame(cell, width, height, well):
+    """Rails, the tie column under the supply straps, vias to the straps and the well of one row."""
+    cell.box("nwell", 0, well, width, height + TIE_HALF + tech.NWELL_AROUND_NTIE)
+    cell.box("m1", 0, -sram6t.RAIL_HALF, width, sram6t.RAIL_HALF)
+    cell.box("m1", 0, height - sram6t.RAIL_HALF, width, height + sram6t.RAIL_HALF)
+    x1, x2 = LEFT_TIE
+    cell.box("psd", x1, -TIE_HALF, x2, TIE_HALF)
+    cell.box("nsd", x1, height - TIE_HALF, x2, height + TIE_HALF)
+    for x in range(x1 + tech.ACTIVE_AROUND_CONTACT + HALF, x2 - tech.ACTIVE_AROUND_CONTACT - HALF + 1, TIE_CONTACT_PITCH):
+        _contact(cell, "psc", x, 0)
+        _contact(cell, "nsc", x, height)
+    for x, y in ((VSS_STRAP, 0), (VDD_STRAP, height)):
+        cell.box("via1", x - VIA_HALF, y - VIA_HALF, x + VIA_HALF, y + VIA_HALF)
+
+
+def _inverter(cell, nodes, gate, height, bar, drain_y=None):
+    """Fingers of an inverter with its gate bar at `bar`; sources to the rails, drains strapped n to p.
+
+    Returns the drain x positions. The drains' n contacts sit at drain_y, or mid-finger."""
+    _diffusion(cell, nodes, gate, height)
+    _gate_lines(cell, nodes, height)
+    n_top, p_bottom = EDGE + gate.n, height - EDGE - gate.p
+    low = drain_y or max(DRAIN_Y, _grid((EDGE + n_top) // 2))
+    high = min(height - DRAIN_Y, _grid((p_bottom + height - EDGE) // 2))
+    drains = []
+    for index, x in enumerate(nodes):
+        if index % 2 == 0:
+            _source(cell, x, height)
+            continue
+        _contact(cell, "ndc", x, low)
+        _contact(cell, "pdc", x, high)
+        cell.box("m1", x - HALF, low - STRAP_END, x + HALF, high + STRAP_END)
+        drains.append(x)
+    return drains
+
+
+def address_cell(plan, width, name="row"):
+    """An address or EN row in its own coordinates, VSS at the bottom. Returns the cell, the pin's box and the
+    levels at which the outputs reach the landing."""
+    height, bar = plan["height"], plan["bar"]
+    low, high = bar - LEVEL, bar + LEVEL
+    cell = Drawing(name, width, height)
+    frame(cell, width, height, plan["well"])
+
+    # first inverter and the pin on its input
+    one, two = plan["one"], plan["two"]
+    first_in, second_in = one[0] - INPUT_BACK, two[0] - INPUT_BACK
+    for nodes, x in ((one, first_in), (two, second_in)):
+        cell.box("poly", x - POLY_PAD, bar - GATE_HALF, _gates(nodes)[-1] + GATE_HALF, bar + GATE_HALF)
+        _poly_contact(cell, x, bar)
+    first = _inverter(cell, one, plan["first"], height, bar)
+    second = _inverter(cell, two, plan["second"], height, bar)
+    pin = cell.box("m1", 0, bar - HALF, first_in + HALF + M1_END, bar + HALF)
+    cell.box("m1", first[0] - HALF, bar - HALF, second_in + HALF + M1_END, bar + HALF)
+    cell.box("m1", second[0] - HALF, bar - HALF, second[-1] + HALF, bar + HALF)
+
+    # true output: down the second inverter's first drain to the low level, then in Metal2 to the landing
+    cell.box("m1", second[0] - HALF, low - VIA_WIDE, second[0] + HALF, bar)
+    via1(cell, second[0], low, along="y")
+    cell.box("m2", LANDING - VIA_WIDE, low - VIA_HALF, second[0] + VIA_WIDE, low + VIA_HALF)
+    via1(cell, LANDING, low)
+    outputs = {"t": low}
+    if plan["kind"] == "address":
+        ab, c = _transmission_gate(cell, plan, height)
+        via1(cell, first[-1], bar)
+        cell.box("m2", first[-1] - VIA_WIDE, bar - VIA_HALF, ab[-1] + VIA_WIDE, bar + VIA_HALF)
+        for x in ab:
+            via1(cell, x, bar, along="y")
+        for x in c:
+            via1(cell, x, high, along="y")
+        cell.box("m2", LANDING - VIA_WIDE, high - VIA_HALF, c[-1] + VIA_WIDE, high + VIA_HALF)
+        via1(cell, LANDING, high)
+        outputs["c"] = high
+    return cell, pin, outputs
+
+
+def _transmission_gate(cell, plan, height):
+    """The always-on transmission gate: n gates on a bar tied to VDD, p gates on a bar tied to VSS, every node
+    strapped n to p. Returns the x of the nodes on the first inverter's side (ab) and on the output's (c)."""
+    nodes, gate = plan["three"], plan["gate"]
+    n_top, p_bottom = EDGE + gate.n, height - EDGE - gate.p
+    _diffusion(cell, nodes, gate, height)
+    n_bar = n_top + tech.POLY_TO_ACTIVE + GATE_HALF
+    p_bar = p_bottom - tech.POLY_TO_ACTIVE - GATE_HALF
+    gates = _gates(nodes)
+    for x in gates:
+        cell.box("poly", x - GATE_HALF, EDGE - tech.GATE_END, x + GATE_HALF, n_bar + GATE_HALF)
+        cell.box("poly", x - GATE_HALF, p_bar - GATE_HALF, x + GATE_HALF, height - EDGE + tech.GATE_END)
+    vdd, vss = plan["vdd_tie"], plan["vss_tie"]
+    cell.box("poly", gates[0] - GATE_HALF, n_bar - GATE_HALF, vdd + POLY_PAD, n_bar + GATE_HALF)
+    cell.box("poly", gates[0] - GATE_HALF, p_bar - GATE_HALF, vss + POLY_PAD, p_bar + GATE_HALF)
+    _poly_contact(cell, vdd, n_bar, along="y")
+    _poly_contact(cell, vss, p_bar, along="y")
+    cell.box("m1", vdd - HALF, n_bar - HALF - M1_END, vdd + HALF, height)
+    cell.box("m1", vss - HALF, 0, vss + HALF, p_bar + HALF + M1_END)
+    low, high = n_top - CONTACT_IN, p_bottom + CONTACT_IN
+    for x in nodes:
+        _contact(cell, "ndc", x, low)
+        _contact(cell, "pdc", x, high)
+        cell.box("m1", x - HALF, low - STRAP_END, x + HALF, high + STRAP_END)
+    return nodes[0::2], nodes[1::2]
+
+
+def unit_cell(plan, width, taps, track, name="row"):
+    """A predecode line's NAND4 and driver in its own coordinates, VSS at the bottom. `taps` gives the x at which
+    each input's lane meets its column (inputs 1 to 4), `track` the x of the line's track."""
+    height = plan["height"]
+    cell = Drawing(name, width, height)
+    frame(cell, width, height, plan["well"])
+    nand, nodes = plan["nand"], plan["nodes"]
+    line_n, line_p, lanes, join, bar = plan["line_n"], plan["line_p"], plan["lanes"], plan["join"], plan["bar"]
+    n_top, p_bottom = EDGE + nand.n, height - EDGE - nand.p
+
+    # NAND4: stacks of a1 a2 a3 a4 | a4 a3 a2 a1, every p finger between VDD and the output
+    _diffusion(cell, nodes, nand, height)
+    _gate_lines(cell, nodes, height)
+    order = (1, 2, 3, 4, 4, 3, 2, 1)
+    spans = {}
+    for index, x in enumerate(_gates(nodes)):
+        which = order[index % 8]
+        _poly_contact(cell, x, lanes[which - 1])
+        low, high = spans.get(which, (x, x))
+        spans[which] = (min(low, x), max(high, x))
+    for index, x in enumerate(nodes):
+        if index % 8 == 0:
+            _contact(cell, "ndc", x, EDGE + CONTACT_IN)
+            cell.box("m1", x - HALF, 0, x + HALF, SOURCE_TOP)
+        elif index % 8 == 4:
+            _contact(cell, "ndc", x, n_top - CONTACT_IN)
+            cell.box("m1", x - HALF, n_top - CONTACT_IN - STRAP_END, x + HALF, line_n + HALF)
+        if index % 2 == 0:
+            y = height - EDGE - CONTACT_IN
+            _contact(cell, "pdc", x, y)
+            cell.box("m1", x - HALF, y - STRAP_END, x + HALF, height)
+        else:
+            y = p_bottom + CONTACT_IN
+            _contact(cell, "pdc", x, y)
+            cell.box("m1", x - HALF, line_p - HALF, x + HALF, y + STRAP_END)
+    cell.box("m1", nodes[4] - HALF, line_n - HALF, join + HALF, line_n + HALF)
+    cell.box("m1", nodes[1] - HALF, line_p - HALF, join + HALF, line_p + HALF)
+    cell.box("m1", join - HALF, min(line_n, bar) - HALF, join + HALF, max(line_p, bar) + HALF)
+    for which, y in enumerate(lanes, start=1):
+        low, high = spans[which]
+        cell.box("m1", min(taps[which] - VIA_WIDE, low - HALF - M1_END), y - HALF,
+                 max(taps[which] + VIA_WIDE, high + HALF + M1_END), y + HALF)
+        via1(cell, taps[which], y)
+
+    # driver: gate bar from the join, drains on the run, which carries the line to its track
+    driver_nodes = plan["driver_nodes"]
+    cell.box("poly", join - POLY_PAD, bar - GATE_HALF, _gates(driver_nodes)[-1] + GATE_HALF, bar + GATE_HALF)
+    _poly_contact(cell, join, bar, along="y")
+    drains = _inverter(cell, driver_nodes, plan["driver"], height, bar, drain_y=RUN_Y)
+    run = plan["run"]
+    cell.box("m1", min(track, drains[0]) - VIA_WIDE, run - VIA_PAD, max(track, drains[-1]) + VIA_WIDE, run + VIA_PAD)
+    via1(cell, track, run)
+    return cell

@@ -1,0 +1,6 @@
+drc off
+cd {{ folder }}/mag
+load {{ cell }}
+lef write {{ lef }} -hide
+puts "WROTE {{ cell }}.lef"
+quit -noprompt

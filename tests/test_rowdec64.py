@@ -1,0 +1,201 @@
+import json
+import re
+import shutil
+import subprocess
+from pathlib import Path
+
+import jinja2
+import pytest
+
+from rowdec.cells import predecoder, rowdec64, wldrv2
+from rowdec.sizing import gates, model
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = ROOT / "tests" / "cases"
+BUILD = ROOT / "build"
+SIZING = BUILD / "rowdec64" / "sizing.json"
+VDD = 1.2
+
+
+def built(path):
+    assert path.exists(), f"no {path.relative_to(ROOT)}: run `make test`, which draws rowdec64 first"
+    return path
+
+
+def selected(values, vdd):
+    """Rows whose wordline is high, from {row: volts}; a level between 10 and 90 % of VDD is an error."""
+    high = []
+    for row, volts in sorted(values.items()):
+        if volts > 0.9 * vdd:
+            high.append(row)
+        elif volts >= 0.1 * vdd:
+            raise ValueError(f"WL{row} at {volts:.3f} V is neither low nor high")
+    return high
+
+
+@pytest.fixture(scope="module")
+def truth(tmp_path_factory):
+    """The schematic's wordlines at every address with EN high, and at the first and last with EN low."""
+    _, models = gates.models()
+    cases = [f"a{address}" for address in range(rowdec64.ROWS)] + ["off0", f"off{rowdec64.ROWS - 1}"]
+    text = jinja2.Environment(loader=jinja2.FileSystemLoader(CASES), undefined=jinja2.StrictUndefined,
+                              trim_blocks=True, lstrip_blocks=True).get_template("decode.sp.j2").render(
+        models=models, vdd=VDD, bits=2 * rowdec64.BITS, rows=rowdec64.ROWS)
+    names = [f"{case}_wl{row}" for case in cases for row in range(rowdec64.ROWS)]
+    schematic = built(BUILD / "schematic" / "rowdec64.spice").read_text()
+    found = gates.simulate(text, tmp_path_factory.mktemp("decode") / "typical", names,
+                           files={"rowdec64.spice": schematic})
+    return {case: {row: found[f"{case}_wl{row}"] for row in range(rowdec64.ROWS)} for case in cases}
+
+
+def test_every_address_selects_its_own_row_and_no_other(truth):
+    for address in range(rowdec64.ROWS):
+        assert selected(truth[f"a{address}"], VDD) == [address]
+
+
+def test_no_row_is_selected_while_en_is_low(truth):
+    assert selected(truth["off0"], VDD) == []
+    assert selected(truth["off63"], VDD) == []
+
+
+def test_a_level_between_low_and_high_is_an_error():
+    assert selected({0: 0.0, 1: 1.19}, VDD) == [1]
+    with pytest.raises(ValueError, match="WL1"):
+        selected({0: 0.0, 1: 0.6}, VDD)
+    # the edges: just under 10 % is low, just over 90 % is high, both listed in either order
+    assert selected({3: 0.119, 2: 1.081}, VDD) == [2]
+    assert selected({2: 1.081, 3: 1.081}, VDD) == [2, 3]
+    with pytest.raises(ValueError):
+        selected({0: 0.12, 1: 1.2}, VDD)
+
+
+def test_area_of_the_sizing_is_the_drawn_outline():
+    import klayout.db as db
+
+    report = json.loads(built(SIZING).read_text())
+    predicted = report["methods"][report["chosen"]]["area"]
+    assert predicted["basis"] == "generator"
+    layout = db.Layout()
+    layout.read(str(built(BUILD / "gds" / "rowdec64.gds")))
+    box = layout.cell("rowdec64").dbbox()
+    assert box.left == 0 and box.bottom == 0
+    assert box.width() * box.height() == pytest.approx(predicted["total_um2"], rel=0.02)
+    f = rowdec64.frame(rowdec64.read_sizes(SIZING))
+    assert (box.width(), box.height()) == (f["width"] / 1000, f["height"] / 1000)
+
+
+def test_lef_has_every_port_and_the_outline():
+    text = built(BUILD / "views" / "rowdec64.lef").read_text()
+    pins = re.findall(r"^\s*PIN (\S+)", text, re.M)
+    assert pins == rowdec64.PORTS
+    f = rowdec64.frame(rowdec64.read_sizes(SIZING))
+    assert f"SIZE {f['width'] / 1000:.3f} BY {f['height'] / 1000:.3f} ;" in text
+
+
+def _behaviour(model_path, folder):
+    if shutil.which("iverilog") is None or shutil.which("vvp") is None:
+        raise RuntimeError("iverilog is not on the PATH")
+    if not Path(model_path).exists():
+        raise RuntimeError(f"no model {model_path}")
+    compiled = folder / "tb.vvp"
+    done = subprocess.run(["iverilog", "-o", str(compiled), str(CASES / "rowdec64_tb.v"), str(model_path)],
+                          capture_output=True, text=True)
+    if done.returncode:
+        raise RuntimeError(done.stderr)
+    done = subprocess.run(["vvp", "-n", str(compiled)], capture_output=True, text=True)
+    found = re.search(r"^errors = (\d+)$", done.stdout, re.M)
+    if done.returncode or not found:
+        raise RuntimeError(f"the testbench printed no error count:\n{done.stdout}{done.stderr}")
+    return int(found.group(1))
+
+
+def test_behavioural_model_selects_exactly_one_row_while_en_is_high(tmp_path):
+    assert _behaviour(built(BUILD / "views" / "rowdec64.v"), tmp_path) == 0
+
+
+def test_behavioural_testbench_counts_a_wrong_row_and_fails_without_a_model(tmp_path):
+    text = rowdec64.verilog().replace("assign WL5 = EN & (address == 6'd5);", "assign WL5 = address == 6'd5;")
+    wrong = tmp_path / "wrong.v"
+    wrong.write_text(text)
+    # WL5 wrongly high at address 5 with EN low
+    assert _behaviour(wrong, tmp_path) == 1
+    with pytest.raises(RuntimeError):
+        _behaviour(tmp_path / "missing.v", tmp_path)
+    garbled = tmp_path / "garbled.v"
+    garbled.write_text("module rowdec64 (A0;\n")
+    with pytest.raises(RuntimeError):
+        _behaviour(garbled, tmp_path)
+
+
+def test_sizes_come_from_the_chosen_sizing(tmp_path):
+    sizes = rowdec64.read_sizes(built(SIZING))
+    report = json.loads(SIZING.read_text())
+    chosen = report["methods"][report["chosen"]]
+    assert wldrv2.drawn(sizes.leaf) == chosen["wldrv2"]
+    # the address stage rounds down to the grid, as the pin's load is a most; the other gates round up
+    stages = {stage["gate"]: stage for stage in chosen["predecoders"]["A"]}
+    assert stages["address"]["wn_um"] - 0.005 < sizes.address_wn <= stages["address"]["wn_um"]
+    assert stages["nand4"]["wn_um"] <= sizes.nand_wn < stages["nand4"]["wn_um"] + 0.005
+    assert stages["inverter"]["wp_um"] <= sizes.driver_wp < stages["inverter"]["wp_um"] + 0.005
+    # so the drawn input inverter of every address and EN stage is no wider than the sizing's
+    for row in rowdec64.frame(sizes)["rows"]:
+        if row["kind"] != "unit":
+            first = row["plan"]["first"]
+            assert first.wn <= sizes.address_wn and first.wp <= sizes.address_wp
+    with pytest.raises(ValueError, match="missing"):
+        rowdec64.read_sizes(tmp_path / "none.json")
+    garbled = tmp_path / "garbled.json"
+    garbled.write_text("{")
+    with pytest.raises(ValueError):
+        rowdec64.read_sizes(garbled)
+    other = dict(report)
+    other["methods"] = {"area": {key: value for key, value in chosen.items() if key != "rowdec64"}}
+    missing = tmp_path / "missing.json"
+    missing.write_text(json.dumps(other))
+    with pytest.raises(ValueError):
+        rowdec64.read_sizes(missing)
+
+
+def test_rows_below_row_0_fit_the_block_and_end_on_vss():
+    f = rowdec64.frame()
+    for row in f["rows"]:
+        assert row["plan"]["width"] <= f["width"]
+        assert row["plan"]["reach"] <= predecoder.REACH
+    assert f["rows"][-1]["mirrored"]
+    assert f["width"] >= wldrv2.frame(rowdec64.Sizes().leaf)["width"]
+    # the least height: one step lower, the unit row no longer fits the width
+    lower = f["heights"]["unit"] - rowdec64.HEIGHT_STEP
+    plan = predecoder.unit_row(rowdec64.Sizes().widths, lower)
+    assert plan is None or plan["width"] > f["width"] or plan["reach"] > predecoder.REACH
+
+
+def test_least_height_takes_the_first_row_that_fits_in_either_order():
+    plans = [(100, {"width": 30, "reach": 0}), (150, {"width": 20, "reach": 0}), (200, {"width": 10, "reach": 0})]
+    assert rowdec64._least(plans, 20) == 150
+    assert rowdec64._least(plans, 19) == 200
+    assert rowdec64._least(list(reversed(plans)), 30) == 200
+    assert rowdec64._least(plans, 9) is None
+    far = [(100, {"width": 10, "reach": predecoder.REACH + 5}), (150, {"width": 10, "reach": predecoder.REACH})]
+    assert rowdec64._least(far, 10) == 150
+
+
+def test_block_area_is_used_only_where_the_generator_draws():
+    table = model.Table.read(built(BUILD / "gates" / "slow.json"), corner="slow")
+    report = json.loads(SIZING.read_text())
+    assert report["methods"]["OPT"]["area"]["basis"] == "generator"
+    decoder = model.Decoder(rows=32)
+    assert decoder.rows != rowdec64.ROWS
+    from rowdec.sizing.methods import Problem
+    problem = Problem(decoder, {"slow": table}, "slow")
+    design = problem.fastest("area", 2, 2.0)
+    assert model.block_sizes(design, decoder, table) is None
+    assert model.area(design, decoder, table)["basis"] == "estimate"
+
+
+def test_fault_patches_say_what_they_are_and_apply():
+    for name in ("shorted_wordlines", "pitch_cut"):
+        path = ROOT / "tests" / "faults" / f"{name}.patch"
+        assert path.read_text().startswith("deliberate test bug:")
+        done = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(path)], cwd=ROOT, capture_output=True,
+                              text=True)
+        assert done.returncode == 0, done.stdout + done.stderr
