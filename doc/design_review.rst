@@ -27,8 +27,8 @@ later step of the order of work, it is written as not yet run.
      - The gate sweeps fit the output transition against fan-out. Every method holds the
        predicted far-end rise at slow to 176 ps, which puts a floor under the last stage.
      - ``tests/test_sizing.py`` rejects a last stage at fan-out 6 at slow and holds every
-       method's sizing to 176 ps (the chosen one at 175.1 ps on the heavier basis in ``.ci/run``
-       on a clean clone of commit 47530fe), run in ``make test``. ``walk`` at slow (``spec:wl_rise``) is not yet run: it comes with the walk
+       method's sizing to 176 ps (the chosen one at 172.2 ps on the heavier basis in ``.ci/run``
+       on a clean clone of commit 723f62f), run in ``make test``. ``walk`` at slow (``spec:wl_rise``) is not yet run: it comes with the walk
        bench.
    * - R2
      - A 10 fF address pin is a fan-out of 1.1 from the 8.7 fF bench driver, and the model's best
@@ -36,9 +36,10 @@ later step of the order of work, it is written as not yet run.
      - high
      - The address pin is held at 35 fF, a fan-out of four from the bench driver, and EN is placed
        on the NAND4 input nearest ground. The tool's target at slow is 600 ps.
-     - ``tests/test_sizing.py`` holds OPT below 600 ps at slow for ``rowdec64`` (544 ps on its
-       model in ``.ci/run`` on a clean clone of commit 47530fe), run in ``make test``. The path run at ss is not yet run: it comes with the
-       ``rowdec64`` schematic.
+     - ``tests/test_sizing.py`` holds OPT below 600 ps at slow for ``rowdec64`` (569 ps on its
+       model, with the predecode route of the drawn block, in ``.ci/run`` on a clean clone of
+       commit 723f62f), run in ``make test``. The path run at ss on the ``rowdec64`` schematic is
+       not yet run (``build:path_run_ss``).
    * - R3
      - The glitch window opened only after the old row fell below 0.1 VDD, which floors the figure
        at 132 mV at fast, and rows not yet selected were never watched.

@@ -410,14 +410,18 @@ wordline wiring C, one cell   1.278 fF        1.409 fF        final-stage study
 access gates, one cell        0.410 fF        0.529 fF        final-stage study, pre_layout=0 and 1
 predecode R                   0.440 ohm/um    0.515 ohm/um    predecode wire study
 predecode C                   0.496 fF/um     0.550 fF/um     predecode wire study, heaviest inner track
-predecode length              188 um          188 um          64 rows of 2.625 um and 20 um to the predecoders
+predecode length              276.8 um        276.8 um        64 rows of 2.625 um and 108.8 um below row 0
 address pin                   35 fF           35 fF           the most input capacitance at any corner
 delay target                  600 ps at slow                  design review R2
 far-end rise                  176 ps at slow                  design review R1
 ============================  ==============  ==============  ================================================
 
 The access gates are taken at ``pre_layout=0`` for delay and at ``pre_layout=1`` for the rise
-floor. The 20 um of predecode wire below row 0 is an estimate until the predecoders are drawn.
+floor. The predecode wire below row 0 is the longest track of the block that the chosen sizing
+draws, from the driver of line 0 of predecoder A, the lowest, to row 0. ``rowdec size`` takes
+20 um on a first pass and then sizes again with the drawn route until it moves by less than
+0.5 um, and every method is sized with that route. For ``rowdec64`` the passes took 20, 95.2,
+106.4, 108.0 and 108.8 um. A route given on the command line is kept as it is.
 
 The decoder is split into two predecoders of n/2 address bits each, the larger first where n is
 odd. A predecoder of up to three bits is one NAND of the bits and EN, with EN on the input
@@ -451,10 +455,16 @@ address copy rises for each address bit that changes, taken as half the bits of 
 every node of one word-driver chain rises, the wordline among them. The internal node of the
 address stage, the series nodes of the NANDs, short-circuit current and leakage are not counted.
 
-The area of a sizing is the word-driver column, 32 leaves at the width that ``wldrv2.frame``
-gives for the sizes, plus an estimate of the predecoders and address stages: their total device
-width at the default leaf's area per micron of device width (1.411 um2/um). Only a two-stage word
-driver is drawable by ``wldrv2``, and a sizing with a longer one has no area.
+The area of a sizing is the outline of ``rowdec64`` as the block generator draws it
+(``rowdec.cells.rowdec64.frame``, described in ``doc/rowdec64.rst``): the 32 leaves at the width
+that ``wldrv2.frame`` gives, and below them the rows of the EN stage, the address stages and the
+predecode lines, each at the least height that fits the block's width, at the width that gives
+the least area. The tool therefore predicts exactly the area that the layout has. The EN stage's
+second inverter is not on the address path; the tool sizes it to drive the 16 EN inputs at a
+fan-out of four. Where the generator can't draw a sizing (a row count other than 64, another
+predecoder chain, or a word driver of more than two stages) a 64-row sizing has no area, and
+another decoder's area is an estimate: the leaf column plus the predecoders at the default leaf's
+area per micron of device width (1.411 um2/um).
 
 Sizing methods
 --------------
@@ -492,36 +502,38 @@ Rise is at slow on the heavier basis, energy at typical, and area as above.
 method   n1     n2  fan-outs, pre-   fan-outs, word   typical  slow   fast   slow_fast  rise  energy  area
                     decoder          driver           ps       ps     ps     ps         ps    pJ      um2
 =======  =====  ==  ===============  ===============  =======  =====  =====  =========  ====  ======  =====
-LB       3.52   2   x = 17.32 fF                               553
-OPT      3      2   2.5 2.6 4.3      2.5 3.0          341      544    233    339        121   2.086   7077
-H1       3      2   2.6 2.7 4.4      2.4 2.8          342      544    234    339        115   2.182   7669
-H2       3      2   2.3 2.4 4.0      3.3 4.0          344      553    233    342        148   1.799   5451
-area     3      2   2.2 2.2 3.7      4.9 4.6          365      588    245    364        175   1.636   4716
+LB       3.67   2   x = 17.14 fF                               576
+OPT      3      2   2.7 2.8 4.6      2.6 3.0          358      569    248    356        121   2.284   7225
+H1       3      2   2.7 2.8 4.7      2.4 2.8          359      569    250    357        115   2.376   8039
+H2       3      2   2.5 2.6 4.3      3.3 4.0          361      578    247    359        148   2.012   5213
+area     3      2   2.4 2.5 4.1      4.3 4.8          373      600    253    372        172   1.876   4506
 =======  =====  ==  ===============  ===============  =======  =====  =====  =========  ====  ======  =====
 
-The chosen sizing is the area method's. It meets the 600 ps target at slow with 12 ps to spare
-and the rise with 1 ps, and its area is 33.4 % below OPT's, both meeting the same target.
+The chosen sizing is the area method's. It meets the 600 ps target at slow with 0.3 ps to spare
+(599.7 ps) and the rise with 3.8 ps, and its area is 37.6 % below OPT's, both meeting the same
+target. Every method is sized with the route that the chosen sizing's block draws; OPT's own
+block, at a leaf 25.7 um wide, has shorter rows and an 84.0 um route.
 
 ==================  ==============  ==============  ==========================================
 stage               n W (um)        p W (um)        note
 ==================  ==============  ==============  ==========================================
-address stage       7.98            15.97           each of its three devices, pin 35 fF at fast
-NAND4               8.12            4.06            each input, drives one predecode chain
-predecode inverter  9.67            19.35           drives 188 um of wire and eight NAND2
-NAND2               1.90            1.90            each input, ``wldrv2`` nand_wn and nand_wp
-final inverter      6.305           12.61           ``wldrv2`` inv_wn and inv_wp, as drawn
+address stage       7.983           15.967          each of its three devices, pin 35 fF at fast
+NAND4               9.01            4.51            each input, drives one predecode chain
+predecode inverter  11.92           23.84           drives 276.8 um of wire and eight NAND2
+NAND2               2.10            2.10            each input, ``wldrv2`` nand_wn and nand_wp
+final inverter      6.11            12.22           ``wldrv2`` inv_wn and inv_wp, as drawn
 ==================  ==============  ==============  ==========================================
 
-The leaf at these sizes is 14.0 um wide, and the word-driver column 2,354 um2. The predecoders
-and address stages are estimated at 2,363 um2, so the block is estimated at 4,716 um2. The NAND2
-runs at a fan-out of 4.9 into the final inverter, which runs at 4.6 into the row. Figures of this
-section: ``.ci/run`` on clean clones of commits ab7764a and 47530fe, 2026-12-24, which gave
-the same table.
+The leaf at these sizes is 14.01 um wide, and the block 14.06 um by 320.47 um, 4,506 um2, of which
+the word-driver column takes 2,362 um2. The sizes as the block draws them, folded into fingers,
+are in ``doc/rowdec64.rst``. The NAND2 runs at a fan-out of 4.3 into the final inverter, which
+runs at 4.8 into the row. Figures of this section: ``.ci/run`` on a clean clone of commit
+723f62f, 2026-12-24.
 
 Run times
 ---------
 
-Each corner's characterisation took 73 s to 81 s of one core, and ``rowdec size`` for
-``rowdec64`` 2.9 s, in ``.ci/run`` on a clean clone of commit ab7764a restricted to two cores
-(``taskset -c 0,1``), 2026-12-24. The whole of ``.ci/run`` took 207 s there. The times are recorded
-here and are not a test.
+Each corner's characterisation took 62 s to 71 s of one core, and ``rowdec size`` for
+``rowdec64`` 33.0 s over its five passes, in ``.ci/run`` on a clean clone of commit 723f62f
+restricted to two cores (``taskset -c 0,1``), 2026-12-24. The whole of ``.ci/run`` took 331 s
+there. The times are recorded here and are not a test.

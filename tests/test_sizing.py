@@ -1,3 +1,4 @@
+import dataclasses
 import json
 import math
 import tomllib
@@ -6,7 +7,7 @@ from pathlib import Path
 import pytest
 
 from rowdec import cli
-from rowdec.sizing import gates, methods, model
+from rowdec.sizing import gates, methods, model, report
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "rowdec64.limits.toml"
@@ -24,7 +25,10 @@ def tables():
 
 @pytest.fixture(scope="module")
 def problem(tables):
-    return methods.Problem(model.Decoder(), tables)
+    """rowdec64 with the predecode route that its drawn block gives, as `make` sized it."""
+    path = BUILD / "rowdec64" / "sizing.json"
+    assert path.exists(), "no build/rowdec64/sizing.json: run `make test`, which sizes rowdec64 first"
+    return methods.Problem(model.Decoder(route_um=json.loads(path.read_text())["decoder"]["route_um"]), tables)
 
 
 @pytest.fixture(scope="module")
@@ -116,6 +120,24 @@ def test_the_report_holds_every_method_and_the_chosen_sizing(tmp_path, tables):
         assert set(entry["corners"]) == {"typical", "slow", "fast", "slow_fast"}
     assert found["methods"]["area"]["wldrv2"] is not None
     assert found["area_saving_pct"] >= 0
+    # the route below row 0 is the one that the chosen sizing's block draws, settled within half a micron
+    drawn = found["methods"]["area"]["area"]["route_um"]
+    assert found["routes_um"][0] == model.ROUTE_UM and len(found["routes_um"]) > 1
+    assert found["decoder"]["route_um"] == found["routes_um"][-1] == pytest.approx(drawn, abs=0.5)
+
+
+def test_a_route_given_is_kept(tmp_path, tables):
+    out = tmp_path / "sizing.json"
+    assert cli.main(["size", "--route-um", "50", "--out", str(out), "--build", str(BUILD),
+                     "--limits", str(LIMITS)]) == 0
+    found = json.loads(out.read_text())
+    assert found["routes_um"] == [50] and found["decoder"]["route_um"] == 50
+
+
+def test_a_route_that_does_not_settle_fails(tables, monkeypatch):
+    monkeypatch.setattr(report, "ROUTE_PASSES", 1)
+    with pytest.raises(methods.SizingError, match="did not settle"):
+        report.size(model.Decoder(), LIMITS, BUILD, drawn_route=True)
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -146,7 +168,7 @@ def test_each_limit_is_held_just_past_it(tables, problem, sized):
     found = problem.check(design)
     for field, figure in (("target_ps", "path_ps"), ("rise_ps", "rise_ps")):
         for step, accepted in ((-0.01, False), (0.01, True)):
-            decoder = model.Decoder(**{field: found[figure] + step})
+            decoder = dataclasses.replace(problem.decoder, **{field: found[figure] + step})
             assert methods.Problem(decoder, tables).accepts(design) is accepted
 
 

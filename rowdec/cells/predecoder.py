@@ -65,11 +65,11 @@ def share(total, count, least, down=False):
     return max(least, _grid(total // count) if down else tech.up(math.ceil(total / count)))
 
 
-def fold(total_n, total_p, n_most, p_most, least_n=CONTACT_REGION, least_p=CONTACT_REGION, step=1, down=False):
-    """Fewest fingers (a multiple of step) whose widths, each the share of its total, fit the most."""
+def fold(total_n, total_p, n_most, p_most, least_n=CONTACT_REGION, least_p=CONTACT_REGION, down=False):
+    """Fewest fingers whose widths, each the share of its total, fit the most."""
     if n_most < least_n or p_most < least_p:
         return None
-    for count in range(step, 400, step):
+    for count in range(1, 400):
         n, p = share(total_n, count, least_n, down), share(total_p, count, least_p, down)
         if n <= n_most and p <= p_most:
             return Gate(count, n, p)
@@ -218,7 +218,7 @@ def _gate_lines(cell, nodes, height):
         cell.box("poly", x - GATE_HALF, EDGE - tech.GATE_END, x + GATE_HALF, height - EDGE + tech.GATE_END)
 
 
-def frame(cell, width, height, well):
+def _rails(cell, width, height, well):
     """Rails, the tie column under the supply straps, vias to the straps and the well of one row."""
     cell.box("nwell", 0, well, width, height + TIE_HALF + tech.NWELL_AROUND_NTIE)
     cell.box("m1", 0, -sram6t.RAIL_HALF, width, sram6t.RAIL_HALF)
@@ -260,7 +260,7 @@ def address_cell(plan, width, name="row"):
     height, bar = plan["height"], plan["bar"]
     low, high = bar - LEVEL, bar + LEVEL
     cell = Drawing(name, width, height)
-    frame(cell, width, height, plan["well"])
+    _rails(cell, width, height, plan["well"])
 
     # first inverter and the pin on its input
     one, two = plan["one"], plan["two"]
@@ -326,7 +326,7 @@ def unit_cell(plan, width, taps, track, name="row"):
     each input's lane meets its column (inputs 1 to 4), `track` the x of the line's track."""
     height = plan["height"]
     cell = Drawing(name, width, height)
-    frame(cell, width, height, plan["well"])
+    _rails(cell, width, height, plan["well"])
     nand, nodes = plan["nand"], plan["nodes"]
     line_n, line_p, lanes, join, bar = plan["line_n"], plan["line_p"], plan["lanes"], plan["join"], plan["bar"]
     n_top, p_bottom = EDGE + nand.n, height - EDGE - nand.p

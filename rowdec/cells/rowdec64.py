@@ -21,7 +21,8 @@ HEIGHTS = range(3000, 15001, HEIGHT_STEP)
 STAGES = [("enable", None, None)] + [("address", "B", bit) for bit in reversed(range(BITS))] \
     + [("address", "A", bit) for bit in reversed(range(BITS))]
 UNITS = [("unit", "A", line) for line in range(LINES)] + [("unit", "B", line) for line in range(LINES)]
-# drawn margins past the rails: the well below a bottom VDD rail, the grown implant of a top VSS tie
+# margins past the outer rails: the well below a bottom VDD rail, and above a top VSS tie the pSD that Magic
+# writes 30 nm past the drawn tie
 BELOW = predecoder.TIE_HALF + tech.NWELL_AROUND_NTIE
 ABOVE = predecoder.TIE_HALF + 30
 PAD_HALF = tech.half_for_area(tech.METAL2_AREA, tech.METAL2_WIDTH // 2)
@@ -91,7 +92,7 @@ def _plans(widths):
 
 @functools.lru_cache(maxsize=4096)
 def frame(sizes=Sizes()):
-    """Rows, heights, track and column positions and the outline of the block, in nm.
+    """The rows below row 0 with their heights, the tracks and the outline of the block, in nm.
 
     Rows below row 0 take the least height that fits the block's width; the width is the one that gives the
     least area, from the leaf's own up."""
@@ -133,12 +134,8 @@ def frame(sizes=Sizes()):
             "column_y": y, "pitch": leaf["pitch"], "area_um2": width * top / 1e6, "route": route}
 
 
-def area_um2(sizes=Sizes()):
-    return frame(sizes)["area_um2"]
-
-
 def _local(row, y):
-    """A row's own y in the block."""
+    """The block's y of a y in a row's own coordinates."""
     height = row["plan"]["height"]
     return row["y"] + (height - y if row["mirrored"] else y)
 
@@ -151,7 +148,7 @@ def _place(drawing, cell, row):
         drawing.box(one.layer, one.x1, one.y1 + row["y"], one.x2, one.y2 + row["y"])
 
 
-def _columns(f):
+def _columns():
     """Each address line's column: its layer, the x and the y of every via onto it."""
     lines = {("EN",): {"layer": "m2", "x": COLUMNS[ENABLE_COLUMN], "ys": []}}
     for field, layer in (("A", "m2"), ("B", "m3")):
@@ -183,7 +180,7 @@ def drawing(sizes=Sizes(), name=NAME):
     f = frame(sizes)
     width, pitch = f["width"], f["pitch"]
     block = Drawing(name, width, f["height"])
-    lines = _columns(f)
+    lines = _columns()
     pins = {}
     starts = {}
 
@@ -204,7 +201,6 @@ def drawing(sizes=Sizes(), name=NAME):
             block.box("m1", x - VIA_WIDE, y - VIA_PAD, predecoder.LANDING, y + VIA_PAD)
             predecoder.via1(block, x, y)
             lines[key]["ys"].append(y)
-            starts[key] = y
 
     # predecode lines: lanes onto the columns, the driver onto its track
     for row in f["rows"]:
@@ -219,7 +215,7 @@ def drawing(sizes=Sizes(), name=NAME):
             lines[key]["ys"].append(_local(row, plan["lanes"][which - 1]))
         starts[(field, line)] = _local(row, plan["run"])
 
-    # columns, with a Metal2 pad and a via up at each end of a Metal3 column
+    # columns; a Metal3 column takes a Metal2 pad and a via at each of its taps
     for key, line in lines.items():
         x, low, high = line["x"], min(line["ys"]), max(line["ys"])
         block.box(line["layer"], x - VIA_HALF, low - VIA_WIDE, x + VIA_HALF, high + VIA_WIDE)

@@ -418,8 +418,7 @@ def block_sizes(design, decoder, table):
     if any([stage.gate for stage in chain.stages] != gates for chain in chains):
         return None
     values = {}
-    for gate, name in zip(gates, ("address", "nand", "driver")):
-        index = gates.index(gate)
+    for index, (gate, name) in enumerate(zip(gates, ("address", "nand", "driver"))):
         wn, wp, _ = widths(gate, max(chain.scales[index] for chain in chains), table.unit)
         # the address stage's scale is the pin's most, so it rounds down
         grid = _grid_down if gate == "address" else _grid_up

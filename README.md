@@ -8,25 +8,31 @@ cells.
 
 Built so far are the bit cell `sram6t` and the word-driver leaf `wldrv2` (two mirrored rows of
 NAND2 and inverter on twice the bit-cell pitch), both drawn by Python that writes Magic Tcl, a
-second leaf `wldrv2_long` at larger sizes, and the tile `drvtile` that places the default cells
-side by side. All four pass DRC, LVS and extraction in `signoff`. The sizing tool is built as
-well: `rowdec characterise` fits the gates at every corner of the specification in ngspice, and
-`rowdec size` sizes the decoder by the methods of the paper and writes its sizing report. What is
-not built yet is listed in `signoff/pending`.
+second leaf `wldrv2_long` at larger sizes, the tile `drvtile` that places the default cells side
+by side, and the block `rowdec64` itself. `rowdec characterise` fits the gates at every corner of
+the specification in ngspice, `rowdec size` sizes the decoder by the methods of the paper and
+writes its sizing report, and `rowdec block` draws `rowdec64` from the chosen sizing with its
+schematic, LEF abstract and behavioural Verilog. All five cells pass DRC, LVS and extraction in
+`signoff`. The benches that measure the block's delay, rise, glitch, energy and leakage are not
+built yet; they and everything else still open are listed in `signoff/pending`.
 
 ## Commands
 
 On a fresh machine with the tools below:
 
     pip install -e '.[test]'
-    make          # gate tables, the sizing report of rowdec64 and the default cells, in build/
-    make test     # the project's own tests, after the gate tables that they read
+    make          # gate tables, the sizing report, rowdec64 and its views, and the default cells, in build/
+    make test     # the project's own tests, after the gate tables and the block that they read
     make rules    # LU.b and the wide-metal spacings of the built layouts, worst case per cell
 
 `make` characterises each corner of `signoff/rowdec64.limits.toml` in one ngspice process
 (`build/gates/CORNER.json`), and `make -j` runs the corners side by side. It then writes
 `build/rowdec64/sizing.json` and prints the method table. `rowdec size --help` lists the
-decoder's figures that the sizing takes, with the defaults of `rowdec64`.
+decoder's figures that the sizing takes, with the defaults of `rowdec64`. Last, `rowdec block`
+writes `build/schematic/rowdec64.spice`, `build/gds/rowdec64.gds`, `build/views/rowdec64.lef` and
+`build/views/rowdec64.v` from the chosen sizing. The LEF and Verilog views are committed in
+`views/`, and `signoff` compares them with the ones just built; after a change that moves them,
+copy the built ones over the committed ones.
 
 `bash .ci/run` runs all three in a virtual environment of its own, then runs
 `signoff run signoff/rowdec64.toml` and prints `signoff/pending`. `make rules` fails on a
@@ -42,6 +48,7 @@ asks only that each area touch the grown ties.
 | Magic (8.3) | layout from the generators' Tcl, extraction |
 | KLayout (0.30) | the kit's DRC deck, `rowdec/rules.py`, reading GDS in the tests |
 | netgen | comparison tools that `signoff` may call |
+| Icarus Verilog (`iverilog`, `vvp`) | the behavioural model's test |
 | `signoff` | the project's sign-off |
 | IHP SG13G2 kit | in `$PDK_ROOT/ihp-sg13g2` (default `/opt/pdk`) |
 
@@ -61,6 +68,7 @@ reads GDS in the tests) and, for the tests, pytest.
 | `wldrv2` | 14.010 x 5.250 um | 73.55 um2 | 78.60 um2 | two word-driver rows, NAND2 2.000/2.000 um, inverter 6.045/12.025 um drawn |
 | `wldrv2_long` | 44.650 x 5.250 um | 234.41 um2 | 250.49 um2 | `wldrv2` at NAND2 3/3 um and inverter 30/60 um, with tie columns inside its inverter |
 | `drvtile` | 19.810 x 10.500 um | 208.01 um2 | 215.46 um2 | two `wldrv2` beside four rows of two `sram6t`, for abutment |
+| `rowdec64` | 14.060 x 320.470 um | 4505.81 um2 | 4505.81 um2 | the 6-to-64 decoder, drawn from the chosen sizing |
 
 The cell height of `sram6t`, 2.625 um, is the wordline pitch, and `wldrv2` is exactly twice it.
 The pitch is the abutment box that the cells tile by, from the generators (`rowdec.cells.sram6t.frame`,
@@ -70,4 +78,7 @@ bounding box of every drawn shape. It is larger than the pitch because the share
 wells and implants reach past the abutment box into the neighbouring cells, where they overlap the
 neighbours' own. The word-driver leaf was 17.990 um wide before its ties moved into a column
 (101.26 um2 by signoff on commit 6a70adf).
-The sizes and their reasons are in `doc/method.rst`.
+The outline of `rowdec64` is its bounding box, which is also its LEF size, so its pitch and signoff
+areas are one figure: 4,505.8 um2 against the 6,500 um2 of the specification, in `.ci/run` on a
+clean clone of commit 723f62f. Its pins, floorplan, drawn sizes and checks are in
+`doc/rowdec64.rst`. The sizes of the leaves and their reasons are in `doc/method.rst`.
