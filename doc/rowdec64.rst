@@ -114,7 +114,8 @@ check       result
 ==========  ===============================================================================
 drc         no violation in the kit's deck
 lvs         1,160 devices and 73 ports match
-pex         2,006 fF and 10,777 resistors of wiring
+pex         2,006 fF and 10,777 resistors of wiring (10,778 on commit 4c44407; the
+            resistor count of the extraction moves by a few between runs)
 lef         the abstract is true of the layout
 rebuilt     ``views/rowdec64.lef`` and ``views/rowdec64.v`` equal the ones just built
 area        4,505.8 um2 (``rowdec64.area_um2``), at most 6,500 um2
