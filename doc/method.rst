@@ -421,7 +421,7 @@ floor. The predecode wire below row 0 is the longest track of the block that the
 draws, from the driver of line 0 of predecoder A, the lowest, to row 0. ``rowdec size`` takes
 20 um on a first pass and then sizes again with the drawn route until it moves by less than
 0.5 um, and every method is sized with that route. For ``rowdec64`` the passes took 20, 95.2,
-106.4, 108.0 and 108.8 um. A route given on the command line is kept as it is.
+106.4, 108.0 and 108.8 um in ``.ci/run`` on a clean clone of commit 723f62f. A route given on the command line is kept as it is.
 
 The decoder is split into two predecoders of n/2 address bits each, the larger first where n is
 odd. A predecoder of up to three bits is one NAND of the bits and EN, with EN on the input

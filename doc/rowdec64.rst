@@ -70,7 +70,8 @@ supply straps continue up the leaves' own straps to the top of the block.
 Sizes
 -----
 
-The sizes are those of the area method in ``build/rowdec64/sizing.json``. Each total width is
+The sizes are those of the area method in ``build/rowdec64/sizing.json`` as ``.ci/run`` on a
+clean clone of commit 723f62f wrote it, 2026-12-24. Each total width is
 folded into fingers of its row's height; a share of a finger is rounded up to the 5 nm grid, but
 the input inverter of the address and EN stages rounds down, because the sizing holds the pin's
 load to a most. The schematic repeats the drawn widths.
@@ -91,7 +92,8 @@ final inverter          6.11            12.22           13       one wordline
 Outline and area
 ----------------
 
-The outline is 14.060 um by 320.470 um, 4,505.8 um2, against the 6,500 um2 of the area row.
+In ``.ci/run`` on a clean clone of commit 723f62f the outline is 14.060 um by 320.470 um,
+4,505.8 um2, against the 6,500 um2 of the area row.
 The leaf is 14.010 um wide, and the line rows set the block's width at 14.060 um. The rows below
 row 0 are 6.00 um (EN), 6.05 um (address) and 6.85 um (lines) high, 152.3 um in all with the
 margin below the bottom rail, and the 32 leaves 168.0 um. The longest predecode track below row 0,
@@ -123,8 +125,8 @@ faults      ``shorted_wordlines_lvs`` caught by lvs (WL31 and WL32 shorted), ``p
             caught by drc (Gat.b)
 ==========  ===============================================================================
 
-``make rules`` finds every N+ point of the block within 13.0 um of a substrate tie with the block
-standing alone, against the 20 um of LU.b. The project's own tests run the schematic's truth
+In the same run ``make rules`` finds every N+ point of the block within 13.0 um of a substrate
+tie with the block standing alone, against the 20 um of LU.b. The project's own tests run the schematic's truth
 table in ngspice at typical, where every one of the 64 addresses raises its own wordline and no
 other, and no wordline rises with EN low at addresses 0 and 63. They also run the behavioural
 model through every address with EN high and low in Icarus Verilog.

@@ -53,6 +53,11 @@ def up(value):
     return -(-value // GRID) * GRID
 
 
+def down(value):
+    """The greatest grid point at or below the value."""
+    return value // GRID * GRID
+
+
 def half_for_area(area, other_half):
     """Least half side, on the grid, of a rectangle of the given area whose other half side is given."""
     return up(math.ceil(area / (4 * other_half)))

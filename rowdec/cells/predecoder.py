@@ -5,7 +5,9 @@ from .. import tech
 from ..layout import Drawing
 from . import sram6t
 from .wldrv2 import (CONTACT_IN, CONTACT_REGION, DRAIN_Y, EDGE, GATE_PITCH, HALF, LANE_PITCH, LEFT_TIE, POLY_PAD,
-                     REACH, STRAP_END, TIE_CONTACT_PITCH, TIE_HALF, TRACK_PITCH, VIA_HALF, VIA_PAD, VIA_WIDE)
+                     REACH, STRAP_END, TIE_HALF, TRACK_PITCH, VIA_HALF, VIA_PAD, VIA_WIDE, contact_box, share,
+                     source_straps, tie_column)
+from . import wldrv2
 
 REGION = CONTACT_REGION // 2
 GATE_HALF = tech.POLY_WIDTH // 2
@@ -60,24 +62,15 @@ class Gate:
         return self.count * self.p / 1000
 
 
-def share(total, count, least, down=False):
-    """A finger's share of a total width on the grid: rounded up, or down where the total is a most."""
-    return max(least, _grid(total // count) if down else tech.up(math.ceil(total / count)))
-
-
 def fold(total_n, total_p, n_most, p_most, least_n=CONTACT_REGION, least_p=CONTACT_REGION, down=False):
-    """Fewest fingers whose widths, each the share of its total, fit the most."""
+    """The leaf's folding within the most finger widths, or None where nothing fits."""
     if n_most < least_n or p_most < least_p:
         return None
-    for count in range(1, 400):
-        n, p = share(total_n, count, least_n, down), share(total_p, count, least_p, down)
-        if n <= n_most and p <= p_most:
-            return Gate(count, n, p)
-    return None
-
-
-def _grid(value):
-    return tech.GRID * int(value // tech.GRID)
+    try:
+        return Gate(*wldrv2.fold(total_n, total_p, lambda n, p: n <= n_most and p <= p_most, least_n, least_p,
+                                 down))
+    except ValueError:
+        return None
 
 
 @dataclasses.dataclass(frozen=True)
@@ -106,7 +99,7 @@ def unit_row(widths, height):
         low, high = n_top + tech.NDIFF_TO_NWELL, p_bottom - tech.NWELL_AROUND_PDIFF
         ideal = EDGE + tech.NDIFF_TO_NWELL + (height - 2 * EDGE - WELL_GAP) * widths.driver_n \
             // (widths.driver_n + widths.driver_p)
-        well = _grid(min(max(ideal, low), high))
+        well = tech.down(min(max(ideal, low), high))
         driver = fold(widths.driver_n, widths.driver_p, well - tech.NDIFF_TO_NWELL - EDGE,
                       height - EDGE - tech.NWELL_AROUND_PDIFF - well, DRIVER_LEAST_N)
         if driver is None:
@@ -141,7 +134,7 @@ def address_row(widths, height, enable=False):
     """An address stage (two inverters and the transmission gate) or the EN stage (two inverters) in a row of
     this height, or None."""
     usable = height - 2 * EDGE - max(WELL_GAP, TG_GAP)
-    well = _grid(EDGE + tech.NDIFF_TO_NWELL + usable // 3)
+    well = tech.down(EDGE + tech.NDIFF_TO_NWELL + usable // 3)
     n_most = well - tech.NDIFF_TO_NWELL - EDGE
     p_most = height - EDGE - tech.NWELL_AROUND_PDIFF - well
     if usable <= 0 or well - LEVEL - VIA_WIDE < sram6t.RAIL_HALF + tech.METAL1_SPACE \
@@ -175,10 +168,6 @@ def address_row(widths, height, enable=False):
     return plan
 
 
-def _contact(cell, layer, x, y):
-    cell.box(layer, x - HALF, y - HALF, x + HALF, y + HALF)
-
-
 def via1(cell, x, y, along="x"):
     """A via with its Metal1 pad, whose end caps lie along x or y."""
     wide, tall = (VIA_WIDE, VIA_PAD) if along == "x" else (VIA_PAD, VIA_WIDE)
@@ -186,22 +175,14 @@ def via1(cell, x, y, along="x"):
     cell.box("m1", x - wide, y - tall, x + wide, y + tall)
 
 
-def _poly_contact(cell, x, y, along="x"):
+def _polycontact_box(cell, x, y, along="x"):
     cell.box("poly", x - POLY_PAD, y - POLY_PAD, x + POLY_PAD, y + POLY_PAD)
-    _contact(cell, "pc", x, y)
+    contact_box(cell, "pc", x, y)
     end = HALF + M1_END
     if along == "x":
         cell.box("m1", x - end, y - HALF, x + end, y + HALF)
     else:
         cell.box("m1", x - HALF, y - end, x + HALF, y + end)
-
-
-def _source(cell, x, height):
-    low, high = EDGE + CONTACT_IN, height - EDGE - CONTACT_IN
-    _contact(cell, "ndc", x, low)
-    _contact(cell, "pdc", x, high)
-    cell.box("m1", x - HALF, 0, x + HALF, low + STRAP_END)
-    cell.box("m1", x - HALF, high - STRAP_END, x + HALF, height)
 
 
 def _diffusion(cell, nodes, gate, height):
@@ -223,32 +204,27 @@ def _rails(cell, width, height, well):
     cell.box("nwell", 0, well, width, height + TIE_HALF + tech.NWELL_AROUND_NTIE)
     cell.box("m1", 0, -sram6t.RAIL_HALF, width, sram6t.RAIL_HALF)
     cell.box("m1", 0, height - sram6t.RAIL_HALF, width, height + sram6t.RAIL_HALF)
-    x1, x2 = LEFT_TIE
-    cell.box("psd", x1, -TIE_HALF, x2, TIE_HALF)
-    cell.box("nsd", x1, height - TIE_HALF, x2, height + TIE_HALF)
-    for x in range(x1 + tech.ACTIVE_AROUND_CONTACT + HALF, x2 - tech.ACTIVE_AROUND_CONTACT - HALF + 1, TIE_CONTACT_PITCH):
-        _contact(cell, "psc", x, 0)
-        _contact(cell, "nsc", x, height)
+    tie_column(cell, *LEFT_TIE, height)
     for x, y in ((VSS_STRAP, 0), (VDD_STRAP, height)):
         cell.box("via1", x - VIA_HALF, y - VIA_HALF, x + VIA_HALF, y + VIA_HALF)
 
 
-def _inverter(cell, nodes, gate, height, bar, drain_y=None):
-    """Fingers of an inverter with its gate bar at `bar`; sources to the rails, drains strapped n to p.
+def _inverter(cell, nodes, gate, height, drain_y=None):
+    """Fingers of an inverter; sources to the rails, drains strapped n to p.
 
     Returns the drain x positions. The drains' n contacts sit at drain_y, or mid-finger."""
     _diffusion(cell, nodes, gate, height)
     _gate_lines(cell, nodes, height)
     n_top, p_bottom = EDGE + gate.n, height - EDGE - gate.p
-    low = drain_y or max(DRAIN_Y, _grid((EDGE + n_top) // 2))
-    high = min(height - DRAIN_Y, _grid((p_bottom + height - EDGE) // 2))
+    low = drain_y or max(DRAIN_Y, tech.down((EDGE + n_top) // 2))
+    high = min(height - DRAIN_Y, tech.down((p_bottom + height - EDGE) // 2))
     drains = []
     for index, x in enumerate(nodes):
         if index % 2 == 0:
-            _source(cell, x, height)
+            source_straps(cell, x, height)
             continue
-        _contact(cell, "ndc", x, low)
-        _contact(cell, "pdc", x, high)
+        contact_box(cell, "ndc", x, low)
+        contact_box(cell, "pdc", x, high)
         cell.box("m1", x - HALF, low - STRAP_END, x + HALF, high + STRAP_END)
         drains.append(x)
     return drains
@@ -267,9 +243,9 @@ def address_cell(plan, width, name="row"):
     first_in, second_in = one[0] - INPUT_BACK, two[0] - INPUT_BACK
     for nodes, x in ((one, first_in), (two, second_in)):
         cell.box("poly", x - POLY_PAD, bar - GATE_HALF, _gates(nodes)[-1] + GATE_HALF, bar + GATE_HALF)
-        _poly_contact(cell, x, bar)
-    first = _inverter(cell, one, plan["first"], height, bar)
-    second = _inverter(cell, two, plan["second"], height, bar)
+        _polycontact_box(cell, x, bar)
+    first = _inverter(cell, one, plan["first"], height)
+    second = _inverter(cell, two, plan["second"], height)
     pin = cell.box("m1", 0, bar - HALF, first_in + HALF + M1_END, bar + HALF)
     cell.box("m1", first[0] - HALF, bar - HALF, second_in + HALF + M1_END, bar + HALF)
     cell.box("m1", second[0] - HALF, bar - HALF, second[-1] + HALF, bar + HALF)
@@ -309,14 +285,14 @@ def _transmission_gate(cell, plan, height):
     vdd, vss = plan["vdd_tie"], plan["vss_tie"]
     cell.box("poly", gates[0] - GATE_HALF, n_bar - GATE_HALF, vdd + POLY_PAD, n_bar + GATE_HALF)
     cell.box("poly", gates[0] - GATE_HALF, p_bar - GATE_HALF, vss + POLY_PAD, p_bar + GATE_HALF)
-    _poly_contact(cell, vdd, n_bar, along="y")
-    _poly_contact(cell, vss, p_bar, along="y")
+    _polycontact_box(cell, vdd, n_bar, along="y")
+    _polycontact_box(cell, vss, p_bar, along="y")
     cell.box("m1", vdd - HALF, n_bar - HALF - M1_END, vdd + HALF, height)
     cell.box("m1", vss - HALF, 0, vss + HALF, p_bar + HALF + M1_END)
     low, high = n_top - CONTACT_IN, p_bottom + CONTACT_IN
     for x in nodes:
-        _contact(cell, "ndc", x, low)
-        _contact(cell, "pdc", x, high)
+        contact_box(cell, "ndc", x, low)
+        contact_box(cell, "pdc", x, high)
         cell.box("m1", x - HALF, low - STRAP_END, x + HALF, high + STRAP_END)
     return nodes[0::2], nodes[1::2]
 
@@ -338,23 +314,23 @@ def unit_cell(plan, width, taps, track, name="row"):
     spans = {}
     for index, x in enumerate(_gates(nodes)):
         which = order[index % 8]
-        _poly_contact(cell, x, lanes[which - 1])
+        _polycontact_box(cell, x, lanes[which - 1])
         low, high = spans.get(which, (x, x))
         spans[which] = (min(low, x), max(high, x))
     for index, x in enumerate(nodes):
         if index % 8 == 0:
-            _contact(cell, "ndc", x, EDGE + CONTACT_IN)
+            contact_box(cell, "ndc", x, EDGE + CONTACT_IN)
             cell.box("m1", x - HALF, 0, x + HALF, SOURCE_TOP)
         elif index % 8 == 4:
-            _contact(cell, "ndc", x, n_top - CONTACT_IN)
+            contact_box(cell, "ndc", x, n_top - CONTACT_IN)
             cell.box("m1", x - HALF, n_top - CONTACT_IN - STRAP_END, x + HALF, line_n + HALF)
         if index % 2 == 0:
             y = height - EDGE - CONTACT_IN
-            _contact(cell, "pdc", x, y)
+            contact_box(cell, "pdc", x, y)
             cell.box("m1", x - HALF, y - STRAP_END, x + HALF, height)
         else:
             y = p_bottom + CONTACT_IN
-            _contact(cell, "pdc", x, y)
+            contact_box(cell, "pdc", x, y)
             cell.box("m1", x - HALF, line_p - HALF, x + HALF, y + STRAP_END)
     cell.box("m1", nodes[4] - HALF, line_n - HALF, join + HALF, line_n + HALF)
     cell.box("m1", nodes[1] - HALF, line_p - HALF, join + HALF, line_p + HALF)
@@ -368,8 +344,8 @@ def unit_cell(plan, width, taps, track, name="row"):
     # driver: gate bar from the join, drains on the run, which carries the line to its track
     driver_nodes = plan["driver_nodes"]
     cell.box("poly", join - POLY_PAD, bar - GATE_HALF, _gates(driver_nodes)[-1] + GATE_HALF, bar + GATE_HALF)
-    _poly_contact(cell, join, bar, along="y")
-    drains = _inverter(cell, driver_nodes, plan["driver"], height, bar, drain_y=RUN_Y)
+    _polycontact_box(cell, join, bar, along="y")
+    drains = _inverter(cell, driver_nodes, plan["driver"], height, drain_y=RUN_Y)
     run = plan["run"]
     cell.box("m1", min(track, drains[0]) - VIA_WIDE, run - VIA_PAD, max(track, drains[-1]) + VIA_WIDE, run + VIA_PAD)
     via1(cell, track, run)

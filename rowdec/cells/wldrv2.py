@@ -133,14 +133,19 @@ def least_fingers(rows, pitch):
     return least_n, least_p
 
 
-def fold(total_n, total_p, fits, least_n, least_p):
-    """Fewest fingers that fit, each finger the share of its total rounded up to the grid and to the least width.
+def share(total, count, least, down=False):
+    """A finger's share of a total width: rounded up to the grid and to the least width, or down to the grid
+    where the total is a most."""
+    return max(least, tech.down(total // count) if down else tech.up(math.ceil(total / count)))
 
-    A total that falls between two finger counts is therefore drawn at the next drawable size up.
+
+def fold(total_n, total_p, fits, least_n, least_p, down=False):
+    """Fewest fingers that fit, each finger the share of its total.
+
+    Rounded up, a total that falls between two finger counts is drawn at the next drawable size up.
     """
-    share = lambda total, count, least: max(least, tech.up(math.ceil(total / count)))
     for count in range(1, 1000):
-        n, p = share(total_n, count, least_n), share(total_p, count, least_p)
+        n, p = share(total_n, count, least_n, down), share(total_p, count, least_p, down)
         if fits(n, p):
             return count, n, p
     raise ValueError(f"{total_n / 1000:g} um and {total_p / 1000:g} um can't be folded into fingers that fit the row")
@@ -354,6 +359,29 @@ def breakdown(sizes=Sizes(), cell=sram6t.Sizes()):
     return {name: value / 1000 for name, value in parts.items()}
 
 
+def contact_box(cell, layer, x, y):
+    cell.box(layer, x - HALF, y - HALF, x + HALF, y + HALF)
+
+
+def tie_column(cell, x1, x2, pitch):
+    """A substrate tie on the VSS rail at y = 0 and a well tie on the VDD rail at the pitch, from x1 to x2."""
+    cell.box("psd", x1, -TIE_HALF, x2, TIE_HALF)
+    cell.box("nsd", x1, pitch - TIE_HALF, x2, pitch + TIE_HALF)
+    first = x1 + tech.ACTIVE_AROUND_CONTACT + HALF
+    for x in range(first, x2 - tech.ACTIVE_AROUND_CONTACT - HALF + 1, TIE_CONTACT_PITCH):
+        contact_box(cell, "psc", x, 0)
+        contact_box(cell, "nsc", x, pitch)
+
+
+def source_straps(cell, x, pitch):
+    """Source contacts at the outer ends of an n and a p finger, strapped to their rails."""
+    low, high = EDGE + CONTACT_IN, pitch - EDGE - CONTACT_IN
+    contact_box(cell, "ndc", x, low)
+    contact_box(cell, "pdc", x, high)
+    cell.box("m1", x - HALF, 0, x + HALF, low + STRAP_END)
+    cell.box("m1", x - HALF, high - STRAP_END, x + HALF, pitch)
+
+
 def _row(sizes, bit_cell):
     """The boxes of row 0 and where its ports lie."""
     f = frame(sizes, bit_cell)
@@ -366,12 +394,10 @@ def _row(sizes, bit_cell):
     region = CONTACT_REGION // 2
     v = VIA_HALF
     width = f["width"]
-    n_source_y = EDGE + CONTACT_IN
     p_source_y = pitch - EDGE - CONTACT_IN
     output_y = OUTPUT_Y
 
-    def contact(layer, x, y):
-        cell.box(layer, x - c, y - c, x + c, y + c)
+    contact = functools.partial(contact_box, cell)
 
     def via1(x, y, grow="x"):
         """A via with its Metal1 pad, grown along x or y to the least area where nothing else joins it."""
@@ -386,20 +412,6 @@ def _row(sizes, bit_cell):
     def via2(x, y):
         cell.box("via2", x - v, y - v, x + v, y + v)
 
-    def tie_column(x1, x2):
-        cell.box("psd", x1, -TIE_HALF, x2, TIE_HALF)
-        cell.box("nsd", x1, pitch - TIE_HALF, x2, pitch + TIE_HALF)
-        first = x1 + tech.ACTIVE_AROUND_CONTACT + c
-        for x in range(first, x2 - tech.ACTIVE_AROUND_CONTACT - c + 1, TIE_CONTACT_PITCH):
-            contact("psc", x, 0)
-            contact("nsc", x, pitch)
-
-    def source_straps(x):
-        contact("ndc", x, n_source_y)
-        contact("pdc", x, p_source_y)
-        cell.box("m1", x - c, 0, x + c, n_source_y + c + end)
-        cell.box("m1", x - c, p_source_y - c - end, x + c, pitch)
-
     # wells, rails and ties
     well_top = pitch + TIE_HALF + tech.NWELL_AROUND_NTIE
     edge = f["edge_well"] if f["edge_step"] else width
@@ -411,7 +423,7 @@ def _row(sizes, bit_cell):
     if f["edge_step"]:
         cell.box("nwell", edge, f["array_well"], width, well_top)
     for x1, x2 in f["ties"]:
-        tie_column(x1, x2)
+        tie_column(cell, x1, x2, pitch)
     vss = cell.box("m1", 0, -sram6t.RAIL_HALF, width, sram6t.RAIL_HALF)
     vdd = cell.box("m1", 0, pitch - sram6t.RAIL_HALF, width, pitch + sram6t.RAIL_HALF)
 
@@ -433,7 +445,7 @@ def _row(sizes, bit_cell):
     for i, x in enumerate(nodes):
         kind = _nand_kind(f, i)
         if kind == "source":
-            source_straps(x)
+            source_straps(cell, x, pitch)
         elif kind == "output":
             contact("ndc", x, output_y)
             via1(x, output_y)
@@ -478,7 +490,7 @@ def _row(sizes, bit_cell):
         cell.box("poly", x - g, n0 - tech.GATE_END, x + g, p1 + tech.GATE_END)
     for x, kind in f["inv_nodes"]:
         if kind == "source":
-            source_straps(x)
+            source_straps(cell, x, pitch)
         else:
             contact("ndc", x, ny)
             contact("pdc", x, py)

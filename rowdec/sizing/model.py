@@ -343,15 +343,20 @@ def energy(rising_ff, vdd):
     return rising_ff * vdd ** 2 * 1e-3
 
 
+def _grid_up(um):
+    return math.ceil(round(um * 1000, 6) / 5) * 5 / 1000
+
+
+def _grid_down(um):
+    return math.floor(round(um * 1000, 6) / 5) * 5 / 1000
+
+
 def word_sizes(nand, inverter, unit):
     """The wldrv2 sizes that a NAND2 and a final inverter of these scales ask for, on the 5 nm grid and rounded
     up."""
-
-    def grid(um):
-        return math.ceil(round(um * 1000, 6) / 5) * 5 / 1000
-
-    nand_w = grid(2 * unit * nand)
-    return wldrv2.Sizes(nand_wn=nand_w, nand_wp=nand_w, inv_wn=grid(unit * inverter), inv_wp=grid(2 * unit * inverter))
+    nand_w = _grid_up(2 * unit * nand)
+    return wldrv2.Sizes(nand_wn=nand_w, nand_wp=nand_w, inv_wn=_grid_up(unit * inverter),
+                        inv_wp=_grid_up(2 * unit * inverter))
 
 
 def drawable(design, table):
@@ -387,14 +392,6 @@ def gate_width(gate, scale, unit):
     """Total device width of one gate at a scale, um."""
     n, p, pairs = widths(gate, scale, unit)
     return pairs * (n + p)
-
-
-def _grid_up(um):
-    return math.ceil(round(um * 1000, 6) / 5) * 5 / 1000
-
-
-def _grid_down(um):
-    return math.floor(round(um * 1000, 6) / 5) * 5 / 1000
 
 
 def enable_scale(design, decoder, table):
