@@ -9,10 +9,12 @@ CORNERS := $(shell $(PYTHON) -m rowdec characterise --list --limits $(LIMITS))
 GATES := $(foreach corner,$(CORNERS),$(BUILD)/gates/$(corner).json)
 
 BLOCK := $(BUILD)/gds/rowdec64.gds
+EXTRACTED := $(BUILD)/extracted/sram6t.spice
+LOAD := $(BUILD)/rowdec64/benches/wlload.spice
 
-.PHONY: all cells gates sizing block test rules signoff clean
+.PHONY: all cells gates sizing block load test rules signoff clean
 
-all: cells sizing block
+all: cells sizing block load
 
 # one ngspice process a corner; make -j runs them side by side
 gates: $(GATES)
@@ -31,6 +33,15 @@ block: $(BLOCK)
 $(BLOCK): $(BUILD)/rowdec64/sizing.json $(SOURCES)
 	$(PYTHON) -m rowdec block --sizing $< --build $(BUILD)
 
+# the wordline load of the benches, from signoff's extraction of the bit cell
+load: $(LOAD)
+
+$(EXTRACTED): $(BUILD)/gds/sram6t.gds signoff/rowdec64.toml
+	signoff extract signoff/rowdec64.toml sram6t --to $(dir $@)
+
+$(LOAD): $(EXTRACTED) rowdec/benches/load.py rowdec/templates/wlload.spice.j2 rowdec/cells/sram6t.py
+	$(PYTHON) -m rowdec load --extracted $< --build $(BUILD)
+
 cells: $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds) $(BUILD)/gds/drvtile.gds $(BUILD)/gds/wldrv2_long.gds
 
 $(BUILD)/gds/drvtile.gds: $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds)
@@ -41,7 +52,7 @@ $(BUILD)/gds/wldrv2_long.gds: $(SOURCES)
 $(BUILD)/gds/%.gds: $(SOURCES)
 	$(PYTHON) -m rowdec cell $* --build $(BUILD)
 
-test: $(GATES) $(BLOCK)
+test: $(GATES) $(BLOCK) $(LOAD)
 	$(PYTHON) -m pytest -q
 
 rules: cells block

@@ -76,6 +76,25 @@ def block(args):
     print(f"{rowdec64.NAME}: {f['width'] / 1000:.3f} x {f['height'] / 1000:.3f} um, {f['area_um2']:.1f} um2")
 
 
+def load(args):
+    from .benches import load as wordline
+    print(f"wordline load: {wordline.write(args.build, args.extracted)}")
+
+
+def bench(args):
+    if args.name == "walk":
+        from .benches import walk
+        return walk.run_signoff()
+    from .benches import leak
+    print(f"leak: {leak.write(args.build)}")
+    return 0
+
+
+def figure(args):
+    from .benches import sizing
+    return sizing.run(args.sizing)
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="rowdec",
                                      description="two-level static CMOS row decoders for SRAM on IHP SG13G2")
@@ -95,6 +114,16 @@ def main(argv=None):
                                               "behavioural Verilog")
     whole.add_argument("--sizing", default="build/rowdec64/sizing.json")
     whole.add_argument("--build", default="build")
+    loads = commands.add_parser("load", help="write the wordline load model from the extracted sram6t")
+    loads.add_argument("--extracted", default="build/extracted/sram6t.spice")
+    loads.add_argument("--build", default="build")
+    benches = commands.add_parser("bench", help="write the leak deck, or run the walk under signoff (from its "
+                                                "SIGNOFF_ variables)")
+    benches.add_argument("name", choices=["walk", "leak"])
+    benches.add_argument("--build", default="build")
+    figures = commands.add_parser("figure", help="print a figure of the sizing report for signoff")
+    figures.add_argument("name", choices=["sizing"])
+    figures.add_argument("--sizing", default="build/rowdec64/sizing.json")
     sizing = commands.add_parser("size", help="size the decoder by every method and write its sizing report")
     defaults = Decoder()
     sizing.add_argument("--rows", type=int, default=defaults.rows)
@@ -130,6 +159,12 @@ def main(argv=None):
             size(args)
         elif args.command == "block":
             block(args)
+        elif args.command == "load":
+            load(args)
+        elif args.command == "bench":
+            return bench(args)
+        elif args.command == "figure":
+            return figure(args)
         elif args.command == "cell":
             if (args.size or args.name) and len(args.names) > 1:
                 raise ValueError("--size and --name apply to one cell at a time")
