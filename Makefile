@@ -11,10 +11,11 @@ GATES := $(foreach corner,$(CORNERS),$(BUILD)/gates/$(corner).json)
 BLOCK := $(BUILD)/gds/rowdec64.gds
 EXTRACTED := $(BUILD)/extracted/sram6t.spice
 LOAD := $(BUILD)/rowdec64/benches/wlload.spice
+LEAK := $(BUILD)/rowdec64/benches/leak.sp
 
-.PHONY: all cells gates sizing block load test rules signoff clean
+.PHONY: all cells gates sizing block load leak test rules signoff clean
 
-all: cells sizing block load
+all: cells sizing block load leak
 
 # one ngspice process a corner; make -j runs them side by side
 gates: $(GATES)
@@ -41,6 +42,12 @@ $(EXTRACTED): $(BUILD)/gds/sram6t.gds signoff/rowdec64.toml
 
 $(LOAD): $(EXTRACTED) rowdec/benches/load.py rowdec/templates/wlload.spice.j2 rowdec/cells/sram6t.py
 	$(PYTHON) -m rowdec load --extracted $< --build $(BUILD)
+
+# the standby leakage deck that signoff runs
+leak: $(LEAK)
+
+$(LEAK): rowdec/benches/leak.py $(SOURCES)
+	$(PYTHON) -m rowdec bench leak --build $(BUILD)
 
 cells: $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds) $(BUILD)/gds/drvtile.gds $(BUILD)/gds/wldrv2_long.gds
 

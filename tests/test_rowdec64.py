@@ -2,6 +2,7 @@ import json
 import re
 import shutil
 import subprocess
+import sys
 from pathlib import Path
 
 import jinja2
@@ -193,9 +194,60 @@ def test_block_area_is_used_only_where_the_generator_draws():
 
 
 def test_fault_patches_say_what_they_are_and_apply():
-    for name in ("shorted_wordlines", "pitch_cut"):
+    for name in ("shorted_wordlines", "pitch_cut", "weak_driver"):
         path = ROOT / "tests" / "faults" / f"{name}.patch"
         assert path.read_text().startswith("deliberate test bug:")
         done = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(path)], cwd=ROOT, capture_output=True,
                               text=True)
         assert done.returncode == 0, done.stdout + done.stderr
+
+
+def transistors(text, top=rowdec64.NAME):
+    """Every transistor under the top subcircuit, flattened: {instance path: (model, nets, w in um, ng)}."""
+    cells, body = {}, None
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0].startswith("*"):
+            continue
+        if words[0].lower() == ".subckt":
+            body = cells.setdefault(words[1], {"ports": words[2:], "lines": []})["lines"]
+        elif words[0].lower() == ".ends":
+            body = None
+        elif body is not None:
+            body.append(words)
+    found = {}
+
+    def walk(cell, path, nets):
+        for words in cells[cell]["lines"]:
+            nodes = [word for word in words[1:] if "=" not in word]
+            model, pins = nodes[-1], [nets.get(node, path + node) for node in nodes[:-1]]
+            if model in cells:
+                walk(model, f"{path}{words[0]}.", dict(zip(cells[model]["ports"], pins)))
+                continue
+            values = dict(word.split("=", 1) for word in words if "=" in word)
+            found[path + words[0]] = (model, pins, float(values["w"].rstrip("u")), int(values["ng"]))
+
+    walk(top, "", {port: port for port in cells[top]["ports"]})
+    return found
+
+
+def test_weak_driver_leaves_one_pfet_on_wl63_at_a_quarter_width(tmp_path):
+    shutil.copytree(ROOT / "rowdec", tmp_path / "rowdec", ignore=shutil.ignore_patterns("__pycache__"))
+    done = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "weak_driver.patch")], cwd=tmp_path,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+    script = "import rowdec\nfrom rowdec.cells import rowdec64\nprint(rowdec.__file__)\nprint(rowdec64.netlist())"
+    done = subprocess.run([sys.executable, "-c", script], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    where, text = done.stdout.split("\n", 1)
+    assert Path(where).is_relative_to(tmp_path)
+
+    clean, patched = transistors(rowdec64.netlist()), transistors(text)
+    assert clean.keys() == patched.keys()
+    changed = [path for path in clean if clean[path] != patched[path]]
+    assert len(changed) == 1
+    model, pins, width, fingers = patched[changed[0]]
+    assert model == "sg13_lv_pmos" and pins[0] == "WL63" and pins[2] == "VDD"
+    full = clean[changed[0]][2]
+    # each finger rounds up to the 5 nm grid
+    assert full / 4 - 1e-9 <= width <= full / 4 + fingers * 0.005 + 1e-9

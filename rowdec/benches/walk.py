@@ -17,7 +17,8 @@ PICO = 1e-12
 SETTLE_PS = 5000
 EDGE_PS = 50
 # largest step and the access period; the step was set against a 2 ps step (studies/walk_step)
-LARGEST_PS = 50
+LARGEST_PS = 20
+OPTIONS = "klu"
 STEP_PS = 2
 SETTLING_PS = 1000
 PERIOD_GRID_PS = 100
@@ -27,8 +28,15 @@ LOAD = Path("build/rowdec64/benches/wlload.spice")
 # rows 31 and 32 from each other (complements), a step to the bottom, adjacent rows there, row 61 from its
 # complement 2, adjacent rows at the top, then rows 0 and 63 from each other
 STRUCTURE = (31, 32, 31, 0, 1, 2, 61, 62, 63, 0, 63)
-# the worst-transition study's address changes at each corner, in both field orders
-STUDY = {}
+# the worst-transition study's address changes at each corner, in both field orders; the slow walk runs on the
+# extracted block, where the two fields differ, so it takes the study's extracted case
+STUDY_CASE = {"typical": "typical", "slow": "slow_extracted", "fast": "fast", "slow_fast": "slow_fast"}
+STUDY = {
+    "typical": (("race_a_late", 62, 31), ("race_b_late", 31, 19), ("slow_a_last", 18, 45), ("slow_b_last", 16, 47)),
+    "slow": (("race_a_late", 32, 1), ("race_b_late", 39, 43), ("slow_a_last", 11, 20), ("slow_b_last", 59, 4)),
+    "fast": (("race_a_late", 59, 26), ("race_b_late", 31, 19), ("slow_a_last", 18, 45), ("slow_b_last", 16, 47)),
+    "slow_fast": (("race_a_late", 61, 28), ("race_b_late", 45, 33), ("slow_a_last", 18, 45), ("slow_b_last", 16, 47)),
+}
 
 
 class WalkError(ValueError):
@@ -107,11 +115,11 @@ def vectors(extra=()):
 
 
 def deck(walk, period, corner, vdd, header, netlist, load, waves="walk.txt", title="walk", extra=(),
-         largest=LARGEST_PS):
+         largest=LARGEST_PS, options=OPTIONS):
     stop = SETTLE_PS + (len(walk) - 1) * period
     return render.render("walk.sp.j2", title=title, corner=corner, header=header, netlist=netlist, load=load,
                          vdd=f"{vdd:g}", bits=BITS, rows=ROWS, sources=sources(walk, period, vdd),
-                         step=f"{STEP_PS}p", stop=f"{stop}p", largest=f"{largest}p", waves=waves,
+                         step=f"{STEP_PS}p", stop=f"{stop}p", largest=f"{largest}p", options=options, waves=waves,
                          vectors=vectors(extra))
 
 

@@ -1,7 +1,7 @@
 * rowdec64 {{ title }} at {{ corner }}, rendered by rowdec from templates/walk.sp.j2
 .include {{ header }}
 .include {{ netlist }}
-.options klu
+.options {{ options }}
 {{ load }}
 .subckt walk_driver a y vdd vss
 XN y a vss vss sg13_lv_nmos w=2u l=0.13u ng=1
