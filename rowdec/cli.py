@@ -85,6 +85,9 @@ def bench(args):
     if args.name == "walk":
         from .benches import walk
         return walk.run_signoff()
+    if args.name == "bridge":
+        from .benches import bridge
+        return bridge.run()
     from .benches import leak
     print(f"leak: {leak.write(args.build)}")
     return 0
@@ -92,7 +95,7 @@ def bench(args):
 
 def figure(args):
     from .benches import sizing
-    return sizing.run(args.sizing)
+    return sizing.run(args.sizing, args.netlist)
 
 
 def main(argv=None):
@@ -119,11 +122,13 @@ def main(argv=None):
     loads.add_argument("--build", default="build")
     benches = commands.add_parser("bench", help="write the leak deck, or run the walk under signoff (from its "
                                                 "SIGNOFF_ variables)")
-    benches.add_argument("name", choices=["walk", "leak"])
+    benches.add_argument("name", choices=["walk", "leak", "bridge"])
     benches.add_argument("--build", default="build")
     figures = commands.add_parser("figure", help="print a figure of the sizing report for signoff")
     figures.add_argument("name", choices=["sizing"])
     figures.add_argument("--sizing", default="build/rowdec64/sizing.json")
+    figures.add_argument("--netlist", help="the netlist of the block that the figure must be of (default: "
+                         "$SIGNOFF_NETLIST)")
     sizing = commands.add_parser("size", help="size the decoder by every method and write its sizing report")
     defaults = Decoder()
     sizing.add_argument("--rows", type=int, default=defaults.rows)
