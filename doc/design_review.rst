@@ -5,7 +5,9 @@ The plan went through one review before design work. Three reviews ran side by s
 operation, on limits and mode changes, and on budgets, each with worked cases and short ngspice
 runs on the kit's lv models. A second review read the plan and the specification without
 simulation and added R8 and R9. The first cells, ``sram6t``, ``wldrv2`` and ``drvtile``, were
-then reviewed by re-extracting and re-simulating their stated figures, which added C1 to C5. No
+then reviewed by re-extracting and re-simulating their stated figures, which added C1 to C5. The
+drawn block was reviewed by extraction, an independent solver and a reading of its models, which
+added D1 to D11, and the plan's changes for them were reviewed once more, which added E1 to E5. No
 limit was changed for any finding.
 
 A finding is covered by the test or run named in its row. Where that test or run belongs to a
@@ -47,39 +49,49 @@ later step of the order of work, it is written as not yet run.
      - Each address change has a fixed window from the source schedule. The step's glitch is the
        peak over every wordline but the old and new rows, and the old row is watched again from
        the next change.
-     - Post-script cases of the walk and a walk at fast on a clean design. Not yet run: they come
-       with the walk bench.
+     - ``tests/test_walk.py`` (a glitch on a row never selected, a glitch at the pin with the far
+       end low, a 0.1 VDD tail of the old row that does not count, the old row watched again from
+       the next change, unequal step peaks in both orders), run in ``make test``. The walk at fast
+       on the clean block gives 71.29 mV (``.ci/run`` on a clean clone of commit 6577de6).
    * - R4
      - A wordline bridged to its neighbour settles at 0.35 to 0.53 VDD, a failed measure voids the
        walk, and a void run is no catch of ``shorted_wordlines``.
      - high
-     - Per-row crossings are listed in the walk's ``may_fail``, and a missing crossing is printed
-       as the access period with the row named.
-     - ``signoff run`` of the walk on the bridged copy. Not yet run: it comes with the walk bench
-       and the fault.
+     - A missing crossing is printed as the access period with the row named, so the walk's worst
+       delay and rise keep the row and the run is not void. The walk is a command bench, so
+       signoff reads only the figures it prints and no measure of a deck can void it.
+     - ``tests/test_walk.py`` (a missing 50 % crossing and a rise that stops short of 90 % are
+       the access period, with the row named), run in ``make test``, and the fault
+       ``shorted_wordlines_glitch``. Signoff can't extract the bridged block, so
+       ``shorted_wordlines`` gives no figure and is listed as a ``tool:`` row of ``signoff/pending``;
+       the project's own extraction and a walk of 0, 31 and 32 at typical give 646.1 mV on WL32.
    * - R5
      - At 2 and 3 CPU minutes a walk and a pattern run, the benches and faults take about
        63 minutes on 2 cores.
      - high
      - A walk is capped at 1.2 CPU minutes and a pattern run at 1.8, with the access period set
        per corner. The pattern may trim columns.
-     - Timed extracted walk and pattern runs and a timed full run. Not yet run: they come with the
-       walk and pattern benches. The CI time of this step is given in the README.
+     - The timed runs of the block document (Cost). An extracted walk costs 349 to 443 CPU s, past the
+       1.2 CPU minute cap, and the whole of ``.ci/run`` on 2 cores took 4,160 s (commit 6577de6),
+       past 60 minutes; ``study:ci_budget`` holds it. The pattern run
+       is not built yet (``build:pattern``); its budget is estimated in the block document.
    * - R6
      - Counting each swing at C VDD squared gives 0.63 pJ where the supply delivers 0.32 pJ.
      - medium
      - Only the capacitance charged from VDD in one access is counted.
      - ``tests/test_sizing.py`` checks a hand-worked two-node case (60 fF and 80 fF at 1.2 V,
-       0.2016 pJ), run in ``make test``. The typical energy against ``walk.energy_pj`` within
-       30 % is not yet run: it comes with the walk bench.
+       0.2016 pJ), run in ``make test``. The tool's typical energy, 1.876 pJ, is 3.4 % under the
+       walk's 1.941 pJ at typical (``.ci/run`` on a clean clone of commit 6577de6), within 30 %.
    * - R7
      - One sizing serves all rows, so a patch to the sizing can't weaken row 63 alone, and a
        per-row override would be a switch in the product.
      - medium
      - The patch scales row 63's final pfet to a quarter in both the layout generator and the
        schematic template.
-     - ``signoff run`` with ``weak_driver``, LVS passing and ``wl_rise`` failing. Not yet run: it
-       comes with the walk bench and the fault.
+     - ``tests/test_rowdec64.py`` builds the patched schematic in a copy and finds exactly one
+       changed device, WL63's pfet at a quarter width. The fault ``weak_driver`` in
+       ``signoff run``, LVS passing on the patched copy and ``wl_rise`` failing at every corner
+       (477.4 ps at slow against 198.5 ps clean).
    * - R8
      - EN feeds all 16 NAND4 gates, about 130 fF or a fan-out of 15 from the bench driver, and no
        figure covers EN to the wordline or the wordlines falling after EN falls, so an access from
@@ -97,8 +109,10 @@ later step of the order of work, it is written as not yet run.
      - high
      - The walk reaches every row from its complement address, where all six bits change, and
        also keeps the slowest transitions that the worst-transition study finds at each corner.
-     - The walk bench and the worst-transition study. Not yet run: they are listed as
-       ``build:walk`` and ``study:worst_transition``.
+     - The walk carries the study's slowest access in both field orders at each corner
+       (``tests/test_worst_transition.py`` holds its list to the study's fixture), and the
+       every-row walk study reaches every row from its complement (``studies/every_row``), where no worst
+       figure lies more than 0.23 % above the list's.
    * - C1
      - The final-stage study gave the slow far-end rise of the extracted ``wldrv2`` on the typical
        wiring of ``signoff extract`` (146.5 ps). With the wordline cell extracted at worst-case C
@@ -143,6 +157,119 @@ later step of the order of work, it is written as not yet run.
      - medium
      - The bridge of ``shorted_wordlines`` is drawn where the wordlines leave the block, outside
        the track band, so that it joins exactly two wordlines.
-     - The fault entries ``shorted_wordlines`` and ``shorted_wordlines_lvs``. Not yet run: they
-       come with ``rowdec64`` and are listed as ``build:fault:shorted_wordlines`` and
-       ``build:fault:shorted_wordlines_lvs``.
+     - The fault entries ``shorted_wordlines_lvs``, caught by lvs in ``signoff run``, and
+       ``shorted_wordlines_glitch``, caught by the project's own glitch check of the bridged block
+       (646.1 mV on WL32), because signoff can't extract the bridged block for
+       ``shorted_wordlines``.
+   * - D1
+     - One 0.2 um Metal2 strap for each supply along the 320 um column, 63 to 137 ohm from the pin
+       to a driver, sets the extracted delay and rise (943.7 ps and 261.5 ps at slow on worst-case
+       wiring in the review's preview walk).
+     - high
+     - A supply grid on upper metal, with every driver within 10 ohm of its pin.
+     - Not yet built: it comes with the supply-grid issue. The walk's figures on today's straps
+       are in the block document.
+   * - D2
+     - The delay model sees the predecode tracks and none of the other drawn wires, so it
+       predicts 373.4 ps at typical against 578.9 ps extracted.
+     - high
+     - Every drawn wire enters the delay, rise and energy models from the generator's frame.
+     - Not yet built: it comes with the issue on the model's wiring. ``spec:model_error`` measures
+       the error in ``signoff run`` and stays on ``signoff/pending``.
+   * - D3
+     - The area method scans two sizes and returns one sizing for every target.
+     - high
+     - An area search over every size.
+     - Not yet built: it comes with the area-minimisation issue.
+   * - D4
+     - One method's failure ends the tool, and ``--cells 128`` stops it.
+     - medium
+     - Sizes are clamped in one place, and a failed method is reported beside the others.
+     - Not yet built: it comes with the area-minimisation issue.
+   * - D5
+     - LB's D and the other methods' edge-followed path delays are printed side by side as if
+       alike.
+     - medium
+     - Every method prints D and the path delay.
+     - Not yet built: it comes with the issue on the model's wiring.
+   * - D6
+     - The old predecode line of one field falls after the new line of the other rises, so an
+       unselected row sees both NAND2 inputs high. On the schematic at typical that row's far
+       end reached 135.8 mV in the review, over the 120 mV glitch limit.
+     - high
+     - Every predecode line falls before any line rises. Until that is drawn, the walk carries
+       the worst race pairing of the worst-transition study at each corner, in both field orders.
+     - The worst-transition study (``tests/fixtures/worst_transition.json``, written by
+       ``studies/worst_transition/run.py``) and the walk's glitch at every corner. On the
+       extracted block the study's pairing 39 to 43 gives 121.6 mV at slow. Signoff judges the row
+       only in its samples at typical, so that miss is the ``tool:`` row ``corners:glitch``.
+       The hazard-free predecode comes with the supply-grid issue.
+   * - D7
+     - The netlist that signoff simulates holds typical wiring at every corner, and its devices
+       carry ``pre_layout=0``.
+     - medium
+     - A slow run on worst-case wiring beside signoff's, and a study of the device basis.
+     - Not yet built: it comes with the issue on the model's wiring.
+   * - D8
+     - EN drives its 102 fF column at a fan-out of 5.5, outside the model.
+     - medium
+     - The EN stage is sized with its column, and EN to wordline is a datasheet figure.
+     - Not yet built: ``build:enable`` and the issue on the model's wiring.
+   * - D9
+     - A far-end cut of one wordline, and a swap of two wordlines in both views, pass every check.
+     - high
+     - A test of the wordline pins on the east edge joined to their drivers, and the truth table
+       checked against every address.
+     - Not yet built: it comes with the supply-grid issue. The walk's loads already hang on the
+       WL pins of the block.
+   * - D10
+     - Absolute paths in the generated Magic Tcl, boxes painted twice, a slow ``rowdec size``,
+       no drain and source areas in the schematic, and two unclear error messages.
+     - low
+     - Each is repaired where it is named.
+     - Not yet built: the supply-grid and area-minimisation issues.
+   * - D11
+     - One access on the extracted block costs about 30 CPU s at slow, so a walk of every row
+       from its complement would cost about 45 CPU minutes a corner.
+     - high
+     - The walk is a short fixed list (rows 0, 63, 31 and 32 from their complements, adjacent
+       rows at both ends and the study's four changes), about 17 changes at each corner. The
+       every-row walk is a study, whose worst figures the walk's list must match within 1 %.
+     - ``tests/test_walk.py`` (the structure) and ``tests/test_worst_transition.py`` (the
+       study's changes), run in ``make test``, and the every-row study (``studies/every_row``). The
+       list's worst figures are never more than 0.23 % under the every-row walk's, but they exceed
+       them by more than the 1 % of the comparison in places (``study:every_row_match``).
+   * - E1
+     - The 600 ps target counts the drawn wiring twice once the model sees it.
+     - high
+     - The slow target is 700 ps less a guard from the model's measured error.
+     - Not yet built: it comes with the issue on the model's wiring.
+   * - E2
+     - The area method can remake the predecode race.
+     - high
+     - The predecode margin with its guard is a constraint of every method.
+     - Not yet built: the supply-grid and model-wiring issues.
+   * - E3
+     - On the drawn block the two fields differ, so a walk that keeps one field order of the race
+       can miss the worse one.
+     - medium
+     - The study sweeps both fields, and the walk carries both orders of the race pairing and of
+       the slowest access.
+     - The worst-transition study, whose extracted case at slow gives different pairings in the
+       two orders (``race_a_late`` 32 to 1 with 144.8 ps of overlap, ``race_b_late`` 39 to 43
+       with 209.6 ps), and ``tests/test_worst_transition.py``, which holds the walk to all four
+       changes of each corner.
+   * - E4
+     - The plan's walks and faults sum to about 120 CPU minutes against a CI of 60 minutes on
+       2 cores.
+     - high
+     - Each item is timed as it is built, the pattern trims to 8 rows, and a coarser extraction
+       is measured on the gridded block before signoff uses it.
+     - The timed runs and the 2-core CI run of the block document (Cost): 4,160 s, past
+       60 minutes (``study:ci_budget``). The coarser extraction is written and not yet run
+       (``study:coarse_extraction``).
+   * - E5
+     - One call of the block's frame is too slow for a global area search.
+     - medium
+     - A closed-form frame, cached and held by a test to the generator's frame.
+     - Not yet built: it comes with the area-minimisation issue.

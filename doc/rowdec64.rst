@@ -7,7 +7,8 @@ schematic, its layout, its LEF abstract and its behavioural Verilog. The layout 
 (``rowdec.cells.rowdec64`` with ``rowdec.cells.predecoder``) and the schematic template
 (``rowdec/templates/rowdec64.spice.j2``) read the same sizes and the same finger folding, so a
 change of size reaches both views. This page is written by hand; the datasheet that the tool will
-write from a signoff run is not built yet and holds the bench figures once they exist.
+write from a signoff run is not built yet, and the figures below are copied from the run that
+each names.
 
 Circuit
 -------
@@ -131,9 +132,168 @@ table in ngspice at typical, where every one of the 64 addresses raises its own 
 other, and no wordline rises with EN low at addresses 0 and 63. They also run the behavioural
 model through every address with EN high and low in Icarus Verilog.
 
-Not yet measured: delay, far-end rise, glitch, energy, model error and leakage, which come with
-the walk and leak benches, the pattern test through ``slice16``, the EN bench and the capacitance
-of the pins after extraction. Each is a row of ``signoff/pending``.
+Not yet measured: the pattern test through ``slice16``, the EN bench and the capacitance of the
+pins after extraction. Each is a row of ``signoff/pending``.
+
+Benches
+-------
+
+Signoff runs every bench on its own extraction of ``rowdec64`` at the four corners of the
+specification, and the glitch row also in five mismatch samples at typical.
+
+Every wordline of the benches carries ``wlload``, the load of 64 cells of ``sram6t`` that
+``rowdec load`` writes from signoff's extraction of the cell. It holds four sections of 16 cells,
+each a pi of the section's wire resistance and capacitance with the access devices at its middle,
+one nfet of the cells' total access width for each stored level. Against a full row of 64
+extracted cells on one word driver, its far-end delay is within 0.05 % at typical and 1.20 % at
+slow and its rise within 1.43 % (``tests/test_wordline_load.py`` in ``make test`` on commit
+795a756, limit 3 %). The first form, one nfet of the whole access width a section, rises 3.64 %
+slower at typical; that case stays in the tests as an expected miss.
+
+``walk`` is a command bench (``rowdec bench walk``), because its address list and access period
+differ by corner. It renders ``templates/walk.sp.j2`` with bench inverters of lv devices (Wn 2 um,
+Wp 4 um, on a supply of their own) into the address pins and EN, EN high, and 5 ns of settling
+before the first change. The access period is twice the tool's predicted worst delay at the
+corner plus 1 ns, rounded up to 100 ps: 1,800 ps at typical and slow_fast, 2,200 ps at slow and
+1,600 ps at fast. The list of changes is
+
+#. 31 to 32 and 32 to 31 (each from its complement), 31 to 0, 0 to 1, 1 to 2, 2 to 61, 61 to 62,
+   62 to 63, 63 to 0 and 0 to 63 (each from its complement), and then
+#. the four changes of the worst-transition study for the corner (the worst race pairing and the
+   slowest access, each in both field orders), each reached by a step to its first address where
+   the walk is not already there.
+
+That is 17 changes at typical and 18 at the other corners. At slow the study's changes are those
+of its extracted case, because the two fields of the drawn block differ there. Each change has a
+window from its source time to the next one. In it the delay is taken from the 50 % crossing of
+the first address pin that switches to the 50 % crossing at the far end of the new row, and the
+rise from 10 to 90 % at that far end. The glitch is the peak over both ends of every wordline but
+the old and the new row. A crossing that does not come in its window counts as the access period
+and is named in the run's output. The energy per access is the charge drawn from the decoder's own
+VDD over all windows, times VDD, divided by the number of changes. The model error is the tool's
+predicted worst-address delay at typical less the measured worst delay, over the measured one.
+
+The walk runs ngspice with KLU and a largest step of 20 ps. On the extracted block at typical the
+whole walk at 20 ps gives figures within 0.8 % of the same walk at a 2 ps step, and 50 ps misses by
+10.8 % on the rise, because the wordline edge then holds too few time points
+(``python3 studies/walk_step/run.py --corner typical --largest 50 20 2``, 2026-12-24, commit
+795a756 with the walk's study changes filled in but not committed).
+
+============  ==========  ==========  ==========  ==========  ============
+largest step  delay ps    rise ps     glitch mV   energy pJ   ngspice CPU s
+============  ==========  ==========  ==========  ==========  ============
+2 ps          592.44      144.43      58.29       1.940       3,039
+20 ps         593.90      145.58      58.13       1.941       397
+50 ps         598.66      160.02      58.56       1.932       232
+============  ==========  ==========  ==========  ==========  ============
+
+The CPU times are ngspice's own analysis times, taken while every one of the machine's eight
+cores was busy.
+
+``sizing`` prints ``sizing.area_saving_pct`` from the sizing report (``rowdec figure sizing``) after
+it checks that the final stage of every wordline in signoff's netlist has the widths of the chosen
+sizing, so that the figure belongs to the block simulated.
+
+``leak`` is a deck (``rowdec bench leak``, written to ``build/rowdec64/benches/leak.sp``) that
+holds EN low and every address pin low through bench inverters on their own supply, and prints
+the decoder's VDD current at rest in nA.
+
+Figures
+-------
+
+The figures below are from ``signoff run signoff/rowdec64.toml`` in ``.ci/run`` on a clean clone
+of commit 6577de6, 2026-12-24, on two cores (``taskset -c 6,7``). Every bench ran on signoff's
+extraction of the block, with typical wiring at every corner. The glitch row was also run in five
+mismatch samples at typical, which gave 58.27 to 58.67 mV. Energy and model error are judged at
+typical only, and leakage and area saving are stretch rows.
+
+=============  =========  =======  =======  =======  =========  ==========================
+row            limit      typical  slow     fast     slow_fast  worst change
+=============  =========  =======  =======  =======  =========  ==========================
+delay (ps)     700        594.1    865.6    429.0    585.0      31 to 32 at every corner
+wl_rise (ps)   200        146.6    198.3    115.4    140.6      61 to 62 at every corner
+glitch (mV)    120        58.07    121.6    71.29    54.93      39 to 43 (WL35) at slow
+energy (pJ)    3          1.941
+model error    -15 to 15  -37.16
+(%)
+leakage (nA)   20         79.79                                 EN low, every address low
+area saving    30         37.64
+(%)
+=============  =========  =======  =======  =======  =========  ==========================
+
+Delay at slow and the model error miss their rows and stand in ``signoff/pending`` with these
+figures. The glitch at slow, 121.6 mV, is over the row's 120 mV, but signoff judges that row only in
+its mismatch samples at typical, so it passes there. The miss stands in ``signoff/pending`` as a
+``tool:`` row. The far-end rise at slow meets its row by 1.7 ps. Leakage misses its stretch goal.
+The area saving was printed in that run but not taken by signoff, because the sizing bench did not
+yet read signoff's netlist, which it does now.
+
+The race pairing of the worst-transition study at typical, 62 to 31, gives 58.1 mV on WL61 in the
+extracted walk. On the schematic the same change raises the race row WL30 to 117.8 mV in the walk's
+list (the every-row study) and to 87.5 mV from a settled start (the worst-transition study), so the
+extracted block's predecode edges no longer pair as the schematic's do at typical. On the extracted
+block at slow the study's own pairing, 39 to 43, gives the 121.6 mV of the table.
+
+The walk's list was compared with a walk that reaches every row from its complement address and
+adds the study's slowest changes, on the schematic at the four corners and on the extracted block
+at slow (``studies/every_row``, 2026-12-24, commit 795a756 with the study changes filled in). No
+worst delay, rise or glitch of the every-row walk lies more than 0.23 % above the list's. The
+list's figures lie above the every-row walk's by more than the 1 % of the comparison on the delay
+at typical (+1.42 %) and fast (+1.29 %), on the rise on the extracted block (+2.37 %, from 61 to
+62, which the every-row walk does not hold) and on every glitch, because only the list holds the
+race pairings. The same change's delay moves by up to 4.4 % with the change before it. These misses
+stand in ``signoff/pending`` as ``study:every_row_match``.
+
+====================  ================  ================  ================
+case                  delay ps          rise ps           glitch mV
+                      (every row, list) (every row, list) (every row, list)
+====================  ================  ================  ================
+typical, schematic    359.3, 364.4      96.7, 96.7        1.5, 117.8
+slow, schematic       562.3, 561.0      141.8, 141.8      1.2, 57.6
+fast, schematic       247.6, 250.8      70.4, 70.4        1.8, 91.8
+slow_fast, schematic  358.6, 362.0      91.8, 91.7        1.6, 56.7
+slow, extracted       860.1, 865.3      193.2, 197.8      43.5, 123.3
+====================  ================  ================  ================
+
+The tool's energy per access at typical, 1.876 pJ in the sizing report, is 3.4 % under the walk's
+1.941 pJ, within the 30 % of design review finding R6.
+
+Cost
+----
+
+CPU times are ngspice's own or the walk's, which counts the CPU time of its ngspice process, and
+they move by up to 10 % with what else shares the machine.
+
+=====================================================  ===============  =====================================
+item                                                   CPU              run
+=====================================================  ===============  =====================================
+one walk, typical (17 changes)                         359 s            ``.ci/run`` on two cores, 6577de6
+one walk, slow (18 changes)                            443 s            same
+one walk, fast (18 changes)                            366 s            same
+one walk, slow_fast (18 changes)                       379 s            same
+one glitch sample at typical                           377 to 406 s     same, five samples
+``weak_driver``, four walks on the patched block       1,605 s          ``signoff run --only spec,faults``
+                                                                        on two cores, 795a756
+``shorted_wordlines_glitch``, one short walk each on   about 58 s each  ``rowdec bench bridge``, the
+the clean and the bridged block, with extraction                        sources of commit f2073d2
+leak, typical                                          41.5 s           ``signoff sim``, 795a756
+an access on the block with 8 extracted slice rows,    29.3 s           ``studies/pattern_budget``, 5d2ab0f
+slow (settling 121.4 s)
+=====================================================  ===============  =====================================
+
+An access costs 24.7 CPU s at slow on the block with the wordline load alone and 29.3 s with 8
+extracted slice rows of 16 columns, and settling with the operating point costs 121.4 s, so one
+pattern run of a write and a read of 8 rows at slow would cost about 9.8 CPU minutes, against the
+1.8 of design review finding R5 (``studies/pattern_budget``). No number of columns brings it
+within that.
+
+``.ci/run`` on a clean clone of commit 6577de6, restricted to two cores (``taskset -c 6,7``), took
+4,160 s, 69 minutes, against the 60 of CI. Signoff's spec check took 1,916 s and its faults
+1,646 s, most of both in walks. A walk's time points follow its simulated time at the 20 ps
+largest step, which the 1 % check against 2 ps rules out raising, so the levers left are the access
+period and the size of the extracted netlist. The coarser extraction is to be measured on the block
+with its supply grid, which removes most of today's resistors. Until then the overrun stands in
+``signoff/pending`` as ``study:ci_budget``.
 
 Faults
 ------
@@ -148,7 +308,24 @@ fault                        planted as                                        m
 ``pitch_cut``                ``tests/faults/pitch_cut.patch``: the upper       ``drc``
                              half of the column placed 20 nm low, so the
                              poly ends of rows 31 and 32 come 160 nm apart
+``weak_driver``              ``tests/faults/weak_driver.patch``: WL63's        ``spec:wl_rise``
+                             final pfet at a quarter of its width (4 of 13
+                             fingers, 3.06 um) in the layout generator and
+                             the schematic template
+``shorted_wordlines``        the bridge patch                                  ``spec:glitch``
+``shorted_wordlines_glitch`` the bridge patch                                  the project's own
+                                                                               glitch check
 ===========================  ================================================  ==========
 
-The same bridge patch is to serve ``shorted_wordlines`` for the glitch row once the walk bench
-exists.
+``weak_driver`` passes LVS and DRC and fails the rise row at every corner, with 333.4 ps at
+typical, 477.4 ps at slow, 237.9 ps at fast and 302.2 ps at slow_fast on WL63
+(``signoff run --only spec,faults`` on two cores, commit 795a756 with uncommitted changes, and
+``.ci/run`` on a clean clone of commit 6577de6).
+
+Signoff can't extract the bridged block, because two of its ports are then one net, so
+``shorted_wordlines`` gives no figure and stands in ``signoff/pending`` as a ``tool:`` row. Its own
+check, ``rowdec bench bridge``, extracts the block's capacitance with Magic, joins a port that
+Magic merged into another only where Magic's log names the short, and walks 0 to 31 to 32 at
+typical with the walk's bench and load. It fails above the glitch row's 120 mV. The bridged block
+gives 646.1 mV on WL32 as row 31 is selected, and WL31 and WL32 never reach 90 %, and the clean
+block gives 1.3 mV.

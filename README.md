@@ -13,8 +13,10 @@ by side, and the block `rowdec64` itself. `rowdec characterise` fits the gates a
 the specification in ngspice, `rowdec size` sizes the decoder by the methods of the paper and
 writes its sizing report, and `rowdec block` draws `rowdec64` from the chosen sizing with its
 schematic, LEF abstract and behavioural Verilog. All five cells pass DRC, LVS and extraction in
-`signoff`. The benches that measure the block's delay, rise, glitch, energy and leakage are not
-built yet; they and everything else still open are listed in `signoff/pending`.
+`signoff`. The walk, leak and sizing benches measure the block's delay, far-end rise, glitch,
+energy, model error, leakage and area saving on signoff's extraction, and `doc/rowdec64.rst`
+gives their figures with the run that made them. Rows not met, and everything else still open, are
+listed in `signoff/pending`.
 
 ## Commands
 
@@ -33,6 +35,17 @@ writes `build/schematic/rowdec64.spice`, `build/gds/rowdec64.gds`, `build/views/
 `build/views/rowdec64.v` from the chosen sizing. The LEF and Verilog views are committed in
 `views/`, and `signoff` compares them with the ones just built; after a change that moves them,
 copy the built ones over the committed ones.
+
+`make` also writes the wordline load of the benches (`rowdec load`, from signoff's extraction of
+`sram6t`) and the leak deck (`rowdec bench leak`). The walk is a command bench that signoff runs
+at each corner and sample (`rowdec bench walk`), and `rowdec figure sizing` prints the area saving
+of the sizing report. `rowdec bench bridge` is the project's own glitch check of a block that
+signoff can't extract. The studies in `studies/` run outside CI:
+
+    python3 studies/worst_transition/run.py    # predecode edges over every transition, the walk's study changes
+    python3 studies/every_row/run.py           # every row from its complement against the walk's list
+    python3 studies/walk_step/run.py --corner typical --largest 50 20 2
+    python3 studies/pattern_budget/run.py      # cost of an access with extracted slice rows
 
 `bash .ci/run` runs all three in a virtual environment of its own, then runs
 `signoff run signoff/rowdec64.toml` and prints `signoff/pending`. `make rules` fails on a
