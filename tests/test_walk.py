@@ -276,5 +276,5 @@ def test_the_deck_holds_every_pin_load_and_source(two):
     assert text.startswith("* rowdec64 walk at typical")
     assert "xdut a0 a1 a2 a3 a4 a5 en wl0 " in text and " wl63 vdd vss rowdec64" in text
     assert text.count(" wlload\n") == walk.ROWS
-    assert f"tran 2p 7000p 0 {walk.LARGEST_PS}p" in text
+    assert f"tran 2p {7000 + walk.TAIL_PS}p 0 {walk.LARGEST_PS}p" in text
     assert "m=" not in text

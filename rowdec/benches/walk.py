@@ -21,6 +21,9 @@ LARGEST_PS = 20
 OPTIONS = "klu"
 STEP_PS = 2
 SETTLING_PS = 1000
+# the run goes on a little past its last window, because a run that stops on the grid of its time points can be
+# left a vanishing last step, which ngspice ends as "timestep too small"
+TAIL_PS = 10
 PERIOD_GRID_PS = 100
 SIZING = Path("build/rowdec64/sizing.json")
 LOAD = Path("build/rowdec64/benches/wlload.spice")
@@ -116,7 +119,7 @@ def vectors(extra=()):
 
 def deck(walk, period, corner, vdd, header, netlist, load, waves="walk.txt", title="walk", extra=(),
          largest=LARGEST_PS, options=OPTIONS):
-    stop = SETTLE_PS + (len(walk) - 1) * period
+    stop = SETTLE_PS + (len(walk) - 1) * period + TAIL_PS
     return render.render("walk.sp.j2", title=title, corner=corner, header=header, netlist=netlist, load=load,
                          vdd=f"{vdd:g}", bits=BITS, rows=ROWS, sources=sources(walk, period, vdd),
                          step=f"{STEP_PS}p", stop=f"{stop}p", largest=f"{largest}p", options=options, waves=waves,
