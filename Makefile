@@ -10,10 +10,11 @@ GATES := $(foreach corner,$(CORNERS),$(BUILD)/gates/$(corner).json)
 
 BLOCK := $(BUILD)/gds/rowdec64.gds
 EXTRACTED := $(BUILD)/extracted/sram6t.spice
+EXTRACTED_BLOCK := $(BUILD)/extracted/rowdec64.spice
 LOAD := $(BUILD)/rowdec64/benches/wlload.spice
 LEAK := $(BUILD)/rowdec64/benches/leak.sp
 
-.PHONY: all cells gates sizing block load leak test rules signoff clean
+.PHONY: all cells gates sizing block extracted rails load leak test rules signoff clean
 
 all: cells sizing block load leak
 
@@ -33,6 +34,15 @@ block: $(BLOCK)
 
 $(BLOCK): $(BUILD)/rowdec64/sizing.json $(SOURCES)
 	$(PYTHON) -m rowdec block --sizing $< --build $(BUILD)
+
+# signoff's extraction of the block, and the resistance of its supply grid from each pin to every transistor
+extracted: $(EXTRACTED_BLOCK)
+
+$(EXTRACTED_BLOCK): $(BLOCK) signoff/rowdec64.toml
+	signoff extract signoff/rowdec64.toml rowdec64 --to $(dir $@)
+
+rails: $(EXTRACTED_BLOCK)
+	$(PYTHON) -m rowdec rails --extracted $<
 
 # the wordline load of the benches, from signoff's extraction of the bit cell
 load: $(LOAD)
@@ -59,7 +69,7 @@ $(BUILD)/gds/wldrv2_long.gds: $(SOURCES)
 $(BUILD)/gds/%.gds: $(SOURCES)
 	$(PYTHON) -m rowdec cell $* --build $(BUILD)
 
-test: $(GATES) $(BLOCK) $(LOAD)
+test: $(GATES) $(BLOCK) $(LOAD) $(EXTRACTED_BLOCK)
 	$(PYTHON) -m pytest -q
 
 rules: cells block

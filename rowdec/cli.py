@@ -93,6 +93,11 @@ def bench(args):
     return 0
 
 
+def supply(args):
+    from .benches import rails
+    return rails.run(args.extracted)
+
+
 def figure(args):
     from .benches import sizing
     return sizing.run(args.sizing, args.netlist)
@@ -124,6 +129,9 @@ def main(argv=None):
                                                 "SIGNOFF_ variables)")
     benches.add_argument("name", choices=["walk", "leak", "bridge"])
     benches.add_argument("--build", default="build")
+    supplies = commands.add_parser("rails", help="the largest resistance from each supply pin to the source of a "
+                                                 "transistor of the extracted rowdec64")
+    supplies.add_argument("--extracted", default="build/extracted/rowdec64.spice")
     figures = commands.add_parser("figure", help="print a figure of the sizing report for signoff")
     figures.add_argument("name", choices=["sizing"])
     figures.add_argument("--sizing", default="build/rowdec64/sizing.json")
@@ -170,6 +178,8 @@ def main(argv=None):
             return bench(args)
         elif args.command == "figure":
             return figure(args)
+        elif args.command == "rails":
+            return supply(args)
         elif args.command == "cell":
             if (args.size or args.name) and len(args.names) > 1:
                 raise ValueError("--size and --name apply to one cell at a time")

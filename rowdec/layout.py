@@ -9,8 +9,8 @@ from .render import render
 # Magic composes some types from others (poly over ndiff is an nfet), so wells
 # and diffusions are painted before poly, and contacts after both.
 PAINT_ORDER = ["nwell", "ndiff", "pdiff", "psd", "nsd", "poly", "ndc", "pdc", "psc", "nsc", "pc",
-               "m1", "via1", "m2", "via2", "m3"]
-METALS = {"m1", "m2", "m3"}
+               "m1", "via1", "m2", "via2", "m3", "via3", "m4"]
+METALS = {"m1", "m2", "m3", "m4"}
 
 
 @dataclasses.dataclass(frozen=True)
@@ -51,6 +51,7 @@ class Drawing:
         self.height = tech.on_grid(height)
         self.boxes = []
         self.labels = []
+        self._drawn = set()
 
     def box(self, layer, x1, y1, x2, y2):
         if layer not in PAINT_ORDER:
@@ -59,7 +60,10 @@ class Drawing:
         if x2 <= x1 or y2 <= y1:
             raise ValueError(f"{self.name}: empty {layer} box ({x1}, {y1}) to ({x2}, {y2})")
         drawn = Box(layer, x1, y1, x2, y2)
-        self.boxes.append(drawn)
+        # rows that share a rail both draw its ties and vias; each box is painted once
+        if drawn not in self._drawn:
+            self._drawn.add(drawn)
+            self.boxes.append(drawn)
         return drawn
 
     def port(self, text, drawn):
@@ -73,9 +77,10 @@ class Drawing:
         for one in boxes:
             self.box(one.layer, one.x1, one.y1, one.x2, one.y2)
 
-    def tcl(self, folder):
+    def tcl(self):
+        """Magic Tcl that paints the cell and writes it into ../mag and ../gds beside the script's own folder."""
         ordered = sorted(self.boxes, key=lambda one: PAINT_ORDER.index(one.layer))
-        return render("magic_cell.tcl.j2", cell=self, boxes=ordered, folder=Path(folder).resolve(), um=lambda nm: f"{nm / 1000:.3f}")
+        return render("magic_cell.tcl.j2", cell=self, boxes=ordered, um=lambda nm: f"{nm / 1000:.3f}")
 
 
 def magic_rc():
@@ -105,7 +110,7 @@ def write_cell(drawing, build):
     build = Path(build)
     for sub in ("mag", "gds"):
         (build / sub).mkdir(parents=True, exist_ok=True)
-    run_magic(drawing.tcl(build), build / "magic", drawing.name)
+    run_magic(drawing.tcl(), build / "magic", drawing.name)
     gds = build / "gds" / f"{drawing.name}.gds"
     if not gds.exists():
         raise RuntimeError(f"Magic wrote no {gds}")

@@ -34,24 +34,48 @@ def selected(values, vdd):
     return high
 
 
-@pytest.fixture(scope="module")
-def truth(tmp_path_factory):
-    """The schematic's wordlines at every address with EN high, and at the first and last with EN low."""
+def decode(schematic, folder, count=rowdec64.ROWS):
+    """The wordlines of a schematic at addresses 0 to count - 1 with EN high, and at the first and last address
+    with EN low."""
     _, models = gates.models()
-    cases = [f"a{address}" for address in range(rowdec64.ROWS)] + ["off0", f"off{rowdec64.ROWS - 1}"]
+    cases = [f"a{address}" for address in range(count)] + ["off0", f"off{rowdec64.ROWS - 1}"]
     text = jinja2.Environment(loader=jinja2.FileSystemLoader(CASES), undefined=jinja2.StrictUndefined,
                               trim_blocks=True, lstrip_blocks=True).get_template("decode.sp.j2").render(
-        models=models, vdd=VDD, bits=2 * rowdec64.BITS, rows=rowdec64.ROWS)
+        models=models, vdd=VDD, bits=2 * rowdec64.BITS, rows=rowdec64.ROWS, count=count)
     names = [f"{case}_wl{row}" for case in cases for row in range(rowdec64.ROWS)]
-    schematic = built(BUILD / "schematic" / "rowdec64.spice").read_text()
-    found = gates.simulate(text, tmp_path_factory.mktemp("decode") / "typical", names,
-                           files={"rowdec64.spice": schematic})
+    found = gates.simulate(text, folder / "typical", names, files={"rowdec64.spice": schematic})
     return {case: {row: found[f"{case}_wl{row}"] for row in range(rowdec64.ROWS)} for case in cases}
 
 
+def wrong_rows(truth, count=rowdec64.ROWS):
+    """{address: rows high} of every address that does not raise exactly WL[k] for A equal to k."""
+    found = {}
+    for address in range(count):
+        high = selected(truth[f"a{address}"], VDD)
+        if high != [address]:
+            found[address] = high
+    return found
+
+
+@pytest.fixture(scope="module")
+def truth(tmp_path_factory):
+    """The schematic's wordlines at every address with EN high, and at the first and last with EN low."""
+    schematic = built(BUILD / "schematic" / "rowdec64.spice").read_text()
+    return decode(schematic, tmp_path_factory.mktemp("decode"))
+
+
 def test_every_address_selects_its_own_row_and_no_other(truth):
-    for address in range(rowdec64.ROWS):
-        assert selected(truth[f"a{address}"], VDD) == [address]
+    assert wrong_rows(truth) == {}
+
+
+def test_wordlines_swapped_in_both_views_are_found(tmp_path):
+    schematic = patched_netlist(tmp_path / "copy", "swapped_wordlines.patch")
+    swapped = patched_drawing(tmp_path / "drawn", "swapped_wordlines.patch")
+    labels = {label.text: label.box.y1 for label in swapped.labels}
+    clean = {label.text: label.box.y1 for label in rowdec64.drawing(rowdec64.read_sizes(built(SIZING))).labels}
+    assert (labels["WL2"], labels["WL3"]) == (clean["WL3"], clean["WL2"])
+    truth = decode(schematic, tmp_path, count=8)
+    assert wrong_rows(truth, count=8) == {2: [3], 3: [2]}
 
 
 def test_no_row_is_selected_while_en_is_low(truth):
@@ -194,7 +218,7 @@ def test_block_area_is_used_only_where_the_generator_draws():
 
 
 def test_fault_patches_say_what_they_are_and_apply():
-    for name in ("shorted_wordlines", "pitch_cut", "weak_driver"):
+    for name in ("shorted_wordlines", "pitch_cut", "weak_driver", "wordline_cut", "swapped_wordlines"):
         path = ROOT / "tests" / "faults" / f"{name}.patch"
         assert path.read_text().startswith("deliberate test bug:")
         done = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(path)], cwd=ROOT, capture_output=True,
@@ -251,3 +275,96 @@ def test_weak_driver_leaves_one_pfet_on_wl63_at_a_quarter_width(tmp_path):
     full = clean[changed[0]][2]
     # each finger rounds up to the 5 nm grid
     assert full / 4 - 1e-9 <= width <= full / 4 + fingers * 0.005 + 1e-9
+
+
+def wordline_breaks(block):
+    """{row: what is wrong} of the wordlines whose pin misses the block's east edge, or whose Metal1 at the edge
+    does not hold the whole pin and reach both an n and a p drain contact within its own row."""
+    import klayout.db as db
+
+    def region(layers):
+        found = db.Region()
+        for one in block.boxes:
+            if one.layer in layers:
+                found.insert(db.Box(one.x1, one.y1, one.x2, one.y2))
+        return found.merged()
+
+    metal, ndc, pdc = region({"m1"}), region({"ndc"}), region({"pdc"})
+    pins = {label.text: label.box for label in block.labels}
+    pitch = wldrv2.frame(rowdec64.read_sizes(SIZING).leaf)["pitch"] if SIZING.exists() else None
+    found = {}
+    for row in range(rowdec64.ROWS):
+        pin = pins[f"WL{row}"]
+        if pin.layer != "m1" or pin.x2 != block.width:
+            found[row] = f"pin on {pin.layer} ends at x = {pin.x2} nm, not on the east edge"
+            continue
+        edge = db.Region(db.Box(pin.x2 - 1, pin.y1, pin.x2, pin.y2))
+        pieces = metal.interacting(edge)
+        if pieces.count() != 1:
+            found[row] = f"{pieces.count()} pieces of Metal1 at the east edge"
+            continue
+        if not (db.Region(db.Box(pin.x1, pin.y1, pin.x2, pin.y2)) - pieces).is_empty():
+            found[row] = "the pin spans a break in its Metal1"
+            continue
+        if ndc.interacting(pieces).is_empty() or pdc.interacting(pieces).is_empty():
+            found[row] = "the Metal1 at the east edge reaches no n or no p drain contact"
+            continue
+        box = pieces.bbox()
+        if pitch is not None and box.height() > pitch:
+            found[row] = f"the Metal1 at the east edge is {box.height()} nm tall, more than a row"
+    return found
+
+
+def test_every_wordline_pin_is_on_the_east_edge_and_reaches_its_driver():
+    block = rowdec64.drawing(rowdec64.read_sizes(built(SIZING)))
+    assert wordline_breaks(block) == {}
+
+
+def patched_copy(folder, patch):
+    """A copy of the package in the folder with a fault patch applied."""
+    folder.mkdir(parents=True, exist_ok=True)
+    shutil.copytree(ROOT / "rowdec", folder / "rowdec", ignore=shutil.ignore_patterns("__pycache__"))
+    done = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / patch)], cwd=folder,
+                          capture_output=True, text=True)
+    assert done.returncode == 0, done.stdout + done.stderr
+
+
+def patched_netlist(tmp_path, patch):
+    """The block's schematic as a copy of the package with a fault patch applied writes it."""
+    patched_copy(tmp_path, patch)
+    script = ("import rowdec\nfrom rowdec.cells import rowdec64\nprint(rowdec.__file__)\n"
+              f"print(rowdec64.netlist(rowdec64.read_sizes({str(SIZING)!r})))")
+    done = subprocess.run([sys.executable, "-c", script], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    where, text = done.stdout.split("\n", 1)
+    assert Path(where).is_relative_to(tmp_path)
+    return text
+
+
+def patched_drawing(tmp_path, patch):
+    """The block as a copy of the package with a fault patch applied draws it."""
+    patched_copy(tmp_path, patch)
+    script = ("import json, sys\nimport rowdec\nfrom rowdec.cells import rowdec64\n"
+              f"block = rowdec64.drawing(rowdec64.read_sizes({str(SIZING)!r}))\n"
+              "print(rowdec.__file__)\n"
+              "print(json.dumps({'boxes': [list(vars(one).values()) for one in block.boxes], 'labels': "
+              "[[label.text, *vars(label.box).values()] for label in block.labels], 'width': block.width, "
+              "'height': block.height}))")
+    done = subprocess.run([sys.executable, "-c", script], cwd=tmp_path, capture_output=True, text=True)
+    assert done.returncode == 0, done.stderr
+    where, text = done.stdout.split("\n", 1)
+    assert Path(where).is_relative_to(tmp_path)
+    data = json.loads(text)
+    from rowdec.layout import Box, Drawing
+    block = Drawing(rowdec64.NAME, data["width"], data["height"])
+    for layer, *corners in data["boxes"]:
+        block.box(layer, *corners)
+    for text, layer, *corners in data["labels"]:
+        block.port(text, Box(layer, *corners))
+    return block
+
+
+def test_a_wordline_cut_at_its_far_end_is_found(tmp_path):
+    built(SIZING)
+    found = wordline_breaks(patched_drawing(tmp_path, "wordline_cut.patch"))
+    assert list(found) == [8], found

@@ -209,10 +209,27 @@ def _rails(cell, width, height, well):
         cell.box("via1", x - VIA_HALF, y - VIA_HALF, x + VIA_HALF, y + VIA_HALF)
 
 
-def _inverter(cell, nodes, gate, height, drain_y=None):
+def _sources_along(cell, x, gate, height):
+    """A column of source contacts along the whole n and p finger, strapped to the rails, so that a wide finger's
+    source does not hang on one contact at its end."""
+    pitch = tech.CONTACT + tech.CONTACT_SPACE
+    low, n_last = EDGE + CONTACT_IN, EDGE + gate.n - CONTACT_IN
+    high, p_last = height - EDGE - CONTACT_IN, height - EDGE - gate.p + CONTACT_IN
+    lows = list(range(low, n_last + 1, pitch))
+    highs = list(range(high, p_last - 1, -pitch))
+    for y in lows:
+        contact_box(cell, "ndc", x, y)
+    for y in highs:
+        contact_box(cell, "pdc", x, y)
+    cell.box("m1", x - HALF, 0, x + HALF, lows[-1] + STRAP_END)
+    cell.box("m1", x - HALF, highs[-1] - STRAP_END, x + HALF, height)
+
+
+def _inverter(cell, nodes, gate, height, drain_y=None, along=False):
     """Fingers of an inverter; sources to the rails, drains strapped n to p.
 
-    Returns the drain x positions. The drains' n contacts sit at drain_y, or mid-finger."""
+    Returns the drain x positions. The drains' n contacts sit at drain_y, or mid-finger. With `along`, every
+    source takes contacts along its whole finger."""
     _diffusion(cell, nodes, gate, height)
     _gate_lines(cell, nodes, height)
     n_top, p_bottom = EDGE + gate.n, height - EDGE - gate.p
@@ -221,7 +238,10 @@ def _inverter(cell, nodes, gate, height, drain_y=None):
     drains = []
     for index, x in enumerate(nodes):
         if index % 2 == 0:
-            source_straps(cell, x, height)
+            if along:
+                _sources_along(cell, x, gate, height)
+            else:
+                source_straps(cell, x, height)
             continue
         contact_box(cell, "ndc", x, low)
         contact_box(cell, "pdc", x, high)
@@ -244,8 +264,8 @@ def address_cell(plan, width, name="row"):
     for nodes, x in ((one, first_in), (two, second_in)):
         cell.box("poly", x - POLY_PAD, bar - GATE_HALF, _gates(nodes)[-1] + GATE_HALF, bar + GATE_HALF)
         _polycontact_box(cell, x, bar)
-    first = _inverter(cell, one, plan["first"], height)
-    second = _inverter(cell, two, plan["second"], height)
+    first = _inverter(cell, one, plan["first"], height, along=True)
+    second = _inverter(cell, two, plan["second"], height, along=True)
     pin = cell.box("m1", 0, bar - HALF, first_in + HALF + M1_END, bar + HALF)
     cell.box("m1", first[0] - HALF, bar - HALF, second_in + HALF + M1_END, bar + HALF)
     cell.box("m1", second[0] - HALF, bar - HALF, second[-1] + HALF, bar + HALF)

@@ -26,6 +26,15 @@ UNITS = [("unit", "A", line) for line in range(LINES)] + [("unit", "B", line) fo
 BELOW = predecoder.TIE_HALF + tech.NWELL_AROUND_NTIE
 ABOVE = predecoder.TIE_HALF + 30
 PAD_HALF = tech.half_for_area(tech.METAL2_AREA, tech.METAL2_WIDTH // 2)
+# supply grid: Metal3 straps start a wide-metal space east of the Metal3 address columns, and the two Metal4
+# stripes keep the wide-metal space between them
+WIDE_SPACE = 240
+GRID_LEFT = COLUMNS[-1] + VIA_HALF + WIDE_SPACE
+STRAP_HALF = 300
+STRIPE_SPACE = 2 * WIDE_SPACE
+STRIPE_EDGE = 100
+PAD_HALF_Y = 150
+PAD_LEAST = tech.up(-(-tech.METAL2_AREA // (2 * PAD_HALF_Y)))
 
 
 @dataclasses.dataclass(frozen=True)
@@ -247,13 +256,92 @@ def drawing(sizes=Sizes(), name=NAME):
                 block.box("via2", x - VIA_HALF, y - VIA_HALF, x + VIA_HALF, y + VIA_HALF)
 
     # supply straps, which also join the leaves' own
-    straps = {}
     for net, x in (("VSS", predecoder.VSS_STRAP), ("VDD", predecoder.VDD_STRAP)):
-        straps[net] = block.box("m2", x - VIA_HALF, BELOW - VIA_WIDE, x + VIA_HALF, f["column_y"])
-    pins.update(straps)
+        block.box("m2", x - VIA_HALF, BELOW - VIA_WIDE, x + VIA_HALF, f["column_y"])
+    pins.update(supply_grid(block, f))
     for port in PORTS:
         block.port(port, pins[port])
     return block
+
+
+def rails(f):
+    """(y, net) of every Metal1 rail of the block, bottom up."""
+    found = {}
+    for row in f["rows"]:
+        bottom, top = ("VDD", "VSS") if row["mirrored"] else ("VSS", "VDD")
+        found[row["y"]] = bottom
+        found[row["y"] + row["plan"]["height"]] = top
+    for index in range(ROWS + 1):
+        y = f["column_y"] + index * f["pitch"]
+        net = "VSS" if index % 2 == 0 else "VDD"
+        if found.setdefault(y, net) != net:
+            raise ValueError(f"the rail at y = {y} nm is both {found[y]} and {net}")
+    return sorted(found.items())
+
+
+def stripes(f):
+    """The x span of each Metal4 stripe, in nm: VSS on the west half, VDD on the east."""
+    middle = tech.down(f["width"] // 2)
+    return {"VSS": (STRIPE_EDGE, middle - STRIPE_SPACE // 2),
+            "VDD": (middle + STRIPE_SPACE // 2, f["width"] - STRIPE_EDGE)}
+
+
+def _free(spans, low, high):
+    """The parts of low to high that no span covers."""
+    found, x = [], low
+    for x1, x2 in sorted(spans):
+        if x1 > x:
+            found.append((x, min(x1, high)))
+        x = max(x, x2)
+        if x >= high:
+            break
+    if x < high:
+        found.append((x, high))
+    return [(x1, x2) for x1, x2 in found if x2 > x1]
+
+
+def _cuts(x1, x2, margin):
+    """Centres of the vias that fit between x1 and x2 at the via pitch, each `margin` inside its end."""
+    pitch = tech.VIA + tech.VIA_SPACE
+    count = (x2 - x1 - 2 * margin - tech.VIA) // pitch + 1
+    if count < 1:
+        return []
+    start = tech.down((x1 + x2 - (count - 1) * pitch) // 2)
+    return [start + index * pitch for index in range(count)]
+
+
+def supply_grid(block, f):
+    """A Metal3 strap over every rail, joined to the rail through Via1 and Via2 wherever Metal2 leaves room, and
+    two Metal4 stripes over the whole column, each joined to its own net's straps through Via3. Returns the pin
+    boxes."""
+    width = f["width"]
+    found = rails(f)
+    spans = stripes(f)
+    # the outer straps stop at the outline, which lies closer to the top rail than a strap's half width
+    low, high = max(found[0][0] - STRAP_HALF, 0), min(found[-1][0] + STRAP_HALF, f["height"])
+    metal2 = [one for one in block.boxes if one.layer == "m2"]
+    keep = tech.METAL2_SPACE
+    for y, net in found:
+        block.box("m3", GRID_LEFT, max(y - STRAP_HALF, low), width - STRIPE_EDGE, min(y + STRAP_HALF, high))
+        taken = [(one.x1 - keep, one.x2 + keep) for one in metal2
+                 if one.y1 < y + PAD_HALF_Y + keep and one.y2 > y - PAD_HALF_Y - keep]
+        for x1, x2 in _free(taken, GRID_LEFT, width - STRIPE_EDGE):
+            cuts = _cuts(x1, x2, tech.METAL_PAST_VIA)
+            if not cuts:
+                continue
+            left, right = cuts[0] - VIA_WIDE, cuts[-1] + VIA_WIDE
+            grow = max(0, PAD_LEAST - (right - left)) // 2
+            left, right = tech.down(left - grow), tech.up(right + grow)
+            if left < x1 or right > x2:
+                continue
+            block.box("m2", left, y - PAD_HALF_Y, right, y + PAD_HALF_Y)
+            for x in cuts:
+                block.box("via1", x - VIA_HALF, y - VIA_HALF, x + VIA_HALF, y + VIA_HALF)
+                block.box("via2", x - VIA_HALF, y - VIA_HALF, x + VIA_HALF, y + VIA_HALF)
+        x1, x2 = spans[net]
+        for x in _cuts(max(x1, GRID_LEFT), min(x2, width - STRIPE_EDGE), tech.METAL_PAST_VIA):
+            block.box("via3", x - VIA_HALF, y - VIA_HALF, x + VIA_HALF, y + VIA_HALF)
+    return {net: block.box("m4", x1, low, x2, high) for net, (x1, x2) in spans.items()}
 
 
 def netlist(sizes=Sizes(), name=NAME):
@@ -279,7 +367,7 @@ def write(sizes, build, name=NAME):
     views = build / "views"
     views.mkdir(parents=True, exist_ok=True)
     lef = views / f"{name}.lef"
-    script = render.render("lef.tcl.j2", cell=name, folder=build.resolve(), lef=lef.resolve())
+    script = render.render("lef.tcl.j2", cell=name)
     run_magic(script, build / "magic", f"{name}_lef")
     if not lef.exists():
         raise RuntimeError(f"Magic wrote no {lef}")

@@ -313,10 +313,73 @@ def evaluate(design, decoder, table):
     fanouts["word"] = outs
     energy_ff += sum(nodes)
     return {"average_ps": max(average.values()) + avg + wl_delay, "path_ps": path[worst_pre] + edge_path + wl_delay,
+            "margin": predecode_margin(design, decoder, table),
             "rise_ps": word_rise(design.word, decoder, table),
             "rise_extracted_ps": far_rise(table, wire, design.word.scales[-1], basis="inverter", excess=excess),
             "energy_pj": energy(energy_ff, table.vdd),
             "fanouts": fanouts, "word_pin": pin_word, "predecoder_ps": path}
+
+
+def field_edges(chain, bits, drivers, wire, word_ff, table):
+    """{(old, new): (fall, rise)} of one predecoder's field over every transition between two of its values: the
+    50 % fall of the old line and the 50 % rise of the new one in ps from the address pins, edges followed.
+
+    Bit k enters the NAND on input a(k+2). The old line falls once the first of its changed inputs falls and the
+    NAND's output rises; the new line rises once the last of its changed inputs rises and the NAND's output
+    falls. A predecoder of more than one NAND stage has no such figure here."""
+    if [stage.gate for stage in chain.stages] != ["address", f"nand{bits + 1}", "inverter"]:
+        return None
+    address, nand, _ = chain.stages
+    caps = chain.caps(table)
+    load = wire["pd_ff"] + drivers * word_ff
+    wire_ps = wire["pd_ohm"] * (wire["pd_ff"] / 2 + drivers * word_ff) * 1e-3
+    fanouts = (caps[1] * address.branch / caps[0], caps[2] / caps[1], load / caps[2])
+    copy = {(polarity, edge): table.delay("address", polarity, edge, fanouts[0])
+            for polarity in ("true", "complement") for edge in EDGES}
+
+    def through(bit, edge):
+        """Delay from the address copy's edge at the NAND input to the line's edge, and the NAND's pin."""
+        pin = f"a{bit + 2}"
+        out = "rise" if edge == "fall" else "fall"
+        delay, transition = table.stage(nand.gate, pin, out, fanouts[1])
+        excess = transition - table.transition("inverter", "a", out, fanouts[2])
+        return delay + table.stage("inverter", "a", edge, fanouts[2], excess)[0]
+
+    found = {}
+    for old in range(2 ** bits):
+        for new in range(2 ** bits):
+            if old == new:
+                continue
+            changed = [bit for bit in range(bits) if (old ^ new) >> bit & 1]
+            fall = min(copy["true" if old >> bit & 1 else "complement", "fall"] + through(bit, "fall")
+                       for bit in changed)
+            rise = max(copy["true" if new >> bit & 1 else "complement", "rise"] + through(bit, "rise")
+                       for bit in changed)
+            found[old, new] = (fall + wire_ps, rise + wire_ps)
+    return found
+
+
+def predecode_margin(design, decoder, table):
+    """The race margin of the predecoders at one corner, in both field orders: the earliest rise of a new line in
+    one field less the latest fall of an old line in the other, over every pair of their transitions, with the
+    pair that sets it. A negative margin lets an unselected row see both of its lines high. None where a
+    predecoder has more than one NAND stage."""
+    wire = decoder.wire(table.wiring)
+    word_ff = design.word.caps(table)[0]
+    edges = {}
+    for name, bits in decoder.predecoders():
+        drivers = decoder.rows // 2 ** bits
+        edges[name] = field_edges(design.predecoders[name], bits, drivers, wire, word_ff, table)
+        if edges[name] is None:
+            return None
+    found = {}
+    for late, early in (("A", "B"), ("B", "A")):
+        fall = max(sorted(edges[late]), key=lambda pair: edges[late][pair][0])
+        rise = min(sorted(edges[early]), key=lambda pair: edges[early][pair][1])
+        found[f"{late}_late"] = {"margin_ps": edges[early][rise][1] - edges[late][fall][0],
+                                 "late": list(fall), "fall_ps": edges[late][fall][0],
+                                 "early": list(rise), "rise_ps": edges[early][rise][1]}
+    return found
 
 
 def heavy_excess(word, table, load):

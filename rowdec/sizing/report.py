@@ -32,7 +32,8 @@ def describe(design, problem, tables_by_corner):
              "word": chain(design.word), "fanouts": sized["fanouts"], "wldrv2": drawn.pop("wldrv2", None),
              "rowdec64": drawn.pop("rowdec64", None),
              "corners": {name: {"path_ps": found["path_ps"], "average_ps": found["average_ps"],
-                                "rise_ps": found["rise_ps"], "energy_pj": found["energy_pj"]}
+                                "rise_ps": found["rise_ps"], "energy_pj": found["energy_pj"],
+                                "margin": found["margin"]}
                          for name, found in at.items()},
              "area": drawn}
     return entry
@@ -125,7 +126,30 @@ def table(report):
                  f"(an estimate where it draws no block)")
     if report["area_saving_pct"] is not None:
         lines.append(f"area saving of the chosen sizing (area) against OPT: {report['area_saving_pct']:.1f} %")
+    lines += margins(report)
     return "\n".join(lines)
+
+
+def margins(report):
+    """The chosen sizing's predecode race margin at every corner, in both field orders, with the pair that sets
+    it; a negative margin is a race."""
+    chosen = report["methods"][report["chosen"]]["corners"]
+    lines = [f"predecode margin of the chosen sizing ({report['chosen']}): earliest new-line rise of one field less "
+             f"the latest old-line fall of the other, ps"]
+    for name in report["corners"]:
+        found = chosen[name].get("margin")
+        if found is None:
+            lines.append(f"  {name:10s} no figure: a predecoder of more than one NAND stage")
+            continue
+        parts = []
+        for order in ("A_late", "B_late"):
+            one = found[order]
+            late, early = order[0], "B" if order[0] == "A" else "A"
+            parts.append(f"{one['margin_ps']:7.1f} ({late} {one['late'][0]}->{one['late'][1]} falls at "
+                         f"{one['fall_ps']:.1f}, {early} {one['early'][0]}->{one['early'][1]} rises at "
+                         f"{one['rise_ps']:.1f})")
+        lines.append(f"  {name:10s} " + "   ".join(parts))
+    return lines
 
 
 def write(report, path):

@@ -1,6 +1,7 @@
 drc off
-cd {{ folder }}/mag
+set build [file normalize [file join [file dirname [info script]] ..]]
+cd [file join $build mag]
 load {{ cell }}
-lef write {{ lef }} -hide
+lef write [file join $build views {{ cell }}.lef] -hide
 puts "WROTE {{ cell }}.lef"
 quit -noprompt

@@ -1,4 +1,5 @@
 drc off
+set build [file normalize [file join [file dirname [info script]] ..]]
 cellname rename (UNNAMED) {{ cell.name }}
 {% for one in boxes %}
 box {{ um(one.x1) }}um {{ um(one.y1) }}um {{ um(one.x2) }}um {{ um(one.y2) }}um
@@ -14,8 +15,8 @@ port make {{ loop.index }}
 
 property FIXED_BBOX "0 0 {{ um(cell.width) }} {{ um(cell.height) }}"
 select top cell
-cd {{ folder }}/mag
+cd [file join $build mag]
 save {{ cell.name }}
-gds write {{ folder }}/gds/{{ cell.name }}.gds
+gds write [file join $build gds {{ cell.name }}.gds]
 puts "WROTE {{ cell.name }}"
 quit -noprompt

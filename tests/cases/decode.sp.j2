@@ -1,4 +1,4 @@
-* rowdec64 truth table on the schematic at typical: every address with EN high, then two with EN low
+* rowdec64 truth table on the schematic at typical: the first addresses with EN high, then two with EN low
 .lib {{ models }}/cornerMOSlv.lib mos_tt
 .include rowdec64.spice
 .temp 25
@@ -16,8 +16,8 @@ xdut {% for bit in range(bits) %}a{{ bit }} {% endfor %}en {% for row in range(r
 
 .control
 set num_threads=1
-dc vaddress 0 {{ rows - 1 }} 1
-{% for address in range(rows) %}
+dc vaddress 0 {{ count - 1 }} 1
+{% for address in range(count) %}
 {% for row in range(rows) %}
 let level = v(wl{{ row }})[{{ address }}]
 echo "RESULT a{{ address }}_wl{{ row }} $&level"

@@ -1,0 +1,90 @@
+import argparse
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT))
+
+from rowdec import layout
+from rowdec.sizing import gates
+
+BUILD = ROOT / "build" / "studies" / "worst_wiring"
+LIMITS = ROOT / "signoff" / "rowdec64.limits.toml"
+# signoff's own extraction script with Magic's worst-case wiring style put in
+EXTRACT = """crashbackups stop
+drc off
+gds read {gds}
+load rowdec64
+select top cell
+expand
+extract style ngspice({style})
+extract do local
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+extresist simplify off
+port makeall
+extract all
+extresist threshold 0
+extresist tolerance 1e-6
+extresist all
+ext2spice extresist on
+ext2spice -o rowdec64.spice
+quit -noprompt
+"""
+
+
+def models():
+    return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
+
+
+def extract(gds, folder, style):
+    """Magic's extraction of the block in one of its wiring styles, with resistance, as signoff runs it."""
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "extract.tcl").write_text(EXTRACT.format(gds=Path(gds).resolve(), style=style))
+    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(layout.magic_rc()), "extract.tcl"],
+                          cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=1800)
+    (folder / "magic.log").write_text(done.stdout + done.stderr)
+    netlist = folder / "rowdec64.spice"
+    if done.returncode or not netlist.exists():
+        raise RuntimeError(f"Magic did not extract {gds}; see {folder / 'magic.log'}")
+    return netlist
+
+
+def walk(netlist, folder, corner_name):
+    """The signoff walk of the corner on a netlist, run as signoff runs its command: its printed figures."""
+    corner = gates.corner_named(LIMITS, corner_name)
+    header = folder / "header.spice"
+    header.write_text("\n".join([f"* {corner.name}, worst-case wiring extraction",
+                                 f".lib {models() / 'cornerMOSlv.lib'} mos_{corner.process}",
+                                 f".lib {models() / 'cornerRES.lib'} res_{corner.res}",
+                                 f".lib {models() / 'cornerCAP.lib'} cap_{corner.cap}",
+                                 ".option seed=1", f".temp {corner.temp:g}", f".param vdd={corner.vdd:g}", ""]))
+    environment = dict(os.environ, SIGNOFF_CORNER=corner.name, SIGNOFF_VDD=f"{corner.vdd:g}",
+                       SIGNOFF_HEADER=str(header), SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(folder))
+    done = subprocess.run([sys.executable, "-m", "rowdec", "bench", "walk"], cwd=ROOT, env=environment,
+                          capture_output=True, text=True)
+    (folder / "walk.log").write_text(done.stdout + done.stderr)
+    if done.returncode:
+        raise RuntimeError(f"the walk failed; see {folder / 'walk.log'}")
+    return done.stdout
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="the signoff walk on Magic's worst-case wiring extraction")
+    parser.add_argument("--gds", default=str(ROOT / "build" / "gds" / "rowdec64.gds"))
+    parser.add_argument("--name", default="block", help="a folder name for this block under the study's build")
+    parser.add_argument("--corner", default="slow")
+    parser.add_argument("--style", default="hrhc", choices=["hrhc", "lrlc", "hrlc", "lrhc"])
+    args = parser.parse_args(argv)
+    folder = BUILD / args.name / f"{args.corner}_{args.style}"
+    netlist = extract(args.gds, folder, args.style)
+    print(walk(netlist, folder, args.corner), end="")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
