@@ -166,9 +166,13 @@ later step of the order of work, it is written as not yet run.
        to a driver, sets the extracted delay and rise (943.7 ps and 261.5 ps at slow on worst-case
        wiring in the review's preview walk).
      - high
-     - A supply grid on upper metal, with every driver within 10 ohm of its pin.
-     - Not yet built: it comes with the supply-grid issue. The walk's figures on today's straps
-       are in the block document.
+     - A supply grid of Metal3 straps on every rail and two Metal4 stripes over the column, with
+       the pins on the stripes, and every driver within 10 ohm of its pin.
+     - ``rowdec rails`` and ``tests/test_rails.py`` on the extracted block: 124.9 and 124.0 ohm on
+       the straps, 12.90 and 11.42 ohm on the grid, where every driving stage is within 9.11 ohm
+       and a leaf's NAND2 is over 10 ohm through its single-contact fingers
+       (``tests:rails_every_transistor``). The walks before and after the grid, and one at slow on
+       Magic's worst-case wiring, are in the block document.
    * - D2
      - The delay model sees the predecode tracks and none of the other drawn wires, so it
        predicts 373.4 ps at typical against 578.9 ps extracted.
@@ -199,11 +203,12 @@ later step of the order of work, it is written as not yet run.
      - high
      - Every predecode line falls before any line rises. Until that is drawn, the walk carries
        the worst race pairing of the worst-transition study at each corner, in both field orders.
-     - The worst-transition study (``tests/fixtures/worst_transition.json``, written by
-       ``studies/worst_transition/run.py``) and the walk's glitch at every corner. On the
-       extracted block the study's pairing 39 to 43 gives 121.6 mV at slow. Signoff judges the row
-       only in its samples at typical, so that miss is the ``tool:`` row ``corners:glitch``.
-       The hazard-free predecode comes with the supply-grid issue.
+     - The tool prints the race margin of its sizing at every corner in both field orders
+       (``tests/test_margin.py`` holds it within 30 ps of the study's schematic sweep), and the
+       walk carries the study's pairings. The hazard-free predecode is not built
+       (``build:hazard_free_predecode``): the skews tried in ``studies/predecode_margin`` move the
+       latest rise by 55 to 120 ps. Signoff judges the glitch row only in its samples at typical,
+       which is the ``tool:`` row ``corners:glitch``.
    * - D7
      - The netlist that signoff simulates holds typical wiring at every corner, and its devices
        carry ``pre_layout=0``.
@@ -220,14 +225,20 @@ later step of the order of work, it is written as not yet run.
      - high
      - A test of the wordline pins on the east edge joined to their drivers, and the truth table
        checked against every address.
-     - Not yet built: it comes with the supply-grid issue. The walk's loads already hang on the
-       WL pins of the block.
+     - ``tests/test_rowdec64.py``, in ``make test``: every pin on the east edge and on one piece of
+       Metal1 with an n and a p drain of its row, which finds the planted cut of
+       ``tests/faults/wordline_cut.patch``, and the truth table against A equal to k, which finds
+       the planted swap of ``tests/faults/swapped_wordlines.patch`` (LVS passes on it). The walk's
+       loads hang on the WL pins of the block.
    * - D10
      - Absolute paths in the generated Magic Tcl, boxes painted twice, a slow ``rowdec size``,
        no drain and source areas in the schematic, and two unclear error messages.
      - low
      - Each is repaired where it is named.
-     - Not yet built: the supply-grid and area-minimisation issues.
+     - ``tests/test_magic_scripts.py``: the scripts name no absolute path, a copied build tree
+       writes only into itself, and no box of the block is painted twice (a drawing keeps each box
+       once). The drain and source areas are not built (``build:schematic_diffusion``); the speed
+       of ``rowdec size`` and the messages come with the area-minimisation issue.
    * - D11
      - One access on the extracted block costs about 30 CPU s at slow, so a walk of every row
        from its complement would cost about 45 CPU minutes a corner.

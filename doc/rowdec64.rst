@@ -46,6 +46,24 @@ track, where its Metal2 track starts and runs up through the column, with one vi
 input bar of every row that takes the line. The address columns stay left of the first track, and
 only the address stages, which lie below every line, use Metal2 away from the columns.
 
+Supply grid
+~~~~~~~~~~~
+
+Every Metal1 rail of the block, 88 of them from the EN stage's bottom rail to the top of leaf 31,
+carries a Metal3 strap 0.6 um wide from x = 3.825 um, a wide-metal space east of the Metal3
+address columns, to 0.1 um short of the east edge. Where Metal2 leaves a space of 0.21 um on
+either side of a 0.3 um pad, the strap is joined to its rail by stacked Via1 and Via2 cuts on the
+via pitch of 0.41 um. Two Metal4 stripes cover the whole column, VSS from x = 0.100 to 6.790 um and
+VDD from 7.270 to 13.960 um, 0.48 um apart, and each strap is joined by Via3 cuts on the same
+pitch to the stripe of its own net. The Metal2 straps at the west edge stay, and still join the
+rails, but they are no longer the pins. The address and EN stages, whose fingers are up to
+3.2 um wide, carry source contacts along their whole fingers, where the other rows keep one
+contact at the outer end of each source.
+
+The generator finds the free places for the stacked cuts from the boxes it has already drawn, so
+a change of the gates below row 0 or of the leaf moves the cuts with it. ``make rules`` finds no
+space under 0.24 um beside the 0.6 um straps and the stripes (M3.e, M4.e).
+
 Pins
 ----
 
@@ -61,12 +79,13 @@ EN           input      Metal1  left edge, x 0 to 4.335, y 4.135
 WL0 to WL63  output     Metal1  right edge, x 13.605 to 14.060, 0.16 um high; WL0 at y
                                 152.620, rows 2j and 2j+1 of each leaf 4.43 um apart, leaves on
                                 a 5.25 um pitch, WL63 at y 319.800
-VDD          supply     Metal2  strap at x 0.515 to 0.715, y 0.245 to 152.290
-VSS          supply     Metal2  strap at x 0.105 to 0.305, y 0.245 to 152.290
+VDD          supply     Metal4  stripe at x 7.270 to 13.960, y 0.090 to 320.470
+VSS          supply     Metal4  stripe at x 0.100 to 6.790, y 0.090 to 320.470
 ===========  =========  ======  ==========================================================
 
 The wordlines leave the right edge on the pitch of ``sram6t``, so the array abuts there. The
-supply straps continue up the leaves' own straps to the top of the block.
+supply pins are the whole stripes, so the level above can drop its vias onto them anywhere along
+the column.
 
 Sizes
 -----
@@ -131,6 +150,49 @@ tie with the block standing alone, against the 20 um of LU.b. The project's own 
 table in ngspice at typical, where every one of the 64 addresses raises its own wordline and no
 other, and no wordline rises with EN low at addresses 0 and 63. They also run the behavioural
 model through every address with EN high and low in Icarus Verilog.
+
+Supply resistance
+~~~~~~~~~~~~~~~~~
+
+``rowdec rails`` (``make rails``) reads signoff's extraction of the block and solves each supply
+net's resistor network from its pin to the sources of every transistor on it. A transistor is the
+set of fingers with one gate net on the rail that drive one net, following a series stack through
+its inner nodes, so the fingers of one drawn transistor share its current equally. The figure of a
+rail is the greatest of these resistances, held at 10 ohm.
+
+=====================================  ============  ============
+transistors                            VDD (ohm)     VSS (ohm)
+=====================================  ============  ============
+every transistor, Metal2 straps        124.9         124.0
+every transistor, supply grid          12.90         11.42
+final stages of the word drivers       6.30          7.15
+predecode drivers                      7.85          9.11
+address and EN stages                  5.23          6.63
+=====================================  ============  ============
+
+The first row is the block of commit 6428dd8 and the others that of commit eb1ecf0, each through
+``signoff extract`` on this tree's build (2026-12-24). The grid meets 10 ohm for every driving
+stage, but not for the NAND2 of a leaf, whose four fingers of 0.525 um each take one diffusion
+contact of 17 ohm in Magic's extraction. On the same extraction the metal from the pin to a single
+source contact is at most 4.84 ohm on VDD and 5.51 ohm on VSS, and the contacts make up the rest.
+``tests/test_rails.py`` holds the block to 10 ohm as an expected miss, listed in
+``signoff/pending`` as ``tests:rails_every_transistor``. The same test extracts a 1 um by 300 um
+Metal4 stripe with a stack of four cuts a level and one contact onto an nmos source at its far
+end: Magic gives 50.23 ohm against 50.06 ohm by hand (0.088 ohm a square over 299 squares, three
+levels of four 9 ohm cuts, and a 17 ohm contact), and the test holds the two within 5 %.
+
+Wordline edge
+~~~~~~~~~~~~~
+
+``tests/test_rowdec64.py`` follows every wordline in the drawing from its pin at the east edge: the
+pin must end on the edge, lie whole on one piece of Metal1 with the edge, and that piece must reach
+both an n and a p drain contact within its own row. The test also applies
+``tests/faults/wordline_cut.patch``, which cuts row 8's Metal1 between the driver's jog and the
+edge, to a copy of the package and must find row 8 and no other. The truth table checks every
+address against A equal to k. Applied to a copy, ``tests/faults/swapped_wordlines.patch`` swaps
+rows 2 and 3 in both the schematic and the layout. Signoff's LVS passes on the swapped block (``signoff run --only lvs`` on a copy
+of this tree with the patch applied, 2026-12-24), and the truth table of addresses 0 to 7 finds rows 2 and
+3 wrong. The walk's loads hang on the WL pins of the extracted block.
 
 Not yet measured: the pattern test through ``slice16``, the EN bench and the capacitance of the
 pins after extraction. Each is a row of ``signoff/pending``.

@@ -26,6 +26,7 @@ On a fresh machine with the tools below:
     make          # gate tables, the sizing report, rowdec64 and its views, and the default cells, in build/
     make test     # the project's own tests, after the gate tables and the block that they read
     make rules    # LU.b and the wide-metal spacings of the built layouts, worst case per cell
+    make rails    # resistance from each supply pin to every transistor of the extracted rowdec64
 
 `make` characterises each corner of `signoff/rowdec64.limits.toml` in one ngspice process
 (`build/gates/CORNER.json`), and `make -j` runs the corners side by side. It then writes
@@ -40,14 +41,19 @@ copy the built ones over the committed ones.
 `sram6t`) and the leak deck (`rowdec bench leak`). The walk is a command bench that signoff runs
 at each corner and sample (`rowdec bench walk`), and `rowdec figure sizing` prints the area saving
 of the sizing report. `rowdec bench bridge` is the project's own glitch check of a block that
-signoff can't extract. The studies in `studies/` run outside CI:
+signoff can't extract. `make rails` runs `rowdec rails` on signoff's extraction of the block, and
+fails where a transistor lies more than 10 ohm from its supply pin, which a leaf's NAND2 does
+today. The sizing report also prints the predecode race margin of the chosen sizing at every
+corner. The studies in `studies/` run outside CI:
 
     python3 studies/worst_transition/run.py    # predecode edges over every transition, the walk's study changes
     python3 studies/every_row/run.py           # every row from its complement against the walk's list
     python3 studies/walk_step/run.py --corner typical --largest 50 20 2
     python3 studies/pattern_budget/run.py      # cost of an access with extracted slice rows
+    python3 studies/predecode_margin/sweep.py v3 --size nand_wp=13.5 --size driver_wn=29.8   # a skewed predecoder
+    python3 studies/worst_wiring/run.py        # the walk at slow on Magic's worst-case wiring extraction
 
-`bash .ci/run` runs all three in a virtual environment of its own, then runs
+`bash .ci/run` runs `make test`, `make` and `make rules` in a virtual environment of its own, then runs
 `signoff run signoff/rowdec64.toml` and prints `signoff/pending`. `make rules` fails on a
 violation of either rule. The kit's DRC deck in `signoff` remains the sign-off of both rules. The
 script prints the margin of each, and it holds LU.b to every point of an N+ area, where the deck
