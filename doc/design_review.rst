@@ -169,7 +169,7 @@ later step of the order of work, it is written as not yet run.
      - A supply grid of Metal3 straps on every rail and two Metal4 stripes over the column, with
        the pins on the stripes, and every driver within 10 ohm of its pin.
      - ``rowdec rails`` and ``tests/test_rails.py`` on the extracted block: 124.9 and 124.0 ohm on
-       the straps, 12.90 and 11.42 ohm on the grid, where every driving stage is within 9.11 ohm
+       the straps, 12.90 and 11.48 ohm on the grid, where every driving stage is within 9.10 ohm
        and a leaf's NAND2 is over 10 ohm through its single-contact fingers
        (``tests:rails_every_transistor``). The walks before and after the grid, and one at slow on
        Magic's worst-case wiring, are in the block document.

@@ -164,14 +164,15 @@ rail is the greatest of these resistances, held at 10 ohm.
 transistors                            VDD (ohm)     VSS (ohm)
 =====================================  ============  ============
 every transistor, Metal2 straps        124.9         124.0
-every transistor, supply grid          12.90         11.42
+every transistor, supply grid          12.90         11.48
 final stages of the word drivers       6.30          7.15
-predecode drivers                      7.85          9.11
+predecode drivers                      7.85          9.10
 address and EN stages                  5.23          6.63
 =====================================  ============  ============
 
-The first row is the block of commit 6428dd8 and the others that of commit eb1ecf0, each through
-``signoff extract`` on this tree's build (2026-12-24). The grid meets 10 ohm for every driving
+The first row is the block of commit 6428dd8 through ``signoff extract`` on this tree's build, and
+the others are signoff's extraction in ``.ci/run`` on a clean clone of commit c6a1c43 (both
+2026-12-24). The grid meets 10 ohm for every driving
 stage, but not for the NAND2 of a leaf, whose four fingers of 0.525 um each take one diffusion
 contact of 17 ohm in Magic's extraction. On the same extraction the metal from the pin to a single
 source contact is at most 4.84 ohm on VDD and 5.51 ohm on VSS, and the contacts make up the rest.
@@ -225,7 +226,7 @@ corner plus 1 ns, rounded up to 100 ps: 1,800 ps at typical and slow_fast, 2,200
    slowest access, each in both field orders), each reached by a step to its first address where
    the walk is not already there.
 
-That is 17 changes at typical and 18 at the other corners. At slow the study's changes are those
+That is 18 changes at every corner with the study changes of commit c6a1c43 (17 at typical before). At slow the study's changes are those
 of its extracted case, because the two fields of the drawn block differ there. Each change has a
 window from its source time to the next one. In it the delay is taken from the 50 % crossing of
 the first address pin that switches to the 50 % crossing at the far end of the new row, and the
@@ -263,42 +264,60 @@ the decoder's VDD current at rest in nA.
 Figures
 -------
 
-The figures below are from ``signoff run signoff/rowdec64.toml`` in ``.ci/run`` on a clean clone
-of commit 6577de6, 2026-12-24, on two cores (``taskset -c 6,7``). Every bench ran on signoff's
-extraction of the block, with typical wiring at every corner. The glitch row was also run in five
-mismatch samples at typical, which gave 58.27 to 58.67 mV. Energy and model error are judged at
-typical only, and leakage and area saving are stretch rows.
+The figures below are from ``signoff run signoff/rowdec64.toml`` in ``.ci/run`` on clean clones
+with an empty HOME, 2026-12-24, on a machine of eight cores shared with other runs: commit 6428dd8,
+the block with its two Metal2 supply straps, and commit c6a1c43, the block with its supply grid.
+Every bench ran on signoff's extraction of the block, with typical wiring at every corner. The
+glitch row was also run in five mismatch samples at typical, which gave 58.40 to 58.67 mV on the
+straps and 8.43 to 8.51 mV on the grid. Energy and model error are judged at typical only, and
+leakage and area saving are stretch rows.
 
-=============  =========  =======  =======  =======  =========  ==========================
-row            limit      typical  slow     fast     slow_fast  worst change
-=============  =========  =======  =======  =======  =========  ==========================
-delay (ps)     700        594.1    865.6    429.0    585.0      31 to 32 at every corner
-wl_rise (ps)   200        146.6    198.3    115.4    140.6      61 to 62 at every corner
-glitch (mV)    120        58.07    121.6    71.29    54.93      39 to 43 (WL35) at slow
-energy (pJ)    3          1.941
-model error    -15 to 15  -37.16
+=============  =========  ==========  =======  =======  =======  =========  ======================
+row            limit      block       typical  slow     fast     slow_fast  worst change
+=============  =========  ==========  =======  =======  =======  =========  ======================
+delay (ps)     700        straps      590.5    861.9    425.2    581.2      31 to 32 at every
+                                                                            corner
+delay (ps)     700        grid        480.7    737.3    333.4    475.5      31 to 32 at every
+                                                                            corner
+wl_rise (ps)   200        straps      146.8    198.2    115.4    140.4      61 to 62 at every
+                                                                            corner
+wl_rise (ps)   200        grid        104.0    150.2    76.16    99.05      0 to 1 at slow
+glitch (mV)    120        straps      58.18    89.9     71.24    55.05      39 to 43 (WL35) at
+                                                                            slow
+glitch (mV)    120        grid        8.48     69.57    12.95    9.067      55 to 59 (WL51) at
+                                                                            slow
+energy (pJ)    3          straps      1.941
+energy (pJ)    3          grid        1.974
+model error    -15 to 15  straps      -36.77
 (%)
-leakage (nA)   20         79.79                                 EN low, every address low
-area saving    30         37.64
+model error    -15 to 15  grid        -22.33
 (%)
-=============  =========  =======  =======  =======  =========  ==========================
+leakage (nA)   20         grid        79.79                                     EN low, every address
+                                                                                low
+area saving    30         grid        37.64
+(%)
+=============  =========  ==========  =======  =======  =======  =========  ======================
 
-Delay at slow and the model error miss their rows and stand in ``signoff/pending`` with these
-figures. The glitch at slow, 121.6 mV, is over the row's 120 mV, but signoff judges that row only in
-its mismatch samples at typical, so it passes there. The miss stands in ``signoff/pending`` as a
-``tool:`` row. The far-end rise at slow meets its row by 1.7 ps. Leakage misses its stretch goal.
-The area saving was printed in that run but not taken by signoff, because the sizing bench did not
-yet read signoff's netlist, which it does now.
+With the grid the slowest access at slow is 124.6 ps faster and the far-end rise 48 ps faster, and
+every glitch but the slow one is under 13 mV. Delay at slow still misses its row by 37.3 ps, and
+the model error misses its row. Both stand in ``signoff/pending`` with these figures: the model
+sees no drawn wire but the predecode tracks and the wordline (design review D2), which is the
+model-wiring issue. The glitch at slow comes from the race pairing 55 to 59, which the study also
+confirms at 113.7 mV from a settled start. Signoff judges the glitch row only in its samples at
+typical, which stands in ``signoff/pending`` as the ``tool:`` row ``corners:glitch``. Leakage misses
+its stretch goal.
 
-The race pairing of the worst-transition study at typical, 62 to 31, gives 58.1 mV on WL61 in the
-extracted walk. On the schematic the same change raises the race row WL30 to 117.8 mV in the walk's
-list (the every-row study) and to 87.5 mV from a settled start (the worst-transition study), so the
-extracted block's predecode edges no longer pair as the schematic's do at typical. On the extracted
-block at slow the study's own pairing, 39 to 43, gives the 121.6 mV of the table.
+On Magic's worst-case wiring extraction (``studies/worst_wiring``) the walk at slow gives 1,069 ps
+on the straps and 863.9 ps on the grid, a far-end rise of 267.7 and 169.1 ps, and a glitch of 78.3
+and 16.8 mV. These are the project's own figures beside signoff's, which holds typical wiring.
+
+The walk's list has changed with the grid: the study's changes at slow come from the extracted
+block, and its race pairings there moved from 32 to 1 and 39 to 43 to 42 to 11 and 55 to 59.
 
 The walk's list was compared with a walk that reaches every row from its complement address and
 adds the study's slowest changes, on the schematic at the four corners and on the extracted block
-at slow (``studies/every_row``, 2026-12-24, commit 795a756 with the study changes filled in). No
+at slow (``studies/every_row``, 2026-12-24, commit 795a756 with the study changes filled in, on the
+block with its straps and the list of that commit; not run again on the grid). No
 worst delay, rise or glitch of the every-row walk lies more than 0.23 % above the list's. The
 list's figures lie above the every-row walk's by more than the 1 % of the comparison on the delay
 at typical (+1.42 %) and fast (+1.29 %), on the rise on the extracted block (+2.37 %, from 61 to
@@ -317,8 +336,46 @@ slow_fast, schematic  358.6, 362.0      91.8, 91.7        1.6, 56.7
 slow, extracted       860.1, 865.3      193.2, 197.8      43.5, 123.3
 ====================  ================  ================  ================
 
-The tool's energy per access at typical, 1.876 pJ in the sizing report, is 3.4 % under the walk's
-1.941 pJ, within the 30 % of design review finding R6.
+The tool's energy per access at typical, 1.876 pJ in the sizing report, is 5.0 % under the walk's
+1.974 pJ on the grid (3.4 % under the 1.941 pJ on the straps), within the 30 % of design review
+finding R6.
+
+Predecode race
+--------------
+
+Every race pairing of the worst-transition study has a positive overlap: on the schematic the old
+line of one field falls 45.8 to 114.2 ps after the new line of the other rises, and on the
+extracted block at slow 117.4 and 172.8 ps (``studies/worst_transition``, commit eb1ecf0). The
+predecoders are therefore not yet hazard free, and the walk carries each corner's two race
+pairings so that the glitch row sees them.
+
+The sizing report prints the race margin of the chosen sizing at every corner in both field orders,
+from the gate fits, with the transitions that set it: the earliest rise of a new line in one field
+less the latest fall of an old line in the other, over the 56 transitions of each field. In the
+tool's model the two fields are alike, so both orders give one figure.
+
+==========  ================  =================  =================
+corner      tool (ps)         sweep, A late      sweep, B late
+                                                 (ps)
+==========  ================  =================  =================
+typical     -57.9             -76.1              -70.7
+slow        -94.9             -114.2             -106.4
+fast        -36.9             -50.6              -45.8
+slow_fast   -60.8             -71.8              -66.3
+==========  ================  =================  =================
+
+The tool's figures are those of the sizing report of commit eb1ecf0, and the sweeps those of the
+study's schematic cases on the same commit. ``tests/test_margin.py`` holds each within 30 ps of the
+sweep. In both the late fall is a change of bit 0 alone and the early rise a change of bit 2
+alone whose rising input is the complement copy (tool: 0 to 1 against 4 to 0; sweep at typical:
+A 5 to 4 against B 7 to 3).
+
+``studies/predecode_margin`` tried six variants of the address stage, NAND4 and predecode driver on
+the schematic. Only NAND4 pfets of 13.5 um and driver nfets of 29.8 um hold the 20 ps guard, with
+25.9 to 60.2 ps at the four corners in both orders, and they move the latest line rise by 55 to
+119 ps. The tool has no fit of such skewed gates, so their delay can't yet enter its path model,
+and the block keeps today's gates. The miss stands in ``signoff/pending`` as
+``build:hazard_free_predecode``.
 
 Cost
 ----
@@ -334,6 +391,14 @@ one walk, slow (18 changes)                            443 s            same
 one walk, fast (18 changes)                            366 s            same
 one walk, slow_fast (18 changes)                       379 s            same
 one glitch sample at typical                           377 to 406 s     same, five samples
+one walk on the grid, typical (18 changes)             449 s            ``.ci/run`` on eight shared cores,
+                                                                        c6a1c43
+one walk on the grid, slow (18 changes)                518 s            same
+one walk on the grid, fast (18 changes)                406 s            same
+one walk on the grid, slow_fast (18 changes)           415 s            same
+one glitch sample on the grid at typical               396 to 456 s     same, five samples
+the worst-transition sweep, extracted block at slow    850 s            ``studies/worst_transition``,
+                                                                        eb1ecf0
 ``weak_driver``, four walks on the patched block       1,605 s          ``signoff run --only spec,faults``
                                                                         on two cores, 795a756
 ``shorted_wordlines_glitch``, one short walk each on   about 58 s each  ``rowdec bench bridge``, the
@@ -348,6 +413,11 @@ extracted slice rows of 16 columns, and settling with the operating point costs 
 pattern run of a write and a read of 8 rows at slow would cost about 9.8 CPU minutes, against the
 1.8 of design review finding R5 (``studies/pattern_budget``). No number of columns brings it
 within that.
+
+Signoff's extraction of the block with its grid holds 13,482 resistors (c6a1c43) against 10,781 with the
+straps. Its four corner walks took 406 to 518 CPU s, against 390 to 478 s on the straps in
+``.ci/run`` of commit 6428dd8, both on eight shared cores. ``.ci/run`` on a clean clone of commit
+c6a1c43 was not timed on two cores.
 
 ``.ci/run`` on a clean clone of commit 6577de6, restricted to two cores (``taskset -c 6,7``), took
 4,160 s, 69 minutes, against the 60 of CI. Signoff's spec check took 1,916 s and its faults
@@ -382,7 +452,10 @@ fault                        planted as                                        m
 ``weak_driver`` passes LVS and DRC and fails the rise row at every corner, with 333.4 ps at
 typical, 477.4 ps at slow, 237.9 ps at fast and 302.2 ps at slow_fast on WL63
 (``signoff run --only spec,faults`` on two cores, commit 795a756 with uncommitted changes, and
-``.ci/run`` on a clean clone of commit 6577de6).
+``.ci/run`` on a clean clone of commit 6577de6). On the block with its supply grid it fails the
+rise row at three corners, with 271.4 ps at typical, 407.3 ps at slow and 243.6 ps at slow_fast,
+and meets it at fast with 182.4 ps (``.ci/run`` on a clean clone of commit c6a1c43), so it is still
+caught.
 
 Signoff can't extract the bridged block, because two of its ports are then one net, so
 ``shorted_wordlines`` gives no figure and stands in ``signoff/pending`` as a ``tool:`` row. Its own
