@@ -204,7 +204,7 @@ later step of the order of work, it is written as not yet run.
      - Every predecode line falls before any line rises. Until that is drawn, the walk carries
        the worst race pairing of the worst-transition study at each corner, in both field orders.
      - The tool prints the race margin of its sizing at every corner in both field orders
-       (``tests/test_margin.py`` holds it within 30 ps of the study's schematic sweep), and the
+       (``tests/test_margin.py`` holds it within 22 ps of the study's schematic sweep), and the
        walk carries the study's pairings. The hazard-free predecode is not built
        (``build:hazard_free_predecode``): the skews tried in ``studies/predecode_margin`` move the
        latest rise by 55 to 120 ps. Signoff judges the glitch row only in its samples at typical,

@@ -365,7 +365,7 @@ slow_fast   -60.8             -71.8              -66.3
 ==========  ================  =================  =================
 
 The tool's figures are those of the sizing report of commit eb1ecf0, and the sweeps those of the
-study's schematic cases on the same commit. ``tests/test_margin.py`` holds each within 30 ps of the
+study's schematic cases on the same commit. ``tests/test_margin.py`` holds each within 22 ps of the
 sweep. In both the late fall is a change of bit 0 alone and the early rise a change of bit 2
 alone whose rising input is the complement copy (tool: 0 to 1 against 4 to 0; sweep at typical:
 A 5 to 4 against B 7 to 3).

@@ -105,6 +105,46 @@ def run_magic(script, folder, log_name):
     return log
 
 
+# signoff's own extraction commands, with resistance, and an optional wiring style of Magic's kit setup
+EXTRACT_RC = """crashbackups stop
+drc off
+gds read {gds}
+load {cell}
+select top cell
+expand
+{style}extract do local
+ext2spice lvs
+ext2spice hierarchy off
+ext2spice subcircuit top on
+ext2spice cthresh 0
+extresist simplify off
+port makeall
+extract all
+extresist threshold 0
+extresist tolerance 1e-6
+extresist all
+ext2spice extresist on
+ext2spice -o {cell}.spice
+quit -noprompt
+"""
+
+
+def extract_rc(gds, cell, folder, style=None):
+    """Magic's extraction of a cell with wiring resistance, as signoff runs it, in one of the kit's wiring styles
+    (hrhc, lrlc, ...) or its default one; returns the netlist's path."""
+    folder = Path(folder)
+    folder.mkdir(parents=True, exist_ok=True)
+    chosen = f"extract style ngspice({style})\n" if style else ""
+    (folder / "extract.tcl").write_text(EXTRACT_RC.format(gds=Path(gds).resolve(), cell=cell, style=chosen))
+    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(magic_rc()), "extract.tcl"],
+                          cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=1800)
+    (folder / "magic.log").write_text(done.stdout + done.stderr)
+    netlist = folder / f"{cell}.spice"
+    if done.returncode or not netlist.exists():
+        raise RuntimeError(f"Magic did not extract {gds}; see {folder / 'magic.log'}")
+    return netlist
+
+
 def write_cell(drawing, build):
     """Write the cell as .mag and GDS under build/; returns the GDS path."""
     build = Path(build)

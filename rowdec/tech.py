@@ -31,6 +31,7 @@ METAL_PAST_VIA = 45         # V1.c1 and M2.c1, on two opposite sides
 METAL2_WIDTH = 200          # M2.a, also Metal3
 METAL2_SPACE = 210          # M2.b, also Metal3
 METAL2_AREA = 144_000       # M2.d, nm2, also Metal3
+METAL2_WIDE_SPACE = 240     # M2.e, beside a line wider than 0.39 um over a run above 1 um, also Metal3 to Metal5
 
 # wells and ties
 NWELL_WIDTH = 620           # NW.a

@@ -9,8 +9,9 @@ ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "rowdec64.limits.toml"
 BUILD = ROOT / "build"
 FIXTURE = ROOT / "tests" / "fixtures" / "worst_transition.json"
-# the tool's margin against the schematic sweep's: a factor of 2 or a swapped edge is several times this
-AGREE_PS = 30.0
+# the tool's margin against the schematic sweep's; the tool's margin doubled would miss by 23 ps at fast and
+# by 40 ps or more at the other corners, and a swapped edge by far more
+AGREE_PS = 22.0
 
 
 @pytest.fixture(scope="module")

@@ -1,5 +1,4 @@
 import shutil
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -141,38 +140,11 @@ def stripe_cell():
     return cell
 
 
-EXTRACT = """crashbackups stop
-drc off
-gds read {gds}
-load stripe
-select top cell
-extract do local
-ext2spice lvs
-ext2spice hierarchy off
-ext2spice subcircuit top on
-ext2spice cthresh 0
-extresist simplify off
-port makeall
-extract all
-extresist threshold 0
-extresist tolerance 1e-6
-extresist all
-ext2spice extresist on
-ext2spice -o stripe.spice
-quit -noprompt
-"""
-
-
 def test_stripe_against_hand_calculation(tmp_path):
     if shutil.which("magic") is None:
         pytest.fail("magic is not on the PATH")
     gds = layout.write_cell(stripe_cell(), tmp_path)
-    folder = tmp_path / "extract"
-    folder.mkdir()
-    (folder / "extract.tcl").write_text(EXTRACT.format(gds=gds.resolve()))
-    subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(layout.magic_rc()), "extract.tcl"], cwd=folder,
-                   stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=300)
-    netlist = rails.read(folder / "stripe.spice")
+    netlist = rails.read(layout.extract_rc(gds, "stripe", tmp_path / "extract"))
 
     # the stripe from the middle of P's label to the stack, four cuts in parallel at each of three levels, and
     # the one contact onto the source
@@ -183,7 +155,9 @@ def test_stripe_against_hand_calculation(tmp_path):
     assert ohms == pytest.approx(hand, rel=0.05), f"extracted {ohms:.2f} ohm against {hand:.2f} by hand"
 
 
-@pytest.mark.xfail(strict=True, reason="listed on signoff/pending as tests:rails_every_transistor")
+@pytest.mark.xfail(strict=True, reason="a leaf's NAND2 lies 12.90 ohm from VDD and 11.48 ohm from VSS, over "
+                   "the 10 ohm, because each of its 0.525 um fingers holds one 17 ohm contact; listed on "
+                   "signoff/pending as tests:rails_every_transistor")
 def test_extracted_rowdec64_rails():
     if not EXTRACTED.exists():
         pytest.fail(f"no {EXTRACTED}: make extracted")

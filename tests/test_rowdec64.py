@@ -256,10 +256,7 @@ def transistors(text, top=rowdec64.NAME):
 
 
 def test_weak_driver_leaves_one_pfet_on_wl63_at_a_quarter_width(tmp_path):
-    shutil.copytree(ROOT / "rowdec", tmp_path / "rowdec", ignore=shutil.ignore_patterns("__pycache__"))
-    done = subprocess.run(["patch", "-p1", "-i", str(ROOT / "tests" / "faults" / "weak_driver.patch")], cwd=tmp_path,
-                          capture_output=True, text=True)
-    assert done.returncode == 0, done.stdout + done.stderr
+    patched_copy(tmp_path, "weak_driver.patch")
     script = "import rowdec\nfrom rowdec.cells import rowdec64\nprint(rowdec.__file__)\nprint(rowdec64.netlist())"
     done = subprocess.run([sys.executable, "-c", script], cwd=tmp_path, capture_output=True, text=True)
     assert done.returncode == 0, done.stderr

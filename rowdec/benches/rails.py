@@ -145,7 +145,7 @@ def transistors(netlist, rail):
 def _conductance(netlist, net, ground):
     """The nodes of a net but its ground, their index and the conductance matrix of the net's resistors."""
     nodes = sorted(net - {ground})
-    index = {node: number for number, node in enumerate(nodes)}
+    index = {node: position for position, node in enumerate(nodes)}
     matrix = numpy.zeros((len(nodes), len(nodes)))
     for a, b, ohms in netlist.resistors:
         if a not in net or a == b:

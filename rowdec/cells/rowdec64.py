@@ -28,13 +28,12 @@ ABOVE = predecoder.TIE_HALF + 30
 PAD_HALF = tech.half_for_area(tech.METAL2_AREA, tech.METAL2_WIDTH // 2)
 # supply grid: Metal3 straps start a wide-metal space east of the Metal3 address columns, and the two Metal4
 # stripes keep the wide-metal space between them
-WIDE_SPACE = 240
-GRID_LEFT = COLUMNS[-1] + VIA_HALF + WIDE_SPACE
+GRID_LEFT = COLUMNS[-1] + VIA_HALF + tech.METAL2_WIDE_SPACE
 STRAP_HALF = 300
-STRIPE_SPACE = 2 * WIDE_SPACE
+STRIPE_SPACE = 2 * tech.METAL2_WIDE_SPACE
 STRIPE_EDGE = 100
 PAD_HALF_Y = 150
-PAD_LEAST = tech.up(-(-tech.METAL2_AREA // (2 * PAD_HALF_Y)))
+PAD_LEAST = 2 * tech.half_for_area(tech.METAL2_AREA, PAD_HALF_Y)
 
 
 @dataclasses.dataclass(frozen=True)

@@ -279,6 +279,12 @@ def _chain(stages, caps, load, table):
     return total_avg, total_path, nodes, outs, excess
 
 
+def predecode_line(wire, drivers, word_ff):
+    """A predecode line's load in fF, its wire and the word-driver inputs on it, and the wire's Elmore delay in
+    ps."""
+    return wire["pd_ff"] + drivers * word_ff, wire["pd_ohm"] * (wire["pd_ff"] / 2 + drivers * word_ff) * 1e-3
+
+
 def evaluate(design, decoder, table):
     """Delay, rise and energy of a sizing at one corner.
 
@@ -295,8 +301,7 @@ def evaluate(design, decoder, table):
         stages, drivers = predecoder_logic(bits, decoder.rows)
         pre = design.predecoders[name]
         caps = pre.caps(table)
-        line = wire["pd_ff"] + drivers * x
-        wire_delay = wire["pd_ohm"] * (wire["pd_ff"] / 2 + drivers * x) * 1e-3
+        line, wire_delay = predecode_line(wire, drivers, x)
         avg, edge_path, nodes, outs, _ = _chain(pre.stages, caps, line, table)
         average[name], path[name] = avg + wire_delay, edge_path + wire_delay
         fanouts[name] = outs
@@ -331,14 +336,13 @@ def field_edges(chain, bits, drivers, wire, word_ff, table):
         return None
     address, nand, _ = chain.stages
     caps = chain.caps(table)
-    load = wire["pd_ff"] + drivers * word_ff
-    wire_ps = wire["pd_ohm"] * (wire["pd_ff"] / 2 + drivers * word_ff) * 1e-3
+    load, wire_ps = predecode_line(wire, drivers, word_ff)
     fanouts = (caps[1] * address.branch / caps[0], caps[2] / caps[1], load / caps[2])
     copy = {(polarity, edge): table.delay("address", polarity, edge, fanouts[0])
             for polarity in ("true", "complement") for edge in EDGES}
 
     def through(bit, edge):
-        """Delay from the address copy's edge at the NAND input to the line's edge, and the NAND's pin."""
+        """Delay from the address copy's edge on bit k's NAND input to the line's edge at the driver."""
         pin = f"a{bit + 2}"
         out = "rise" if edge == "fall" else "fall"
         delay, transition = table.stage(nand.gate, pin, out, fanouts[1])

@@ -12,46 +12,8 @@ from rowdec.sizing import gates
 
 BUILD = ROOT / "build" / "studies" / "worst_wiring"
 LIMITS = ROOT / "signoff" / "rowdec64.limits.toml"
-# signoff's own extraction script with Magic's worst-case wiring style put in
-EXTRACT = """crashbackups stop
-drc off
-gds read {gds}
-load rowdec64
-select top cell
-expand
-extract style ngspice({style})
-extract do local
-ext2spice lvs
-ext2spice hierarchy off
-ext2spice subcircuit top on
-ext2spice cthresh 0
-extresist simplify off
-port makeall
-extract all
-extresist threshold 0
-extresist tolerance 1e-6
-extresist all
-ext2spice extresist on
-ext2spice -o rowdec64.spice
-quit -noprompt
-"""
-
-
 def models():
     return Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2" / "libs.tech" / "ngspice" / "models"
-
-
-def extract(gds, folder, style):
-    """Magic's extraction of the block in one of its wiring styles, with resistance, as signoff runs it."""
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "extract.tcl").write_text(EXTRACT.format(gds=Path(gds).resolve(), style=style))
-    done = subprocess.run(["magic", "-dnull", "-noconsole", "-rcfile", str(layout.magic_rc()), "extract.tcl"],
-                          cwd=folder, stdin=subprocess.DEVNULL, capture_output=True, text=True, timeout=1800)
-    (folder / "magic.log").write_text(done.stdout + done.stderr)
-    netlist = folder / "rowdec64.spice"
-    if done.returncode or not netlist.exists():
-        raise RuntimeError(f"Magic did not extract {gds}; see {folder / 'magic.log'}")
-    return netlist
 
 
 def walk(netlist, folder, corner_name):
@@ -81,7 +43,7 @@ def main(argv=None):
     parser.add_argument("--style", default="hrhc", choices=["hrhc", "lrlc", "hrlc", "lrhc"])
     args = parser.parse_args(argv)
     folder = BUILD / args.name / f"{args.corner}_{args.style}"
-    netlist = extract(args.gds, folder, args.style)
+    netlist = layout.extract_rc(args.gds, "rowdec64", folder, args.style)
     print(walk(netlist, folder, args.corner), end="")
     return 0
 
