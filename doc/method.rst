@@ -327,7 +327,14 @@ gate                  n devices            p devices    inputs
 inverter              1.0 um               2.0 um       a
 NAND2, NAND3, NAND4   k um each, k inputs  2.0 um each  a1 (nearest ground) to ak
 address stage         1.0 um each          2.0 um each  a; two inverters and a transmission gate
+skewed line driver    2.0 um               1.5 um       a; drives a predecode line
+skewed NAND2 to 4     k um each, k inputs  5.0 um each  a1 (nearest ground) to ak; a predecoder's NAND
 ====================  ===================  ===========  ==============================================
+
+A predecoder of one NAND is built of the skewed NAND and the skewed line driver, so that its line
+falls faster than it rises and an old line falls before a new one rises (design review D6). Their
+shapes come from ``studies/predecode_margin``. The skew's slower rise is in their fits, so it
+enters the path delay of every method.
 
 The address stage drives its true copy through two inverters, and its complement through the
 first inverter and an always-on transmission gate, so both copies pass two devices after the
@@ -343,7 +350,11 @@ For each gate, input and fan-out h of 1, 2, 3, 4, 6 and 8, five copies stand in 
 times the scale of the one before, so that every load is a gate which itself drives a fan-out of
 h. The third copy is measured, so its input edge is made by a copy of itself at the same fan-out.
 Unused NAND inputs are tied to VDD. The bench measures the delay from input to output at 50 % and
-the 10 to 90 % output transition, for the rising and the falling output apart. The inverters are
+the 10 to 90 % output transition, for the rising and the falling output apart. The second edge of
+each bench is timed from half the period, so that a dip after the first edge is not taken for it:
+without that, the driver's shape of ``inverter_skewed`` at fan-out 8 at fast dipped under 90 % of
+VDD just after its rise, and its falling transition read 2,917 ps, in a first run of the
+candidate shapes of ``studies/predecode_margin`` made before the timing was added (2026-12-25). The inverters are
 measured once more with their input driven at fan-outs of 1, 3, 6 and 9, which gives how their
 delay and output transition follow their input transition. The input capacitance of a gate is
 the charge that a source delivers into the unit gate, loaded by a fan-out of four, averaged over

@@ -17,7 +17,9 @@ SLOW = gates.Corner("slow", "ss", 1.08, 125, "wcs", "wcs")
 FITS = {"inverter": (20.0, 10.0, 24.0, 12.0), "inverter_heavy": (22.0, 12.0, 26.0, 14.0),
         "nand2": (26.0, 30.0, 28.0, 24.0), "nand2_heavy": (30.0, 34.0, 32.0, 28.0),
         "nand3": (30.0, 50.0, 32.0, 40.0), "nand4": (36.0, 80.0, 34.0, 60.0),
-        "address": (32.0, 60.0, 30.0, 64.0)}
+        "address": (32.0, 60.0, 30.0, 64.0), "inverter_skewed": (24.0, 12.0, 18.0, 9.0),
+        "nand2_skewed": (22.0, 26.0, 30.0, 28.0), "nand3_skewed": (26.0, 44.0, 34.0, 46.0),
+        "nand4_skewed": (30.0, 70.0, 38.0, 66.0)}
 
 
 def synthetic(fits=FITS, swap=False):
@@ -118,8 +120,40 @@ def test_a_deck_holds_every_bench_and_probe():
     text = gates.deck(SLOW)
     assert ".lib" in text and "mos_ss" in text and ".temp 125" in text
     assert text.count("RESULT ") == len(gates.names())
-    own = [line for line in text.splitlines() if re.match(r"x\S+ .* (inverter|inverter_heavy|nand\d|address)\b", line)]
+    own = [line for line in text.splitlines() if re.match(r"x\S+ .* (inverter\w*|nand\d\w*|address)\b", line)]
     assert own and not any(re.search(r"\sm=", line) for line in own)
+
+
+def subcircuit(text, name):
+    """{device: width in um} of one subcircuit of a deck."""
+    body = text.split(f".subckt {name} ", 1)[1].split(".ends", 1)[0]
+    return {match[1]: float(match[2]) for match in re.finditer(r"^(x[np]\d*) .* w=([0-9.]+)u", body, re.M)}
+
+
+def test_the_skewed_gates_have_wider_line_falling_devices_than_the_plain_ones():
+    text = gates.deck(SLOW)
+    # each device of a unit gate is two fingers of half its width
+    assert subcircuit(text, "inverter") == {"xn": 0.5, "xp": 1.0}
+    assert subcircuit(text, "inverter_skewed") == {"xn": 1.0, "xp": 0.75}
+    plain, skewed = subcircuit(text, "nand4"), subcircuit(text, "nand4_skewed")
+    assert {plain[f"xn{i}"] for i in range(1, 5)} == {skewed[f"xn{i}"] for i in range(1, 5)} == {2.0}
+    assert {plain[f"xp{i}"] for i in range(1, 5)} == {1.0} and {skewed[f"xp{i}"] for i in range(1, 5)} == {2.5}
+    # the block's widths follow the same shapes
+    assert model.widths("inverter_skewed", 3, 1.0) == (6.0, 4.5, 1)
+    assert model.widths("nand4_skewed", 3, 1.0) == (12.0, 15.0, 4)
+    assert model.widths("nand4", 3, 1.0) == (12.0, 6.0, 4)
+    assert model.widths("address", 3, 1.0) == (3.0, 6.0, 3)
+
+
+def test_the_second_edge_is_timed_from_half_the_period_so_that_a_dip_after_the_first_is_not_taken_for_it():
+    text = gates.deck(SLOW)
+    half = (gates.RISE_AT + gates.FALL_AT) // 2
+    # the measured copy's output rises first and falls second; a slope bench's input falls first and rises second
+    for line in text.splitlines():
+        if re.match(r"meas tran \S+_(tf|ir|d2) ", line):
+            assert line.count(f"td={half}p") == 2, line
+        elif re.match(r"meas tran \S+_(tr|if|d1) ", line):
+            assert "td=" not in line, line
 
 
 def written(tmp_path, data):

@@ -9,9 +9,10 @@ ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "rowdec64.limits.toml"
 BUILD = ROOT / "build"
 FIXTURE = ROOT / "tests" / "fixtures" / "worst_transition.json"
-# the tool's margin against the schematic sweep's; the tool's margin doubled would miss by 23 ps at fast and
-# by 40 ps or more at the other corners, and a swapped edge by far more
-AGREE_PS = 22.0
+# the tool's margin against the schematic sweep's, which agree within 10.7 ps with the skewed predecoders; the
+# tool's margin doubled would miss by 37.6 ps or more at every corner, halved by 23.1 and 29.2 ps at slow, and a
+# swapped edge by far more
+AGREE_PS = 15.0
 
 
 @pytest.fixture(scope="module")
@@ -91,3 +92,28 @@ def test_a_predecoder_of_two_nand_stages_has_no_margin(tmp_path, chosen):
     lines = report.margins({"chosen": "OPT", "corners": ["typical"],
                             "methods": {"OPT": {"corners": {"typical": {"margin": None}}}}})
     assert "no figure" in lines[-1]
+
+
+def margin(a_late, b_late):
+    return {"A_late": {"margin_ps": a_late, "late": [3, 2], "fall_ps": 400.0, "early": [7, 3], "rise_ps": 400.0 + a_late},
+            "B_late": {"margin_ps": b_late, "late": [5, 4], "fall_ps": 400.0, "early": [6, 2], "rise_ps": 400.0 + b_late}}
+
+
+@pytest.mark.parametrize("a_late, b_late, holds", [(20.0, 35.0, True), (35.0, 20.0, True), (19.9, 35.0, False),
+                                                   (35.0, 19.9, False), (-5.0, 40.0, False)])
+def test_the_guard_holds_only_where_both_field_orders_reach_it(a_late, b_late, holds):
+    assert model.margin_holds(margin(a_late, b_late)) is holds
+    lines = report.margins({"chosen": "area", "corners": ["slow"],
+                            "methods": {"area": {"corners": {"slow": {"margin": margin(a_late, b_late)}}}}})
+    assert lines[-1].split()[1] == ("holds" if holds else "MISSES")
+
+
+def test_a_corner_without_a_margin_misses_the_guard():
+    assert model.margin_holds(None) is False
+
+
+def test_the_chosen_sizing_holds_the_guard_at_every_corner(chosen):
+    design, decoder, tables = chosen
+    for name, table in tables.items():
+        found = model.predecode_margin(design, decoder, table)
+        assert model.margin_holds(found), f"{name}: {found}"

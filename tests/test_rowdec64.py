@@ -160,8 +160,10 @@ def test_sizes_come_from_the_chosen_sizing(tmp_path):
     # the address stage rounds down to the grid, as the pin's load is a most; the other gates round up
     stages = {stage["gate"]: stage for stage in chosen["predecoders"]["A"]}
     assert stages["address"]["wn_um"] - 0.005 < sizes.address_wn <= stages["address"]["wn_um"]
-    assert stages["nand4"]["wn_um"] <= sizes.nand_wn < stages["nand4"]["wn_um"] + 0.005
-    assert stages["inverter"]["wp_um"] <= sizes.driver_wp < stages["inverter"]["wp_um"] + 0.005
+    assert stages["nand4_skewed"]["wn_um"] <= sizes.nand_wn < stages["nand4_skewed"]["wn_um"] + 0.005
+    assert stages["nand4_skewed"]["wp_um"] <= sizes.nand_wp < stages["nand4_skewed"]["wp_um"] + 0.005
+    assert stages["inverter_skewed"]["wn_um"] <= sizes.driver_wn < stages["inverter_skewed"]["wn_um"] + 0.005
+    assert stages["inverter_skewed"]["wp_um"] <= sizes.driver_wp < stages["inverter_skewed"]["wp_um"] + 0.005
     # so the drawn input inverter of every address and EN stage is no wider than the sizing's
     for row in rowdec64.frame(sizes)["rows"]:
         if row["kind"] != "unit":

@@ -76,7 +76,7 @@ def test_every_sizing_holds_the_far_end_rise_at_slow(problem, sized):
 
 
 def test_opt_meets_the_delay_target_at_slow(problem, sized):
-    assert problem.check(sized["OPT"])["path_ps"] < 600
+    assert problem.check(sized["OPT"])["path_ps"] < problem.decoder.target_ps
 
 
 def test_the_area_method_takes_the_least_area_that_meets_the_target(problem, sized):

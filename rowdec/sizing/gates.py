@@ -14,13 +14,19 @@ UNIT = 1.0
 LENGTH = 0.13
 FANOUTS = (1, 2, 3, 4, 6, 8)
 EDGES = ("rise", "fall")
+# every gate but the address stage: its inputs, the widths of the nfet and of the pfet of one input in units,
+# and the device basis (pre_layout). A skewed predecode gate makes its line fall before a new line rises
+# (design review D6): the NAND's pfets are 2.5 times the plain NAND's, and the line driver's nfet is twice the
+# plain inverter's and its pfet three quarters of it. The shapes are those of studies/predecode_margin.
+SHAPES = {"inverter": (1, 1, 2, 0), "inverter_heavy": (1, 1, 2, 1), "inverter_skewed": (1, 2, 1.5, 0),
+          "nand2": (2, 2, 2, 0), "nand2_heavy": (2, 2, 2, 1), "nand3": (3, 3, 2, 0), "nand4": (4, 4, 2, 0),
+          "nand2_skewed": (2, 2, 5, 0), "nand3_skewed": (3, 3, 5, 0), "nand4_skewed": (4, 4, 5, 0)}
 # output pins of every gate: the input of a NAND counted from ground, the address stage's two copies
-PINS = {"inverter": ("a",), "inverter_heavy": ("a",), "nand2": ("a1", "a2"), "nand2_heavy": ("a1", "a2"),
-        "nand3": ("a1", "a2", "a3"), "nand4": ("a1", "a2", "a3", "a4"),
-        "address": ("true", "complement")}
-INPUTS = {"nand2": 2, "nand3": 3, "nand4": 4, "nand2_heavy": 2}
+PINS = {**{gate: ("a",) if shape[0] == 1 else tuple(f"a{n}" for n in range(1, shape[0] + 1))
+           for gate, shape in SHAPES.items()}, "address": ("true", "complement")}
+INPUTS = {gate: shape[0] for gate, shape in SHAPES.items() if shape[0] > 1}
 # inverters also measured with input edges of other slopes: driven by a copy at each drive fan-out
-SLOPE_GATES = ("inverter", "inverter_heavy")
+SLOPE_GATES = ("inverter", "inverter_heavy", "inverter_skewed")
 SLOPE_FANOUTS = (2, 4, 6)
 DRIVES = (1, 3, 6, 9)
 RISE_AT, FALL_AT, EDGE, STEP = 100, 3100, 50, 10
@@ -74,7 +80,7 @@ def corner_named(limits, name):
 
 def _instance(gate, pin, name, node, out, other, scale=1):
     scaled = f" s={scale:g}" if scale != 1 else ""
-    if gate in ("inverter", "inverter_heavy"):
+    if gate in SHAPES and SHAPES[gate][0] == 1:
         return f"x{name} {node} {out} vdd 0 {gate}{scaled}"
     if gate == "address":
         true, complement = (out, other) if pin == "true" else (other, out)
@@ -154,8 +160,9 @@ def models():
 
 def deck(corner):
     _, path = models()
-    return render("gates.sp.j2", corner=corner, models=path, unit=UNIT, length=LENGTH, cases=cases(),
-                  probes=probes(), rise_at=RISE_AT, fall_at=FALL_AT, edge=EDGE, step=STEP)
+    return render("gates.sp.j2", corner=corner, models=path, unit=UNIT, length=LENGTH, shapes=SHAPES, cases=cases(),
+                  probes=probes(), rise_at=RISE_AT, fall_at=FALL_AT, half=(RISE_AT + FALL_AT) // 2, edge=EDGE,
+                  step=STEP)
 
 
 def parse(text, names):

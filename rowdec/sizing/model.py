@@ -5,7 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..cells import rowdec64, sram6t, wldrv2
-from .gates import EDGES, PINS, SLOPE_GATES, GatesError
+from .gates import EDGES, PINS, SHAPES, SLOPE_GATES, GatesError
 
 # the kit's wiring corners as the decoder's wire figures name them; best case is taken at typical
 WIRINGS = {"typical": "typical", "wcs": "worst", "bcs": "typical"}
@@ -16,6 +16,15 @@ ROUTE_UM = 20.0
 FO4 = 4
 # EN is static while the addresses change, so its second inverter drives the EN inputs at this fan-out
 ENABLE_FANOUT = 4
+# the least predecode race margin that a sizing must hold at every corner in both field orders, ps
+MARGIN_GUARD_PS = 20.0
+# the line driver of a one-NAND predecoder, skewed with its NAND so that an old line falls before a new one rises
+LINE_DRIVER = "inverter_skewed"
+
+
+def predecode_nand(inputs):
+    """The skewed NAND of a one-NAND predecoder of this many inputs."""
+    return f"nand{inputs}_skewed"
 
 
 class Table:
@@ -132,7 +141,9 @@ class Decoder:
     pd_ff_um: tuple = (0.496, 0.550)
     route_um: float = ROUTE_UM
     pin_ff: float = 35.0
-    target_ps: float = 600.0
+    # the plan's target at the sizing corner (Budgets: Delay, design review E1): 700 ps less a guard; the guard's
+    # tie to the model's measured error comes with the model of every drawn wire
+    target_ps: float = 665.0
     rise_ps: float = 176.0
 
     def __post_init__(self):
@@ -181,14 +192,16 @@ class Stage:
 def predecoder_logic(bits, rows):
     """The logic stages of a predecoder of `bits` address bits and EN, and the word drivers on each line.
 
-    Up to three bits the gate is one NAND with EN on the input nearest ground. A wider predecoder ANDs two
-    groups of inputs, each a NAND and an inverter, in a NAND2; the path through the group with EN is taken,
-    and the other group's gates are drawn at the same sizes."""
+    Up to three bits the gate is one skewed NAND with EN on the input nearest ground, and the chain's last
+    inverter is the skewed line driver. A wider predecoder ANDs two groups of inputs, each a NAND and an
+    inverter, in a NAND2; the path through the group with EN is taken, and the other group's gates are drawn at
+    the same sizes."""
     inputs = bits + 1
     lines = 2 ** bits
     if inputs <= 4:
+        nand = predecode_nand(inputs)
         return [Stage("address", PINS["address"], branch=2 ** (bits - 1), count=bits),
-                Stage(f"nand{inputs}", PINS[f"nand{inputs}"][1:], count=lines)], rows // lines
+                Stage(nand, PINS[nand][1:], count=lines)], rows // lines
     first = (inputs + 1) // 2
     second = inputs - first
     first_bits = first - 1
@@ -331,10 +344,10 @@ def field_edges(chain, bits, drivers, wire, word_ff, table):
 
     Bit k enters the NAND on input a(k+2). The old line falls once the first of its changed inputs falls and the
     NAND's output rises; the new line rises once the last of its changed inputs rises and the NAND's output
-    falls. A predecoder of more than one NAND stage has no such figure here."""
-    if [stage.gate for stage in chain.stages] != ["address", f"nand{bits + 1}", "inverter"]:
+    falls. A predecoder of more than one NAND stage or of more than one inverter has no such figure here."""
+    if [stage.gate for stage in chain.stages] != ["address", predecode_nand(bits + 1), LINE_DRIVER]:
         return None
-    address, nand, _ = chain.stages
+    address, nand, driver = chain.stages
     caps = chain.caps(table)
     load, wire_ps = predecode_line(wire, drivers, word_ff)
     fanouts = (caps[1] * address.branch / caps[0], caps[2] / caps[1], load / caps[2])
@@ -346,8 +359,8 @@ def field_edges(chain, bits, drivers, wire, word_ff, table):
         pin = f"a{bit + 2}"
         out = "rise" if edge == "fall" else "fall"
         delay, transition = table.stage(nand.gate, pin, out, fanouts[1])
-        excess = transition - table.transition("inverter", "a", out, fanouts[2])
-        return delay + table.stage("inverter", "a", edge, fanouts[2], excess)[0]
+        excess = transition - table.transition(driver.gate, "a", out, fanouts[2])
+        return delay + table.stage(driver.gate, "a", edge, fanouts[2], excess)[0]
 
     found = {}
     for old in range(2 ** bits):
@@ -384,6 +397,14 @@ def predecode_margin(design, decoder, table):
                                  "late": list(fall), "fall_ps": edges[late][fall][0],
                                  "early": list(rise), "rise_ps": edges[early][rise][1]}
     return found
+
+
+def margin_holds(margin, guard=MARGIN_GUARD_PS):
+    """True if a corner's race margin holds the guard in both field orders; a corner without a margin figure does
+    not."""
+    if margin is None:
+        return False
+    return all(margin[order]["margin_ps"] >= guard for order in ("A_late", "B_late"))
 
 
 def heavy_excess(word, table, load):
@@ -449,10 +470,10 @@ def density():
 def widths(gate, scale, unit):
     """(Wn, Wp) of one device pair of the gate in um, and the count of pairs: a NAND's inputs, or the address
     stage's two inverters and transmission gate, each of the inverter's widths."""
-    if gate in ("inverter", "address"):
-        return unit * scale, 2 * unit * scale, 3 if gate == "address" else 1
-    inputs = int(gate[4:])
-    return inputs * unit * scale, 2 * unit * scale, inputs
+    if gate == "address":
+        return unit * scale, 2 * unit * scale, 3
+    inputs, n, p, _ = SHAPES[gate]
+    return n * unit * scale, p * unit * scale, inputs
 
 
 def gate_width(gate, scale, unit):
@@ -475,7 +496,7 @@ def block_sizes(design, decoder, table):
     """The sizes of rowdec64 for a sizing, on the 5 nm grid and rounded up, or None where the block generator
     can't draw it: 64 rows, two predecoders of an address stage, a NAND4 and one driver, and a drawable word
     driver."""
-    gates = ["address", "nand4", "inverter"]
+    gates = ["address", predecode_nand(4), LINE_DRIVER]
     if decoder.rows != rowdec64.ROWS or not drawable(design, table):
         return None
     chains = list(design.predecoders.values())

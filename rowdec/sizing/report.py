@@ -5,7 +5,7 @@ from pathlib import Path
 
 from .gates import corners
 from .methods import Problem, heuristic_one, heuristic_two, lower_bound, optimum, smallest, trade, SizingError
-from .model import Chain, area, evaluate, tables, widths
+from .model import MARGIN_GUARD_PS, Chain, area, evaluate, margin_holds, tables, widths
 
 METHODS = ("OPT", "H1", "H2", "area")
 ROUTE_PASSES = 8
@@ -132,14 +132,14 @@ def table(report):
 
 def margins(report):
     """The chosen sizing's predecode race margin at every corner, in both field orders, with the pair that sets
-    it; a negative margin is a race."""
+    it; a negative margin is a race, and each corner is judged against the guard."""
     chosen = report["methods"][report["chosen"]]["corners"]
     lines = [f"predecode margin of the chosen sizing ({report['chosen']}): earliest new-line rise of one field less "
-             f"the latest old-line fall of the other, ps"]
+             f"the latest old-line fall of the other, ps, against a guard of {MARGIN_GUARD_PS:g} ps"]
     for name in report["corners"]:
         found = chosen[name].get("margin")
         if found is None:
-            lines.append(f"  {name:10s} no figure: a predecoder of more than one NAND stage")
+            lines.append(f"  {name:10s} MISSES no figure: a predecoder of more than one NAND stage")
             continue
         parts = []
         for order in ("A_late", "B_late"):
@@ -148,7 +148,8 @@ def margins(report):
             parts.append(f"{one['margin_ps']:7.1f} ({late} {one['late'][0]}->{one['late'][1]} falls at "
                          f"{one['fall_ps']:.1f}, {early} {one['early'][0]}->{one['early'][1]} rises at "
                          f"{one['rise_ps']:.1f})")
-        lines.append(f"  {name:10s} " + "   ".join(parts))
+        verdict = "holds" if margin_holds(found) else "MISSES"
+        lines.append(f"  {name:10s} {verdict:6s} " + "   ".join(parts))
     return lines
 
 
