@@ -37,10 +37,11 @@ later step of the order of work, it is written as not yet run.
        slow delay (645 ps) misses the target, so the area method finds no sizing.
      - high
      - The address pin is held at 35 fF, a fan-out of four from the bench driver, and EN is placed
-       on the NAND4 input nearest ground. The tool's target at slow is 600 ps.
-     - ``tests/test_sizing.py`` holds OPT below 600 ps at slow for ``rowdec64`` (569 ps on its
-       model, with the predecode route of the drawn block, in ``.ci/run`` on a clean clone of
-       commit 723f62f), run in ``make test``. The path run at ss on the ``rowdec64`` schematic is
+       on the NAND4 input nearest ground. The tool's target at slow was 600 ps, and is the plan's
+       665 ps since the skewed predecoders (D6), with which no sizing meets 600 ps.
+     - ``tests/test_sizing.py`` holds OPT below the target at slow for ``rowdec64`` (651 ps on its
+       model with the skewed predecoders and the predecode route of the drawn block, ``make all``
+       on commit 09ca651; 569 ps against 600 on commit 723f62f), run in ``make test``. The path run at ss on the ``rowdec64`` schematic is
        not yet run (``build:path_run_ss``).
    * - R3
      - The glitch window opened only after the old row fell below 0.1 VDD, which floors the figure
@@ -201,14 +202,16 @@ later step of the order of work, it is written as not yet run.
        unselected row sees both NAND2 inputs high. On the schematic at typical that row's far
        end reached 135.8 mV in the review, over the 120 mV glitch limit.
      - high
-     - Every predecode line falls before any line rises. Until that is drawn, the walk carries
+     - Every predecode line falls before any line rises: each predecoder's NAND4 and line driver
+       are skewed (NAND4 pfets 2.5 times, driver nfet twice the plain share), characterised
+       beside the tool's gates so that the skew's delay is in the path model. The walk carries
        the worst race pairing of the worst-transition study at each corner, in both field orders.
-     - The tool prints the race margin of its sizing at every corner in both field orders
-       (``tests/test_margin.py`` holds it within 22 ps of the study's schematic sweep), and the
-       walk carries the study's pairings. The hazard-free predecode is not built
-       (``build:hazard_free_predecode``): the skews tried in ``studies/predecode_margin`` move the
-       latest rise by 55 to 120 ps. Signoff judges the glitch row only in its samples at typical,
-       which is the ``tool:`` row ``corners:glitch``.
+     - ``tests/test_margin.py`` holds the tool's margin within 15 ps of the study's schematic sweep
+       at every corner and the chosen sizing to the 20 ps guard at every corner, run in ``make
+       test``; on the schematic the margin is 26.1 to 63.0 ps and on the extracted block at slow
+       52.6 and 104.8 ps (``studies/worst_transition`` on commit 09ca651). The margin is not yet a
+       constraint of the sizing methods (the model-wiring issue). Signoff judges the glitch row
+       only in its samples at typical, which is the ``tool:`` row ``corners:glitch``.
    * - D7
      - The netlist that signoff simulates holds typical wiring at every corner, and its devices
        carry ``pre_layout=0``.
@@ -254,12 +257,17 @@ later step of the order of work, it is written as not yet run.
      - The 600 ps target counts the drawn wiring twice once the model sees it.
      - high
      - The slow target is 700 ps less a guard from the model's measured error.
-     - Not yet built: it comes with the issue on the model's wiring.
+     - The tool's target is the plan's 665 ps since the skewed predecoders (commit 09ca651); the
+       guard's tie to the model's measured error is not yet built: it comes with the issue on the
+       model's wiring.
    * - E2
      - The area method can remake the predecode race.
      - high
      - The predecode margin with its guard is a constraint of every method.
-     - Not yet built: the supply-grid and model-wiring issues.
+     - Partly built: the skew's delay is in every method's path model, and ``tests/test_margin.py``
+       holds the chosen sizing to the 20 ps guard at every corner, run in ``make test``; the
+       margin is not yet a constraint inside the methods, which comes with the model-wiring
+       issue.
    * - E3
      - On the drawn block the two fields differ, so a walk that keeps one field order of the race
        can miss the worse one.
@@ -267,8 +275,10 @@ later step of the order of work, it is written as not yet run.
      - The study sweeps both fields, and the walk carries both orders of the race pairing and of
        the slowest access.
      - The worst-transition study, whose extracted case at slow gives different pairings in the
-       two orders (``race_a_late`` 32 to 1 with 144.8 ps of overlap, ``race_b_late`` 39 to 43
-       with 209.6 ps), and ``tests/test_worst_transition.py``, which holds the walk to all four
+       two orders (on the straps ``race_a_late`` 32 to 1 with 144.8 ps of overlap and
+       ``race_b_late`` 39 to 43 with 209.6 ps; with the skewed predecoders on commit 09ca651, 42
+       to 11 and 52 to 56, each with its old line falling first, by 104.8 and 52.6 ps), and
+       ``tests/test_worst_transition.py``, which holds the walk to all four
        changes of each corner.
    * - E4
      - The plan's walks and faults sum to about 120 CPU minutes against a CI of 60 minutes on

@@ -421,9 +421,10 @@ wordline wiring C, one cell   1.278 fF        1.409 fF        final-stage study
 access gates, one cell        0.410 fF        0.529 fF        final-stage study, pre_layout=0 and 1
 predecode R                   0.440 ohm/um    0.515 ohm/um    predecode wire study
 predecode C                   0.496 fF/um     0.550 fF/um     predecode wire study, heaviest inner track
-predecode length              276.8 um        276.8 um        64 rows of 2.625 um and 108.8 um below row 0
+predecode length              265.6 um        265.6 um        64 rows of 2.625 um and 97.6 um below row 0
 address pin                   35 fF           35 fF           the most input capacitance at any corner
-delay target                  600 ps at slow                  design review R2
+delay target                  665 ps at slow                  the plan's target (design review E1); 600 ps
+                                                              before the skewed predecoders (R2)
 far-end rise                  176 ps at slow                  design review R1
 ============================  ==============  ==============  ================================================
 
@@ -499,7 +500,7 @@ H2       n2 of LB rounded to an even count, the NAND2 from a fan-out of four (th
 trade    OPT's stage counts, the NAND2 reduced in 0.05 um steps, both chains re-sized for speed, until
          no final inverter holds the rise
 area     every NAND2 width and every final inverter from 0.30 um up in 0.05 um steps, two-stage word
-         driver; the least area that meets 600 ps and the rise, and of equal areas the larger inverter
+         driver; the least area that meets the target and the rise, and of equal areas the larger inverter
 =======  ===============================================================================================
 
 Sizing of rowdec64
@@ -513,33 +514,36 @@ Rise is at slow on the heavier basis, energy at typical, and area as above.
 method   n1     n2  fan-outs, pre-   fan-outs, word   typical  slow   fast   slow_fast  rise  energy  area
                     decoder          driver           ps       ps     ps     ps         ps    pJ      um2
 =======  =====  ==  ===============  ===============  =======  =====  =====  =========  ====  ======  =====
-LB       3.67   2   x = 17.14 fF                               576
-OPT      3      2   2.7 2.8 4.6      2.6 3.0          358      569    248    356        121   2.284   7225
-H1       3      2   2.7 2.8 4.7      2.4 2.8          359      569    250    357        115   2.376   8039
-H2       3      2   2.5 2.6 4.3      3.3 4.0          361      578    247    359        148   2.012   5213
-area     3      2   2.4 2.5 4.1      4.3 4.8          373      600    253    372        172   1.876   4506
+LB       3.61   2   x = 17.19 fF                               568
+OPT      3      2   2.7 2.9 4.3      2.6 3.0          409      651    286    408        121   2.284   7163
+H1       3      2   2.7 3.0 4.4      2.4 2.8          411      653    289    410        115   2.384   7926
+H2       3      2   2.5 2.7 4.0      3.3 4.0          410      657    284    409        148   2.007   5254
+area     3      2   2.4 2.6 3.9      3.6 5.2          413      665    285    412        175   1.880   4344
 =======  =====  ==  ===============  ===============  =======  =====  =====  =========  ====  ======  =====
 
-The chosen sizing is the area method's. It meets the 600 ps target at slow with 0.3 ps to spare
-(599.7 ps) and the rise with 3.8 ps, and its area is 37.6 % below OPT's, both meeting the same
-target. Every method is sized with the route that the chosen sizing's block draws; OPT's own
-block, at a leaf 25.7 um wide, has shorter rows and an 84.0 um route.
+The chosen sizing is the area method's. It meets the 665 ps target at slow (665.0 ps) and the
+rise with 1.3 ps to spare (174.7 ps), and its area is 39.4 % below OPT's, both meeting the same
+target. Every method is sized with the route that the chosen sizing's block draws. The
+predecoders are the skewed ones of the gate table, whose slower rising line is in every method's
+delay; with them OPT gives 651 ps at slow, so the tool sizes for the plan's 665 ps target and no
+longer for 600 ps.
 
 ==================  ==============  ==============  ==========================================
 stage               n W (um)        p W (um)        note
 ==================  ==============  ==============  ==========================================
-address stage       7.983           15.967          each of its three devices, pin 35 fF at fast
-NAND4               9.01            4.51            each input, drives one predecode chain
-predecode inverter  11.92           23.84           drives 276.8 um of wire and eight NAND2
-NAND2               2.10            2.10            each input, ``wldrv2`` nand_wn and nand_wp
-final inverter      6.11            12.22           ``wldrv2`` inv_wn and inv_wp, as drawn
+address stage       7.962           15.924          each of its three devices, pin 35 fF at fast
+NAND4, skewed       6.34            7.92            each input, drives one predecode chain
+line driver,        19.88           14.91           drives 265.6 um of wire and eight NAND2
+skewed
+NAND2               2.26            2.26            each input, ``wldrv2`` nand_wn and nand_wp
+final inverter      5.56            11.12           ``wldrv2`` inv_wn and inv_wp
 ==================  ==============  ==============  ==========================================
 
-The leaf at these sizes is 14.01 um wide, and the block 14.06 um by 320.47 um, 4,506 um2, of which
+The leaf at these sizes is 13.91 um wide, and the block 14.06 um by 308.97 um, 4,344 um2, of which
 the word-driver column takes 2,362 um2. The sizes as the block draws them, folded into fingers,
-are in ``doc/rowdec64.rst``. The NAND2 runs at a fan-out of 4.3 into the final inverter, which
-runs at 4.8 into the row. Figures of this section: ``.ci/run`` on a clean clone of commit
-723f62f, 2026-12-24.
+are in ``doc/rowdec64.rst``. The NAND2 runs at a fan-out of 3.6 into the final inverter, which
+runs at 5.2 into the row. Figures of this section: ``make all`` on commit 09ca651, 2026-12-25.
+On commit 723f62f, before the skew, the area method's sizing met 600 ps at slow with 4,506 um2.
 
 Run times
 ---------
@@ -547,4 +551,7 @@ Run times
 Each corner's characterisation took 62 s to 71 s of one core, and ``rowdec size`` for
 ``rowdec64`` 33.0 s over its five passes, in ``.ci/run`` on a clean clone of commit 723f62f
 restricted to two cores (``taskset -c 0,1``), 2026-12-24. The whole of ``.ci/run`` took 331 s
-there. The times are recorded here and are not a test.
+there. With the skewed gates, 186 benches a corner against 114, each corner took 169 s to 215 s
+and ``rowdec size`` 66.5 s over its four passes, in ``.ci/run`` on a clean clone of commit 09ca651
+on eight cores shared with other runs, 2026-12-25. The times are recorded here and are not a
+test.

@@ -17,7 +17,10 @@ Each address bit enters an address stage, which makes the true copy through two 
 the complement through one inverter and an always-on transmission gate, so that both copies see
 about the same delay. A[2:0] feed predecoder A and A[5:3] predecoder B. Each predecoder has eight
 lines, each a NAND4 and an inverter that drives the line. The NAND4 takes EN on its input nearest
-ground (a1) and the three address copies of its line on a2 to a4, bit 0 on a2. EN enters an EN
+ground (a1) and the three address copies of its line on a2 to a4, bit 0 on a2. Both are skewed so
+that a line falls faster than it rises: the NAND4's pfets are 2.5 times and the driver's nfet twice
+the plain gates' share of their width, so that after an address change every old line falls before
+any new line rises (see Predecode race). EN enters an EN
 stage of two inverters, whose input inverter is the address stage's own, and drives all 16 NAND4
 a1 inputs at a fan-out of four.
 
@@ -79,8 +82,8 @@ EN           input      Metal1  left edge, x 0 to 4.335, y 4.135
 WL0 to WL63  output     Metal1  right edge, x 13.605 to 14.060, 0.16 um high; WL0 at y
                                 152.620, rows 2j and 2j+1 of each leaf 4.43 um apart, leaves on
                                 a 5.25 um pitch, WL63 at y 319.800
-VDD          supply     Metal4  stripe at x 7.270 to 13.960, y 0.090 to 320.470
-VSS          supply     Metal4  stripe at x 0.100 to 6.790, y 0.090 to 320.470
+VDD          supply     Metal4  stripe at x 7.270 to 13.960, y 0.090 to 308.970
+VSS          supply     Metal4  stripe at x 0.100 to 6.790, y 0.090 to 308.970
 ===========  =========  ======  ==========================================================
 
 The wordlines leave the right edge on the pitch of ``sram6t``, so the array abuts there. The
@@ -90,8 +93,8 @@ the column.
 Sizes
 -----
 
-The sizes are those of the area method in ``build/rowdec64/sizing.json`` as ``.ci/run`` on a
-clean clone of commit 723f62f wrote it, 2026-12-24. Each total width is
+The sizes are those of the area method in ``build/rowdec64/sizing.json`` as ``make all`` wrote
+it on commit 09ca651, 2026-12-25. Each total width is
 folded into fingers of its row's height; a share of a finger is rounded up to the 5 nm grid, but
 the input inverter of the address and EN stages rounds down, because the sizing holds the pin's
 load to a most. The schematic repeats the drawn widths.
@@ -103,49 +106,52 @@ address stage, input    7.975           15.95           5        also the EN sta
 address stage, second   8.00            15.975          5        true copy
 transmission gate       8.00            15.975          5        complement copy
 EN stage, second        19.02           38.04           12       drives 16 NAND4 a1
-NAND4                   9.02            4.52            4 x 4    each input, 4 stacks of 4
-predecode driver        11.935          23.87           7        one predecode line
-NAND2 (``wldrv2``)      2.10            2.10            4        each input
-final inverter          6.11            12.22           13       one wordline
+NAND4, skewed           6.34            7.94            4 x 4    each input, 4 stacks of 4
+predecode driver,       19.915          14.945          7        one predecode line
+skewed
+NAND2 (``wldrv2``)      2.26            2.26            4        each input
+final inverter          5.58            11.16           12       one wordline
 ======================  ==============  ==============  =======  ===========================
 
 Outline and area
 ----------------
 
-In ``.ci/run`` on a clean clone of commit 723f62f the outline is 14.060 um by 320.470 um,
-4,505.8 um2, against the 6,500 um2 of the area row.
-The leaf is 14.010 um wide, and the line rows set the block's width at 14.060 um. The rows below
-row 0 are 6.00 um (EN), 6.05 um (address) and 6.85 um (lines) high, 152.3 um in all with the
-margin below the bottom rail, and the 32 leaves 168.0 um. The longest predecode track below row 0,
-from line 0 of A, is 108.8 um.
+With the skewed predecoders (``make all`` on commit 09ca651) the outline is 14.060 um by
+308.970 um, 4,344.1 um2, against the 6,500 um2 of the area row; the block of commit 723f62f was
+14.060 um by 320.470 um, 4,505.8 um2. The leaf is 13.910 um wide, and the line rows set the
+block's width at 14.060 um. The rows below row 0 are 6.00 um (EN), 6.00 um (address) and 6.15 um
+(lines) high, 140.8 um in all with the margin below the bottom rail, and the 32 leaves 168.0 um.
+The longest predecode track below row 0, from line 0 of A, is 97.6 um.
 
 The sizing tool takes the area of a sizing from the same frame that the generator draws
 (``rowdec.cells.rowdec64.frame``), so the area of the chosen sizing in the sizing report and the
 outline of the layout are the same figure. ``tests/test_rowdec64.py`` compares them within 2 %,
 and they agree exactly. The sizing also takes the predecode route from the drawn block and sizes
-again until the route settles, which took five passes (20, 95.2, 106.4, 108.0 and 108.8 um).
+again until the route settles, which took four passes (20, 91.2, 96.8 and 97.6 um) on commit 09ca651.
 
 Verification
 ------------
 
-``signoff run signoff/rowdec64.toml`` in ``.ci/run`` on a clean clone of commit 723f62f
-(2026-12-24) gave the following for ``rowdec64``.
+``signoff run signoff/rowdec64.toml`` in ``.ci/run`` on a clean clone of commit 09ca651
+(2026-12-25), the block with its supply grid and skewed predecoders, gave the following for
+``rowdec64``.
 
 ==========  ===============================================================================
 check       result
 ==========  ===============================================================================
 drc         no violation in the kit's deck
-lvs         1,160 devices and 73 ports match
-pex         2,006 fF and 10,777 resistors of wiring (10,778 on commit 4c44407; the
+lvs         1,233 devices and 73 ports match in netgen (1,160 on commit 723f62f)
+pex         2,280 fF in 17,917 capacitors and 13,037 resistors of wiring in the extracted
+            netlist (2,006 fF and 10,777 resistors on commit 723f62f, before the grid; the
             resistor count of the extraction moves by a few between runs)
 lef         the abstract is true of the layout
 rebuilt     ``views/rowdec64.lef`` and ``views/rowdec64.v`` equal the ones just built
-area        4,505.8 um2 (``rowdec64.area_um2``), at most 6,500 um2
+area        4,344.1 um2 (``rowdec64.area_um2``), at most 6,500 um2
 faults      ``shorted_wordlines_lvs`` caught by lvs (WL31 and WL32 shorted), ``pitch_cut``
             caught by drc (Gat.b)
 ==========  ===============================================================================
 
-In the same run ``make rules`` finds every N+ point of the block within 13.0 um of a substrate
+In the same run ``make rules`` finds every N+ point of the block within 13.2 um of a substrate
 tie with the block standing alone, against the 20 um of LU.b. The project's own tests run the schematic's truth
 table in ngspice at typical, where every one of the 64 addresses raises its own wordline and no
 other, and no wordline rises with EN low at addresses 0 and 63. They also run the behavioural
@@ -160,27 +166,34 @@ set of fingers with one gate net on the rail that drive one net, following a ser
 its inner nodes, so the fingers of one drawn transistor share its current equally. The figure of a
 rail is the greatest of these resistances, held at 10 ohm.
 
-=====================================  ============  ============
-transistors                            VDD (ohm)     VSS (ohm)
-=====================================  ============  ============
+=====================================  ============  ============  ============  ============
+transistors                            VDD (ohm)     VSS (ohm)     VDD (ohm)     VSS (ohm)
+                                       c6a1c43       c6a1c43       09ca651       09ca651
+=====================================  ============  ============  ============  ============
 every transistor, Metal2 straps        124.9         124.0
-every transistor, supply grid          12.90         11.48
-final stages of the word drivers       6.30          7.15
-predecode drivers                      7.85          9.10
-address and EN stages                  5.23          6.63
-=====================================  ============  ============
+every transistor, supply grid          12.90         11.48         12.83         11.40
+NAND2 of a leaf                        12.90         11.48         12.83         11.40
+NAND4 of a predecode line                                          11.87         10.48
+final stages of the word drivers       6.30          7.15          6.33          7.18
+predecode drivers                      7.85          9.10          7.79          9.03
+address and EN stages                  5.23          6.63          5.16          6.55
+=====================================  ============  ============  ============  ============
 
-The first row is the block of commit 6428dd8 through ``signoff extract`` on this tree's build, and
-the others are signoff's extraction in ``.ci/run`` on a clean clone of commit c6a1c43 (both
-2026-12-24). The grid meets 10 ohm for every driving
-stage, but not for the NAND2 of a leaf, whose four fingers of 0.525 um each take one diffusion
-contact of 17 ohm in Magic's extraction. On the same extraction the metal from the pin to a single
-source contact is at most 4.84 ohm on VDD and 5.51 ohm on VSS, and the contacts make up the rest.
-``tests/test_rails.py`` holds the block to 10 ohm as an expected miss, listed in
-``signoff/pending`` as ``tests:rails_every_transistor``. The same test extracts a 1 um by 300 um
-Metal4 stripe with a stack of four cuts a level and one contact onto an nmos source at its far
-end: Magic gives 50.23 ohm against 50.06 ohm by hand (0.088 ohm a square over 299 squares, three
-levels of four 9 ohm cuts, and a 17 ohm contact), and the test holds the two within 5 %.
+The straps are the block of commit 6428dd8 through ``signoff extract`` on the build of commit
+c6a1c43; the other columns are signoff's extraction in ``.ci/run`` on a clean clone of commit
+c6a1c43 (2026-12-24) and of commit 09ca651 (2026-12-25), the second with the skewed predecoders,
+grouped by the net that each transistor drives by a one-off script over ``rails.to_drivers``,
+which is not committed. The NAND4 row of c6a1c43 was not taken apart. The grid meets 10
+ohm for every driving stage, but not for the NAND2 of a leaf, whose fingers of 0.525 um (0.565 um
+at 09ca651) each take one diffusion contact of 17 ohm in Magic's extraction, nor for the NAND4s,
+whose skewed pfets of 7.94 um and whose nfet stacks keep one contact a source region as well. On
+the extraction of c6a1c43 the metal from the pin to a single source contact was at most 4.84 ohm
+on VDD and 5.51 ohm on VSS, and the contacts made up the rest. ``tests/test_rails.py`` holds the
+block to 10 ohm as an expected miss, listed in ``signoff/pending`` as
+``tests:rails_every_transistor``. The same test extracts a 1 um by 300 um Metal4 stripe with a
+stack of four cuts a level and one contact onto an nmos source at its far end: Magic gives 50.23
+ohm against 50.06 ohm by hand (0.088 ohm a square over 299 squares, three levels of four 9 ohm
+cuts, and a 17 ohm contact), and the test holds the two within 5 %.
 
 Wordline edge
 ~~~~~~~~~~~~~
@@ -265,11 +278,13 @@ Figures
 -------
 
 The figures below are from ``signoff run signoff/rowdec64.toml`` in ``.ci/run`` on clean clones
-with an empty HOME, 2026-12-24, on a machine of eight cores shared with other runs: commit 6428dd8,
-the block with its two Metal2 supply straps, and commit c6a1c43, the block with its supply grid.
-Every bench ran on signoff's extraction of the block, with typical wiring at every corner. The
-glitch row was also run in five mismatch samples at typical, which gave 58.40 to 58.67 mV on the
-straps and 8.43 to 8.51 mV on the grid. Energy and model error are judged at typical only, and
+with an empty HOME, on a machine of eight cores shared with other runs: commit 6428dd8
+(2026-12-24), the block with its two Metal2 supply straps; commit c6a1c43 (2026-12-24), the block
+with its supply grid; and commit 09ca651 (2026-12-25), the block with its grid and its skewed
+predecoders, sized for 665 ps. Every bench ran on signoff's extraction of the block, with typical
+wiring at every corner. The glitch row was also run in five mismatch samples at typical, which
+gave 58.40 to 58.67 mV on the straps, 8.43 to 8.51 mV on the grid and 11.01 to 11.10 mV with the
+skewed predecoders. Energy and model error are judged at typical only, and
 leakage and area saving are stretch rows.
 
 =============  =========  ==========  =======  =======  =======  =========  ======================
@@ -279,22 +294,33 @@ delay (ps)     700        straps      590.5    861.9    425.2    581.2      31 t
                                                                             corner
 delay (ps)     700        grid        480.7    737.3    333.4    475.5      31 to 32 at every
                                                                             corner
+delay (ps)     700        skewed      539.8    831.6    373.4    533.6      31 to 32 at every
+                                                                            corner
 wl_rise (ps)   200        straps      146.8    198.2    115.4    140.4      61 to 62 at every
                                                                             corner
 wl_rise (ps)   200        grid        104.0    150.2    76.16    99.05      0 to 1 at slow
+wl_rise (ps)   200        skewed      104.1    151.6    77.19    99.02      63 to 42 at slow
 glitch (mV)    120        straps      58.18    89.9     71.24    55.05      39 to 43 (WL35) at
                                                                             slow
 glitch (mV)    120        grid        8.48     69.57    12.95    9.067      55 to 59 (WL51) at
                                                                             slow
+glitch (mV)    120        skewed      11.01    7.532    16.68    10.99      63 to 30 (WL0) at
+                                                                            fast
 energy (pJ)    3          straps      1.941
 energy (pJ)    3          grid        1.974
+energy (pJ)    3          skewed      1.923
 model error    -15 to 15  straps      -36.77
 (%)
 model error    -15 to 15  grid        -22.33
 (%)
+model error    -15 to 15  skewed      -23.52
+(%)
 leakage (nA)   20         grid        79.79                                     EN low, every address
                                                                                 low
+leakage (nA)   20         skewed      78.25                                     same
 area saving    30         grid        37.64
+(%)
+area saving    30         skewed      39.36
 (%)
 =============  =========  ==========  =======  =======  =======  =========  ======================
 
@@ -307,12 +333,27 @@ confirms at 113.7 mV from a settled start. Signoff judges the glitch row only in
 typical, which stands in ``signoff/pending`` as the ``tool:`` row ``corners:glitch``. Leakage misses
 its stretch goal.
 
+With the skewed predecoders no race is left: the glitch at slow falls from 69.57 to 7.532 mV, and
+no row passes 3.8 mV in the race pairings there. The worst glitch at every other corner is
+now on WL0, the row next to the predecoders, in a change that selects neither of its lines (63 to
+30 at fast, 59 to 26 at typical and slow_fast), 11.0 to 16.7 mV against the 10 mV that the
+supply-grid issue aims at; its cause is not yet looked into. The skew's slower line rise and the
+smaller sizing that the 665 ps target allows cost delay at every corner: 831.6 ps at slow, 94.3 ps
+more than on the grid before, and 539.8 ps at typical. The area is 4,344.1 um2 against 4,505.8,
+and the far-end rise, energy and leakage moved by under 3 %. The delay row at slow and the model
+error stay in ``signoff/pending`` with these figures.
+
 On Magic's worst-case wiring extraction (``studies/worst_wiring``) the walk at slow gives 1,069 ps
 on the straps and 863.9 ps on the grid, a far-end rise of 267.7 and 169.1 ps, and a glitch of 78.3
 and 16.8 mV. These are the project's own figures beside signoff's, which holds typical wiring.
 
 The walk's list has changed with the grid: the study's changes at slow come from the extracted
 block, and its race pairings there moved from 32 to 1 and 39 to 43 to 42 to 11 and 55 to 59.
+With the skewed predecoders the study's changes were taken again (``tests/fixtures/worst_transition.json``
+of commit 09ca651). At slow the race pairings are 42 to 11 and 52 to 56 and the slowest accesses
+40 to 49 and 56 to 1; at typical the A-late pairing is 59 to 26; at fast the pairings are 63 to 30
+and 47 to 35 and the B-last access 16 to 43; at slow_fast the pairings are 59 to 26 and 31 to 19
+and the B-last access 16 to 47. The other changes stayed.
 
 The walk's list was compared with a walk that reaches every row from its complement address and
 adds the study's slowest changes, on the schematic at the four corners and on the extracted block
@@ -325,16 +366,16 @@ at typical (+1.42 %) and fast (+1.29 %), on the rise on the extracted block (+2.
 race pairings. The same change's delay moves by up to 4.4 % with the change before it. These misses
 stand in ``signoff/pending`` as ``study:every_row_match``.
 
-====================  ================  ================  ================
-case                  delay ps          rise ps           glitch mV
-                      (every row, list) (every row, list) (every row, list)
-====================  ================  ================  ================
-typical, schematic    359.3, 364.4      96.7, 96.7        1.5, 117.8
-slow, schematic       562.3, 561.0      141.8, 141.8      1.2, 57.6
-fast, schematic       247.6, 250.8      70.4, 70.4        1.8, 91.8
-slow_fast, schematic  358.6, 362.0      91.8, 91.7        1.6, 56.7
-slow, extracted       860.1, 865.3      193.2, 197.8      43.5, 123.3
-====================  ================  ================  ================
+====================  =================  =================  =================
+case                  delay ps           rise ps            glitch mV
+                      (every row, list)  (every row, list)  (every row, list)
+====================  =================  =================  =================
+typical, schematic    359.3, 364.4       96.7, 96.7         1.5, 117.8
+slow, schematic       562.3, 561.0       141.8, 141.8       1.2, 57.6
+fast, schematic       247.6, 250.8       70.4, 70.4         1.8, 91.8
+slow_fast, schematic  358.6, 362.0       91.8, 91.7         1.6, 56.7
+slow, extracted       860.1, 865.3       193.2, 197.8       43.5, 123.3
+====================  =================  =================  =================
 
 The tool's energy per access at typical, 1.876 pJ in the sizing report, is 5.0 % under the walk's
 1.974 pJ on the grid (3.4 % under the 1.941 pJ on the straps), within the 30 % of design review
@@ -343,39 +384,45 @@ finding R6.
 Predecode race
 --------------
 
-Every race pairing of the worst-transition study has a positive overlap: on the schematic the old
-line of one field falls 45.8 to 114.2 ps after the new line of the other rises, and on the
-extracted block at slow 117.4 and 172.8 ps (``studies/worst_transition``, commit eb1ecf0). The
-predecoders are therefore not yet hazard free, and the walk carries each corner's two race
-pairings so that the glitch row sees them.
+After an address change each predecoder drops its old line and raises its new one. Where one
+field's old line falls after the other field's new line rises, the row of the two sees both NAND2
+inputs high for the overlap (design review finding D6). With the skewed NAND4 and line driver
+every old line falls before any new line rises, in both field orders and at every corner.
 
 The sizing report prints the race margin of the chosen sizing at every corner in both field orders,
-from the gate fits, with the transitions that set it: the earliest rise of a new line in one field
-less the latest fall of an old line in the other, over the 56 transitions of each field. In the
-tool's model the two fields are alike, so both orders give one figure.
+from the gate fits of the skewed gates, with the transitions that set it and whether it holds the
+20 ps guard: the earliest rise of a new line in one field less the latest fall of an old line in
+the other, over the 56 transitions of each field. In the tool's model the two fields are alike, so
+both orders give one figure. The sweeps are the worst-transition study's, which measures every
+transition of both fields in one run.
 
-==========  ================  =================  =================
-corner      tool (ps)         sweep, A late      sweep, B late
-                                                 (ps)
-==========  ================  =================  =================
-typical     -57.9             -76.1              -70.7
-slow        -94.9             -114.2             -106.4
-fast        -36.9             -50.6              -45.8
-slow_fast   -60.8             -71.8              -66.3
-==========  ================  =================  =================
+==========  ==========  ============  ============  ==============  ==============
+corner      tool (ps)   schematic,    schematic,    extracted, A    extracted, B
+                        A late (ps)   B late (ps)   late (ps)       late (ps)
+==========  ==========  ============  ============  ==============  ==============
+typical     43.6        34.5          39.1
+slow        67.6        56.9          63.0          104.8           52.6
+fast        34.0        26.1          30.4
+slow_fast   38.6        34.0          38.1
+==========  ==========  ============  ============  ==============  ==============
 
-The tool's figures are those of the sizing report of commit eb1ecf0, and the sweeps those of the
-study's schematic cases on the same commit. ``tests/test_margin.py`` holds each within 22 ps of the
-sweep. In both the late fall is a change of bit 0 alone and the early rise a change of bit 2
-alone whose rising input is the complement copy (tool: 0 to 1 against 4 to 0; sweep at typical:
-A 5 to 4 against B 7 to 3).
+The tool's figures are those of the sizing report of commit 09ca651, and the sweeps those of
+``studies/worst_transition`` on the tree of that commit before its walk list was filled in
+(2026-12-25). ``tests/test_margin.py`` holds the tool within 15 ps of the schematic sweep at every
+corner and the chosen sizing to the guard at every corner. Before the skew the same figures were
+-57.9 ps (tool) and -114.2 to -45.8 ps (schematic), and -117.4 and -172.8 ps on the extracted
+block at slow (commit eb1ecf0). The extracted block is measured at slow only.
 
-``studies/predecode_margin`` tried six variants of the address stage, NAND4 and predecode driver on
-the schematic. Only NAND4 pfets of 13.5 um and driver nfets of 29.8 um hold the 20 ps guard, with
-25.9 to 60.2 ps at the four corners in both orders, and they move the latest line rise by 55 to
-119 ps. The tool has no fit of such skewed gates, so their delay can't yet enter its path model,
-and the block keeps today's gates. The miss stands in ``signoff/pending`` as
-``build:hazard_free_predecode``.
+The skew's cost is on the rising line, which the slowest access follows: on the schematic the
+latest line rise moved from 295.6 to 347.4 ps at typical and from 438.7 to 520.7 ps at slow. The
+tool sees it in the fits of the skewed gates, and with it no sizing met the old 600 ps target at
+slow (OPT gives 651 ps), so the tool now sizes for the plan's 665 ps. The shapes were chosen in
+``studies/predecode_margin`` from candidates characterised beside the tool's gates; a NAND4 with
+pfets of twice the plain share and a driver nfet of 2.5 times, which the tool puts at 22.0 ps at
+fast, gave only 10.6 ps on the schematic there.
+
+The margin is a property of the shapes and is printed, but it is not yet a constraint of the
+sizing methods; that comes with the model-wiring issue.
 
 Cost
 ----
@@ -397,8 +444,16 @@ one walk on the grid, slow (18 changes)                518 s            same
 one walk on the grid, fast (18 changes)                406 s            same
 one walk on the grid, slow_fast (18 changes)           415 s            same
 one glitch sample on the grid at typical               396 to 456 s     same, five samples
+one walk, skewed predecoders, typical (18 changes)     376 s            ``.ci/run`` on eight shared cores,
+                                                                        09ca651
+one walk, skewed predecoders, slow (18 changes)        450 s            same
+one walk, skewed predecoders, fast (17 changes)        325 s            same
+one walk, skewed predecoders, slow_fast (18 changes)   378 s            same
+one glitch sample, skewed predecoders, typical         362 to 397 s     same, five samples
 the worst-transition sweep, extracted block at slow    850 s            ``studies/worst_transition``,
                                                                         eb1ecf0
+the same, skewed predecoders                           787 s            ``studies/worst_transition``,
+                                                                        09ca651
 ``weak_driver``, four walks on the patched block       1,605 s          ``signoff run --only spec,faults``
                                                                         on two cores, 795a756
 ``shorted_wordlines_glitch``, one short walk each on   about 58 s each  ``rowdec bench bridge``, the
@@ -416,8 +471,10 @@ within that.
 
 Signoff's extraction of the block with its grid holds 13,482 resistors (c6a1c43) against 10,781 with the
 straps. Its four corner walks took 406 to 518 CPU s, against 390 to 478 s on the straps in
-``.ci/run`` of commit 6428dd8, both on eight shared cores. ``.ci/run`` on a clean clone of commit
-c6a1c43 was not timed on two cores.
+``.ci/run`` of commit 6428dd8, both on eight shared cores. With the skewed predecoders the
+extraction holds 13,037 resistors and the corner walks took 325 to 450 CPU s (commit 09ca651,
+eight shared cores). Neither ``.ci/run`` of commit c6a1c43 nor of commit 09ca651 was timed on two
+cores.
 
 ``.ci/run`` on a clean clone of commit 6577de6, restricted to two cores (``taskset -c 6,7``), took
 4,160 s, 69 minutes, against the 60 of CI. Signoff's spec check took 1,916 s and its faults
@@ -430,24 +487,25 @@ with its supply grid, which removes most of today's resistors. Until then the ov
 Faults
 ------
 
-===========================  ================================================  ==========
-fault                        planted as                                        must fail
-===========================  ================================================  ==========
-``shorted_wordlines_lvs``    ``tests/faults/shorted_wordlines.patch``: rows    ``lvs``
-                             31 and 32, neighbours across the VSS rail
-                             between two leaves, bridged in Metal2 from
-                             drain bus to drain bus
-``pitch_cut``                ``tests/faults/pitch_cut.patch``: the upper       ``drc``
-                             half of the column placed 20 nm low, so the
-                             poly ends of rows 31 and 32 come 160 nm apart
-``weak_driver``              ``tests/faults/weak_driver.patch``: WL63's        ``spec:wl_rise``
-                             final pfet at a quarter of its width (4 of 13
-                             fingers, 3.06 um) in the layout generator and
-                             the schematic template
-``shorted_wordlines``        the bridge patch                                  ``spec:glitch``
-``shorted_wordlines_glitch`` the bridge patch                                  the project's own
-                                                                               glitch check
-===========================  ================================================  ==========
+=============================  ================================================  ==========
+fault                          planted as                                        must fail
+=============================  ================================================  ==========
+``shorted_wordlines_lvs``      ``tests/faults/shorted_wordlines.patch``: rows    ``lvs``
+                               31 and 32, neighbours across the VSS rail
+                               between two leaves, bridged in Metal2 from
+                               drain bus to drain bus
+``pitch_cut``                  ``tests/faults/pitch_cut.patch``: the upper       ``drc``
+                               half of the column placed 20 nm low, so the
+                               poly ends of rows 31 and 32 come 160 nm apart
+``weak_driver``                ``tests/faults/weak_driver.patch``: WL63's        ``spec:wl_rise``
+                               final pfet at a quarter of its width (3 of 12
+                               fingers, 2.79 um, at the sizing of commit
+                               09ca651) in the layout generator and the
+                               schematic template
+``shorted_wordlines``          the bridge patch                                  ``spec:glitch``
+``shorted_wordlines_glitch``   the bridge patch                                  the project's own
+                                                                                 glitch check
+=============================  ================================================  ==========
 
 ``weak_driver`` passes LVS and DRC and fails the rise row at every corner, with 333.4 ps at
 typical, 477.4 ps at slow, 237.9 ps at fast and 302.2 ps at slow_fast on WL63
@@ -455,7 +513,10 @@ typical, 477.4 ps at slow, 237.9 ps at fast and 302.2 ps at slow_fast on WL63
 ``.ci/run`` on a clean clone of commit 6577de6). On the block with its supply grid it fails the
 rise row at three corners, with 271.4 ps at typical, 407.3 ps at slow and 243.6 ps at slow_fast,
 and meets it at fast with 182.4 ps (``.ci/run`` on a clean clone of commit c6a1c43), so it is still
-caught.
+caught. With the skewed predecoders it fails the rise row with 294.2 ps at typical, 441.6 ps at
+slow and 263.5 ps at slow_fast, and meets it at fast with 197.4 ps (``.ci/run`` on a clean clone
+of commit 09ca651). ``shorted_wordlines_lvs`` and ``pitch_cut`` are caught in the same run, and
+``shorted_wordlines_glitch`` gives 646.8 mV on WL32 there.
 
 Signoff can't extract the bridged block, because two of its ports are then one net, so
 ``shorted_wordlines`` gives no figure and stands in ``signoff/pending`` as a ``tool:`` row. Its own

@@ -60,6 +60,22 @@ def test_every_method_keeps_the_polarity_of_its_chains(problem, sized):
             assert (count - len(problem.logic[name][0])) % 2 == 1
 
 
+def test_a_one_nand_predecoder_is_the_skewed_nand_and_ends_in_the_skewed_driver(problem, sized, tables):
+    for design in sized.values():
+        for chain in design.predecoders.values():
+            gates_of = [stage.gate for stage in chain.stages]
+            assert gates_of[:2] == ["address", "nand4_skewed"] and gates_of[-1] == "inverter_skewed"
+            assert set(gates_of[2:-1]) <= {"inverter"}
+    # a longer chain keeps its inner inverters plain
+    five = problem.predecoder("A", 5, 20.0)
+    assert [stage.gate for stage in five.stages] == ["address", "nand4_skewed", "inverter", "inverter",
+                                                     "inverter_skewed"]
+    # a predecoder of two NAND stages has no skewed gate
+    wide = methods.Problem(model.Decoder(rows=256, target_ps=2000.0), tables)
+    chain = wide.predecoder("A", wide.predecoder_counts("A")[0], 20.0)
+    assert not any(stage.gate.endswith("_skewed") for stage in chain.stages)
+
+
 def test_a_final_stage_at_fan_out_six_is_rejected_at_slow(problem):
     table = problem.table
     inverter_um = problem.load / 6 / table.cin("inverter", "a") * table.unit

@@ -42,15 +42,16 @@ copy the built ones over the committed ones.
 at each corner and sample (`rowdec bench walk`), and `rowdec figure sizing` prints the area saving
 of the sizing report. `rowdec bench bridge` is the project's own glitch check of a block that
 signoff can't extract. `make rails` runs `rowdec rails` on signoff's extraction of the block, and
-fails where a transistor lies more than 10 ohm from its supply pin, which a leaf's NAND2 does
-today. The sizing report also prints the predecode race margin of the chosen sizing at every
-corner. The studies in `studies/` run outside CI:
+fails where a transistor lies more than 10 ohm from its supply pin, which a leaf's NAND2 and the
+NAND4s do today. The sizing report also prints the predecode race margin of the chosen sizing at
+every corner, judged against its 20 ps guard. The studies in `studies/` run outside CI:
 
     python3 studies/worst_transition/run.py    # predecode edges over every transition, the walk's study changes
     python3 studies/every_row/run.py           # every row from its complement against the walk's list
     python3 studies/walk_step/run.py --corner typical --largest 50 20 2
     python3 studies/pattern_budget/run.py      # cost of an access with extracted slice rows
-    python3 studies/predecode_margin/sweep.py v3 --size nand_wp=13.5 --size driver_wn=29.8   # a skewed predecoder
+    python3 studies/predecode_margin/sweep.py v3 --size nand_wp=13.5 --size driver_wn=29.8   # other predecoder sizes
+    python3 studies/predecode_margin/shapes.py characterise   # candidate skew shapes, then `shapes.py table`
     python3 studies/worst_wiring/run.py        # the walk at slow on Magic's worst-case wiring extraction
 
 `bash .ci/run` runs `make test`, `make` and `make rules` in a virtual environment of its own, then runs
