@@ -30,7 +30,7 @@ later step of the order of work, it is written as not yet run.
        predicted far-end rise at slow to 176 ps, which puts a floor under the last stage.
      - ``tests/test_sizing.py`` rejects a last stage at fan-out 6 at slow and holds every
        method's sizing to 176 ps (the chosen one at 172.2 ps on the heavier basis in ``.ci/run``
-       on a clean clone of commit 723f62f), run in ``make test``. ``walk`` at slow (``spec:wl_rise``) is not yet run: it comes with the walk
+       on a clean clone of commit 723f62f, and at 174.7 ps on commit 09ca651), run in ``make test``. ``walk`` at slow (``spec:wl_rise``) is not yet run: it comes with the walk
        bench.
    * - R2
      - A 10 fF address pin is a fan-out of 1.1 from the 8.7 fF bench driver, and the model's best
@@ -82,7 +82,8 @@ later step of the order of work, it is written as not yet run.
      - Only the capacitance charged from VDD in one access is counted.
      - ``tests/test_sizing.py`` checks a hand-worked two-node case (60 fF and 80 fF at 1.2 V,
        0.2016 pJ), run in ``make test``. The tool's typical energy, 1.876 pJ, is 3.4 % under the
-       walk's 1.941 pJ at typical (``.ci/run`` on a clean clone of commit 6577de6), within 30 %.
+       walk's 1.941 pJ at typical (``.ci/run`` on a clean clone of commit 6577de6), within 30 %;
+       with the skewed predecoders 1.880 pJ against 1.923 pJ, 2.2 % under (commit 09ca651).
    * - R7
      - One sizing serves all rows, so a patch to the sizing can't weaken row 63 alone, and a
        per-row override would be a switch in the product.

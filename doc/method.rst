@@ -372,16 +372,26 @@ of the address stage:
 ==========  =======  ========  =====  =============  =============  =============  =============
 corner      tau ps   FO4 ps    p inv  NAND2 a1 g, p  NAND3 a2 g, p  NAND4 a2 g, p  address g, p
 ==========  =======  ========  =====  =============  =============  =============  =============
-typical     10.60    52.0      0.90   1.21, 2.00     1.46, 2.85     1.71, 4.48     1.73, 3.92
+typical     10.60    52.0      0.91   1.21, 2.00     1.46, 2.84     1.71, 4.48     1.73, 3.92
 slow        16.74    82.9      0.95   1.20, 2.07     1.43, 2.95     1.66, 4.64     1.74, 4.10
-fast        6.94     34.4      0.96   1.25, 2.00     1.53, 2.82     1.82, 4.48     1.76, 3.84
-slow_fast   10.57    51.9      0.91   1.19, 1.95     1.42, 2.76     1.65, 4.34     1.74, 3.97
+fast        7.00     34.3      0.90   1.24, 1.97     1.52, 2.80     1.80, 4.44     1.74, 3.80
+slow_fast   10.56    51.9      0.91   1.19, 1.95     1.42, 2.76     1.65, 4.34     1.74, 3.96
 ==========  =======  ========  =====  =============  =============  =============  =============
 
-The unit inverter's input is 4.00 fF at slow and 4.19 fF at typical, and 5.66 fF and 5.96 fF at
+The unit inverter's input is 4.00 fF at slow and 4.20 fF at typical, and 5.66 fF and 5.98 fF at
 ``pre_layout=1``. No delay point lies more than 2.5 ps off its line at slow, and no transition
-point more than 11 ps. An inverter's delay and output transition each grow by 0.27 to 0.30 ps for
-every picosecond that its input edge is slower than a copy of itself would make it.
+point more than 11 ps but those of the skewed line driver's rising output, which lie up to 20.5 ps
+off. The plain inverters' delay and output transition each grow by 0.26 to 0.30 ps for every
+picosecond that their input edge is slower than a copy of itself would make it, and the skewed
+driver's by 0.20 to 0.41 ps.
+
+The table and the figures above are those of ``.ci/run`` on a clean clone of commit 09ca651
+(2026-12-25). Against commit ab7764a, the slow corner is unchanged, typical moved in its last
+digit, and the fast corner moved: tau from 6.94 to 7.00 ps, the inverter's p from 0.96 to 0.90,
+and the NAND4's g from 1.82 to 1.80. The fits at fast had
+already moved in a first run of the deck with the skewed gates added and before the second edges
+were timed from half the period, so the move comes with the larger deck, whose benches share one
+transient and its time steps; it was not looked into further.
 
 The fits are checked against second simulations in ``tests/test_second_simulation.py`` at slow,
 and against the extracted default ``wldrv2`` of the final-stage study:
@@ -433,7 +443,9 @@ floor. The predecode wire below row 0 is the longest track of the block that the
 draws, from the driver of line 0 of predecoder A, the lowest, to row 0. ``rowdec size`` takes
 20 um on a first pass and then sizes again with the drawn route until it moves by less than
 0.5 um, and every method is sized with that route. For ``rowdec64`` the passes took 20, 95.2,
-106.4, 108.0 and 108.8 um in ``.ci/run`` on a clean clone of commit 723f62f. A route given on the command line is kept as it is.
+106.4, 108.0 and 108.8 um in ``.ci/run`` on a clean clone of commit 723f62f, and 20, 91.2, 96.8
+and 97.6 um with the skewed predecoders (commit 09ca651). A route given on the command line is
+kept as it is.
 
 The decoder is split into two predecoders of n/2 address bits each, the larger first where n is
 odd. A predecoder of up to three bits is one NAND of the bits and EN, with EN on the input

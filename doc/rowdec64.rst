@@ -377,9 +377,10 @@ slow_fast, schematic  358.6, 362.0       91.8, 91.7         1.6, 56.7
 slow, extracted       860.1, 865.3       193.2, 197.8       43.5, 123.3
 ====================  =================  =================  =================
 
-The tool's energy per access at typical, 1.876 pJ in the sizing report, is 5.0 % under the walk's
-1.974 pJ on the grid (3.4 % under the 1.941 pJ on the straps), within the 30 % of design review
-finding R6.
+The tool's energy per access at typical, 1.876 pJ in the sizing report, was 5.0 % under the walk's
+1.974 pJ on the grid (3.4 % under the 1.941 pJ on the straps). With the skewed predecoders the tool
+gives 1.880 pJ, 2.2 % under the walk's 1.923 pJ (commit 09ca651). All are within the 30 % of
+design review finding R6.
 
 Predecode race
 --------------
