@@ -337,7 +337,11 @@ With the skewed predecoders no race is left: the glitch at slow falls from 69.57
 no row passes 3.8 mV in the race pairings there. The worst glitch at every other corner is
 now on WL0, the row next to the predecoders, in a change that selects neither of its lines (63 to
 30 at fast, 59 to 26 at typical and slow_fast), 11.0 to 16.7 mV against the 10 mV that the
-supply-grid issue aims at; its cause is not yet looked into. The skew's slower line rise and the
+supply-grid issue aims at. A one-off probe of 59 to 26 at typical on the extracted netlist of
+commit 09ca651 with the walk's bench and load (a deck that is not committed) shows WL0 at 11.2 mV
+following the VSS node at the source of its final nfet, which rises by 15.1 mV, while the NAND2's
+output stays at 1.199 V: the glitch is bounce on leaf 0's VSS rail. Where the bounce current comes
+from was not traced. The skew's slower line rise and the
 smaller sizing that the 665 ps target allows cost delay at every corner: 831.6 ps at slow, 94.3 ps
 more than on the grid before, and 539.8 ps at typical. The area is 4,344.1 um2 against 4,505.8,
 and the far-end rise, energy and leakage moved by under 3 %. The delay row at slow and the model
