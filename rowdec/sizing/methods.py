@@ -1,7 +1,7 @@
 import math
 
 from ..cells import wldrv2
-from .model import (LINE_DRIVER, Chain, Design, Stage, area, evaluate, predecoder_logic, rise_floor, word_rise,
+from .model import (Chain, Design, Stage, area, evaluate, line_driver, predecoder_logic, rise_floor, word_rise,
                     word_sizes, word_stages)
 
 MOST_STAGES = 10
@@ -117,13 +117,12 @@ class Problem:
         return [count for count in range(logic + 1, MOST_STAGES + 1, 2)]
 
     def predecoder(self, name, count, x):
-        """A predecoder chain of `count` stages sized for its line; of a one-NAND predecoder the last inverter is
-        the skewed line driver."""
-        stages, drivers = self.logic[name]
+        """A predecoder chain of `count` stages sized for its line, its last inverter the line driver of its
+        logic."""
+        logic, drivers = self.logic[name]
         lines = 2 ** dict(self.decoder.predecoders())[name]
-        stages = stages + [Stage("inverter", ("a",), count=lines)] * (count - len(stages))
-        if len(self.logic[name][0]) == 2:
-            stages[-1] = Stage(LINE_DRIVER, ("a",), count=lines)
+        stages = (logic + [Stage("inverter", ("a",), count=lines)] * (count - len(logic) - 1)
+                  + [Stage(line_driver(logic), ("a",), count=lines)])
         caps = self.size(stages, self.cin, self.wire["pd_ff"] + drivers * x)
         return Chain(stages, self.scales(stages, caps))
 

@@ -27,6 +27,12 @@ def predecode_nand(inputs):
     return f"nand{inputs}_skewed"
 
 
+def line_driver(logic):
+    """The gate that drives a predecoder's line: the skewed driver behind the one skewed NAND of a one-NAND
+    predecoder (its logic stages from predecoder_logic), and a plain inverter behind two NAND stages."""
+    return LINE_DRIVER if len(logic) == 2 else "inverter"
+
+
 class Table:
     """One corner's gate fits, as `rowdec characterise` wrote them."""
 

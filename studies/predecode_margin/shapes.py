@@ -7,11 +7,9 @@ import sys
 from concurrent.futures import ProcessPoolExecutor
 from pathlib import Path
 
+from rowdec.sizing import gates, methods, model
+
 ROOT = Path(__file__).resolve().parents[2]
-sys.path.insert(0, str(ROOT))
-
-from rowdec.sizing import gates, methods, model  # noqa: E402
-
 BUILD = ROOT / "build" / "studies" / "predecode_margin" / "shapes"
 LIMITS = ROOT / "signoff" / "rowdec64.limits.toml"
 CORNERS = ("typical", "slow", "fast", "slow_fast")
@@ -51,7 +49,7 @@ def characterise(corner):
 def use(nand, driver):
     """Make the tool build its predecoders of this pairing."""
     model.predecode_nand = lambda inputs: nand
-    model.LINE_DRIVER = methods.LINE_DRIVER = driver
+    model.LINE_DRIVER = driver
 
 
 def design(nand, driver, tables):
