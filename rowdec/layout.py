@@ -9,8 +9,8 @@ from .render import render
 # Magic composes some types from others (poly over ndiff is an nfet), so wells
 # and diffusions are painted before poly, and contacts after both.
 PAINT_ORDER = ["nwell", "ndiff", "pdiff", "psd", "nsd", "poly", "ndc", "pdc", "psc", "nsc", "pc",
-               "m1", "via1", "m2", "via2", "m3", "via3", "m4"]
-METALS = {"m1", "m2", "m3", "m4"}
+               "m1", "via1", "m2", "via2", "m3", "via3", "m4", "via4", "m5"]
+METALS = {"m1", "m2", "m3", "m4", "m5"}
 
 
 @dataclasses.dataclass(frozen=True)

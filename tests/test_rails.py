@@ -1,3 +1,4 @@
+import re
 import shutil
 from pathlib import Path
 
@@ -70,6 +71,33 @@ def test_worst_in_both_orders(tmp_path, order, near, far, worst):
     ohms, name, gate = rails.measure(path)["VSS"]
     assert (name, gate) == (worst, "A")
     assert ohms == pytest.approx(max(2 + near, 5 + far))
+
+
+@pytest.mark.parametrize("net, name", [("WL63", "word driver, final stage"), ("xl31_y1", "word driver, NAND2"),
+                                       ("xpb7_z", "predecode NAND4"), ("pa0", "predecode driver"),
+                                       ("xab2_ab", "address and EN stages"), ("enable", "address and EN stages"),
+                                       ("Y1", "other"), ("pa", "other")])
+def test_stage_of_a_driven_net(net, name):
+    assert rails.stage(net) == name
+
+
+@pytest.mark.parametrize("first, second", [(9.5, 4.0), (4.0, 9.5)])
+def test_worst_of_each_stage_in_both_orders(first, second):
+    model = "sg13_lv_nmos"
+    resistances = {(model, "pa0", "xl0_y0"): (first, "X1"), (model, "pa1", "xl1_y0"): (second, "X2"),
+                   (model, "xpa0_z", "pa0"): (7.0, "X3")}
+    found = rails.by_stage(resistances)
+    expected = ("X1", "pa0") if first > second else ("X2", "pa1")
+    assert found["word driver, NAND2"] == (max(first, second), *expected)
+    assert found["predecode driver"] == (7.0, "X3", "xpa0_z")
+    assert set(found) == {"word driver, NAND2", "predecode driver"}
+
+
+def test_run_prints_the_worst_of_each_stage(tmp_path, capsys):
+    # X2 at 10.5 ohm is past the most, and still printed in its stage
+    assert rails.run(LADDER) == 1
+    printed = capsys.readouterr().out
+    assert re.search(r"^  VSS  other +10\.500 ohm  \(X2\)$", printed, re.M)
 
 
 def test_missing_rail_fails(tmp_path, capsys):
@@ -155,9 +183,6 @@ def test_stripe_against_hand_calculation(tmp_path):
     assert ohms == pytest.approx(hand, rel=0.05), f"extracted {ohms:.2f} ohm against {hand:.2f} by hand"
 
 
-@pytest.mark.xfail(strict=True, reason="a leaf's NAND2 lies 12.90 ohm from VDD and 11.48 ohm from VSS, over "
-                   "the 10 ohm, because each of its 0.525 um fingers holds one 17 ohm contact; listed on "
-                   "signoff/pending as tests:rails_every_transistor")
 def test_extracted_rowdec64_rails():
     if not EXTRACTED.exists():
         pytest.fail(f"no {EXTRACTED}: make extracted")

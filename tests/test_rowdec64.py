@@ -367,3 +367,49 @@ def test_a_wordline_cut_at_its_far_end_is_found(tmp_path):
     built(SIZING)
     found = wordline_breaks(patched_drawing(tmp_path, "wordline_cut.patch"))
     assert list(found) == [8], found
+
+
+@pytest.mark.parametrize("line", [0, 15], ids=["track_west_of_the_driver", "track_over_the_driver"])
+def test_nand4_supply_nodes_take_contacts_along_their_fingers(line):
+    f = rowdec64.frame(rowdec64.Sizes())
+    plan = next(row["plan"] for row in f["rows"] if row["kind"] == "unit")
+    taps = {which: predecoder.COLUMNS[which] for which in range(1, 5)}
+    track = f["tracks"][line]
+    cell = predecoder.unit_cell(plan, f["width"], taps, track)
+
+    def contacts(layer, x):
+        return [one for one in cell.boxes if one.layer == layer and one.x1 < x < one.x2]
+
+    # the default NAND4's 2.03 um n and 1.015 um p fingers, held clear of the n-line and the p-line
+    for index, x in enumerate(plan["nodes"]):
+        if index % 8 == 0:
+            assert len(contacts("ndc", x)) == 5, f"n node {index}"
+        if index % 2 == 0:
+            assert len(contacts("pdc", x)) == 3, f"p node {index}"
+        else:
+            assert len(contacts("pdc", x)) == 1, f"p drain {index}"
+    # a track west of the driver is reached in Metal2, so no Metal1 crosses the NAND4's n fingers at the run
+    run = [one for one in cell.boxes if one.layer == "m1" and one.y1 < plan["run"] < one.y2
+           and one.x2 - one.x1 > predecoder.GATE_PITCH]
+    assert all(one.x1 > plan["nodes"][-1] for one in run)
+    assert bool([one for one in cell.boxes if one.layer == "m2" and one.x1 < track < one.x2]) == (line == 0)
+
+
+def test_supply_pins_are_the_metal5_stripes_over_metal4_and_the_straps_reach_west_over_the_leaves():
+    text = built(BUILD / "views" / "rowdec64.lef").read_text()
+    for net in ("VDD", "VSS"):
+        pin = re.search(rf"^\s*PIN {net}\n(.*?)^\s*END {net}", text, re.M | re.S).group(1)
+        assert re.findall(r"LAYER (\S+) ;", pin) == ["Metal5"]
+    sizes = rowdec64.Sizes()
+    f = rowdec64.frame(sizes)
+    block = rowdec64.drawing(sizes)
+    spans = rowdec64.stripes(f)
+    for layer in ("m4", "m5"):
+        assert sorted((one.x1, one.x2) for one in block.boxes if one.layer == layer) == sorted(spans.values())
+    # every leaf rail's strap starts at the stripe's west edge, past the address columns that end below row 0
+    leaf_rails = [y for y, _ in rowdec64.rails(f) if y > f["column_y"]]
+    east = f["width"] - rowdec64.STRIPE_EDGE
+    for y in leaf_rails:
+        strap, = [one for one in block.boxes if one.layer == "m3" and one.y1 < y < one.y2 and one.x2 == east]
+        assert strap.x1 == rowdec64.STRIPE_EDGE, f"the strap at y = {y} nm starts at {strap.x1} nm"
+    assert len(leaf_rails) == rowdec64.ROWS

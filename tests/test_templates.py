@@ -126,10 +126,11 @@ def test_a_garbled_command_line_size_fails(tmp_path, pair, capsys):
 def test_a_nand2_of_one_um_draws_and_its_netlist_carries_the_drawn_widths():
     sizes = wldrv2.Sizes(nand_wn=1.0, nand_wp=1.0)
     folded = wldrv2.fingers(sizes)
-    assert (folded.nand, folded.nand_n, folded.nand_p) == (2, 500, 500)
+    # the p fingers are held at the height of two contacts
+    assert (folded.nand, folded.nand_n, folded.nand_p) == (2, 500, wldrv2.TWO_CONTACTS)
     found = devices(wldrv2.netlist(sizes))
     assert {um(found[f"XNA0_{pair}"][1]["w"]) for pair in range(2)} == {0.5}
-    assert um(found["XPA0"][1]["w"]) == 1.0 and found["XPA0"][1]["ng"] == "2"
+    assert um(found["XPA0"][1]["w"]) == 1.28 and found["XPA0"][1]["ng"] == "2"
     wldrv2.drawing(sizes)
 
 

@@ -79,7 +79,7 @@ def test_a_size_between_finger_counts_draws_at_the_least_finger():
 def test_drawn_sizes_are_at_least_the_asked_and_draw_as_themselves(sizes):
     drawn = wldrv2.drawn(sizes)
     folded = wldrv2.fingers(sizes)
-    nand_least = dict(zip(("nand_wn", "nand_wp"), wldrv2.least_fingers(wldrv2.nand_rows, PITCH)))
+    nand_least = dict(zip(("nand_wn", "nand_wp"), wldrv2.nand_least(PITCH)))
     inverter_least = dict(zip(("inv_wn", "inv_wp"), wldrv2.least_fingers(wldrv2.inverter_rows, PITCH)))
     counts = {"nand_wn": folded.nand, "nand_wp": folded.nand, "inv_wn": folded.inverter, "inv_wp": folded.inverter}
     for name, count in counts.items():
@@ -146,3 +146,30 @@ def test_reach_is_the_farthest_point_from_the_nearest_tie():
         assert wldrv2._reach([(30_000, 270, 30_500, 770), (1_000, 270, 1_500, 770)], order) == \
             pytest.approx(math.hypot(30_500 - 21_280, 620))
 
+
+
+# supply contacts
+
+def _contacts(cell, layer, x):
+    return sorted(one.y1 for one in cell.boxes if one.layer == layer and one.x1 < x < one.x2)
+
+
+@pytest.mark.parametrize("p, count", [(wldrv2.TWO_CONTACTS - tech.GRID, 1), (wldrv2.TWO_CONTACTS, 2)])
+def test_a_nand2_p_finger_holds_two_supply_contacts_from_their_height(p, count):
+    assert len(wldrv2.nand_rows(500, p, PITCH)["column"]) == count
+
+
+@pytest.mark.parametrize("sizes", [wldrv2.Sizes(), wldrv2.Sizes(nand_wn=2.26, nand_wp=2.26),
+                                   wldrv2.Sizes(nand_wn=3.0, nand_wp=3.0)], ids=["default", "rowdec64", "long"])
+def test_nand2_supply_nodes_west_of_the_output_line_take_two_contacts(sizes):
+    cell, _, f = wldrv2._row(sizes, sram6t.Sizes())
+    last = f["last_output"]
+    for index, x in enumerate(f["nand_nodes"]):
+        found = _contacts(cell, "pdc", x)
+        if index % 2 == 0 and index < last:
+            assert len(found) == 2, f"node {index}"
+        else:
+            assert len(found) == 1, f"node {index}"
+    # the p drains west of the last output are joined in Metal2, clear of the first predecode track
+    line = [one for one in cell.boxes if one.layer == "m2" and one.x1 < f["nand_nodes"][1] < one.x2]
+    assert line and max(one.x2 for one in line) + tech.METAL2_SPACE <= f["track0"] - tech.METAL2_WIDTH // 2

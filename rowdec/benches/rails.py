@@ -5,6 +5,10 @@ from pathlib import Path
 import numpy
 
 RAILS = ("VDD", "VSS")
+# stages of rowdec64 by the net that their transistors drive, as the schematic names it
+STAGES = [("word driver, final stage", r"WL\d+"), ("word driver, NAND2", r"xl\d+_y\d+"),
+          ("predecode NAND4", r"xp[ab]\d+_z"), ("predecode driver", r"p[ab]\d+"),
+          ("address and EN stages", r"[ab]t\d+|xa[ab]\d+_ab|enable|xen_e")]
 MOST_OHM = 10.0
 MOS = ("sg13_lv_nmos", "sg13_lv_pmos")
 SUFFIXES = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
@@ -218,6 +222,19 @@ def worst(resistances):
     return ohms, name, key[1]
 
 
+def stage(net):
+    """The stage of rowdec64 that drives a net, or 'other'."""
+    return next((name for name, pattern in STAGES if re.fullmatch(pattern, net, re.I)), "other")
+
+
+def by_stage(resistances):
+    """{stage: (ohms, first finger, gate net)} of the worst transistor of each stage."""
+    groups = {}
+    for key, value in resistances.items():
+        groups.setdefault(stage(key[2]), {})[key] = value
+    return {name: worst(group) for name, group in groups.items()}
+
+
 def measure(path, rails=RAILS):
     """{rail: (ohms, first finger, gate net)} of the worst transistor on each rail."""
     netlist = read(path)
@@ -227,13 +244,18 @@ def measure(path, rails=RAILS):
 def run(path, most=MOST_OHM):
     """Print the largest pin-to-driver resistance of each rail; 1 where one is past the most or can't be found."""
     try:
-        found = measure(path)
+        netlist = read(path)
+        found = {rail: to_drivers(netlist, rail) for rail in RAILS}
+        worsts = {rail: worst(resistances) for rail, resistances in found.items()}
     except RailError as error:
         print(f"rails: {error}")
         return 1
     failed = False
-    for rail, (ohms, name, gate) in found.items():
+    for rail, (ohms, name, gate) in worsts.items():
         verdict = "pass" if ohms <= most else "FAIL"
         failed |= ohms > most
         print(f"rails.{rail}_ohm = {ohms:.3f}  {verdict} against {most:g} (transistor of {name}, gate {gate})")
+    for rail, resistances in found.items():
+        for name, (ohms, finger, _) in sorted(by_stage(resistances).items()):
+            print(f"  {rail}  {name:<26} {ohms:7.3f} ohm  ({finger})")
     return 1 if failed else 0

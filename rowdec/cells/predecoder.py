@@ -337,17 +337,24 @@ def unit_cell(plan, width, taps, track, name="row"):
         _polycontact_box(cell, x, lanes[which - 1])
         low, high = spans.get(which, (x, x))
         spans[which] = (min(low, x), max(high, x))
+    # supply nodes take contacts up the finger to a space below the n-line, and down it to a space above the p-line
+    pitch = tech.CONTACT + tech.CONTACT_SPACE
+    n_last = min(n_top - CONTACT_IN, line_n - HALF - tech.METAL1_SPACE - STRAP_END)
+    p_last = max(p_bottom + CONTACT_IN, line_p + HALF + tech.METAL1_SPACE + STRAP_END)
+    lows = list(range(EDGE + CONTACT_IN, n_last + 1, pitch))
+    highs = list(range(height - EDGE - CONTACT_IN, p_last - 1, -pitch))
     for index, x in enumerate(nodes):
         if index % 8 == 0:
-            contact_box(cell, "ndc", x, EDGE + CONTACT_IN)
-            cell.box("m1", x - HALF, 0, x + HALF, SOURCE_TOP)
+            for y in lows:
+                contact_box(cell, "ndc", x, y)
+            cell.box("m1", x - HALF, 0, x + HALF, lows[-1] + STRAP_END)
         elif index % 8 == 4:
             contact_box(cell, "ndc", x, n_top - CONTACT_IN)
             cell.box("m1", x - HALF, n_top - CONTACT_IN - STRAP_END, x + HALF, line_n + HALF)
         if index % 2 == 0:
-            y = height - EDGE - CONTACT_IN
-            contact_box(cell, "pdc", x, y)
-            cell.box("m1", x - HALF, y - STRAP_END, x + HALF, height)
+            for y in highs:
+                contact_box(cell, "pdc", x, y)
+            cell.box("m1", x - HALF, highs[-1] - STRAP_END, x + HALF, height)
         else:
             y = p_bottom + CONTACT_IN
             contact_box(cell, "pdc", x, y)
@@ -367,6 +374,13 @@ def unit_cell(plan, width, taps, track, name="row"):
     _polycontact_box(cell, join, bar, along="y")
     drains = _inverter(cell, driver_nodes, plan["driver"], height, drain_y=RUN_Y)
     run = plan["run"]
-    cell.box("m1", min(track, drains[0]) - VIA_WIDE, run - VIA_PAD, max(track, drains[-1]) + VIA_WIDE, run + VIA_PAD)
-    via1(cell, track, run)
+    if track > driver_nodes[0]:
+        cell.box("m1", min(track, drains[0]) - VIA_WIDE, run - VIA_PAD, max(track, drains[-1]) + VIA_WIDE,
+                 run + VIA_PAD)
+        via1(cell, track, run)
+    else:
+        cell.box("m1", drains[0] - VIA_WIDE, run - VIA_PAD, drains[-1] + VIA_WIDE, run + VIA_PAD)
+        # a track west of the driver is reached in Metal2, which leaves the NAND4's n fingers free for contacts
+        via1(cell, drains[0], run)
+        cell.box("m2", track - VIA_HALF, run - VIA_HALF, drains[0] + VIA_WIDE, run + VIA_HALF)
     return cell

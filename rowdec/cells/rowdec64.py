@@ -309,6 +309,15 @@ def _cuts(x1, x2, margin):
     return [start + index * pitch for index in range(count)]
 
 
+def _west(metal3, y):
+    """West end of the strap over the rail at y: the block's edge margin, or a wide-metal space past the Metal3
+    that lies west of the grid beside the rail, such as the address columns below row 0."""
+    reach = STRAP_HALF + tech.METAL2_WIDE_SPACE
+    ends = [one.x2 + tech.METAL2_WIDE_SPACE for one in metal3
+            if one.x1 < GRID_LEFT and one.y1 < y + reach and one.y2 > y - reach]
+    return min(GRID_LEFT, tech.up(max([STRIPE_EDGE] + ends)))
+
+
 def supply_grid(block, f):
     """A Metal3 strap over every rail, joined to the rail through Via1 and Via2 wherever Metal2 leaves room, and
     two Metal4 stripes over the whole column, each joined to its own net's straps through Via3. Returns the pin
@@ -319,12 +328,14 @@ def supply_grid(block, f):
     # the outer straps stop at the outline, which lies closer to the top rail than a strap's half width
     low, high = max(found[0][0] - STRAP_HALF, 0), min(found[-1][0] + STRAP_HALF, f["height"])
     metal2 = [one for one in block.boxes if one.layer == "m2"]
+    metal3 = [one for one in block.boxes if one.layer == "m3"]
     keep = tech.METAL2_SPACE
     for y, net in found:
-        block.box("m3", GRID_LEFT, max(y - STRAP_HALF, low), width - STRIPE_EDGE, min(y + STRAP_HALF, high))
+        west = _west(metal3, y)
+        block.box("m3", west, max(y - STRAP_HALF, low), width - STRIPE_EDGE, min(y + STRAP_HALF, high))
         taken = [(one.x1 - keep, one.x2 + keep) for one in metal2
                  if one.y1 < y + PAD_HALF_Y + keep and one.y2 > y - PAD_HALF_Y - keep]
-        for x1, x2 in _free(taken, GRID_LEFT, width - STRIPE_EDGE):
+        for x1, x2 in _free(taken, west, width - STRIPE_EDGE):
             cuts = _cuts(x1, x2, tech.METAL_PAST_VIA)
             if not cuts:
                 continue
@@ -338,9 +349,14 @@ def supply_grid(block, f):
                 block.box("via1", x - VIA_HALF, y - VIA_HALF, x + VIA_HALF, y + VIA_HALF)
                 block.box("via2", x - VIA_HALF, y - VIA_HALF, x + VIA_HALF, y + VIA_HALF)
         x1, x2 = spans[net]
-        for x in _cuts(max(x1, GRID_LEFT), min(x2, width - STRIPE_EDGE), tech.METAL_PAST_VIA):
+        for x in _cuts(max(x1, west), min(x2, width - STRIPE_EDGE), tech.METAL_PAST_VIA):
             block.box("via3", x - VIA_HALF, y - VIA_HALF, x + VIA_HALF, y + VIA_HALF)
-    return {net: block.box("m4", x1, low, x2, high) for net, (x1, x2) in spans.items()}
+        for x1, x2 in spans.values():
+            for x in _cuts(x1, x2, tech.METAL_PAST_VIA):
+                block.box("via4", x - VIA_HALF, y - VIA_HALF, x + VIA_HALF, y + VIA_HALF)
+    for x1, x2 in spans.values():
+        block.box("m4", x1, low, x2, high)
+    return {net: block.box("m5", x1, low, x2, high) for net, (x1, x2) in spans.items()}
 
 
 def netlist(sizes=Sizes(), name=NAME):

@@ -35,6 +35,10 @@ LINE_HEIGHT = 2 * VIA_PAD
 OUTPUT_Y = max(EDGE + CONTACT_IN, sram6t.RAIL_HALF + tech.METAL1_SPACE + VIA_PAD)
 DRAIN_Y = max(EDGE + CONTACT_IN, sram6t.RAIL_HALF + tech.METAL1_SPACE + STRAP_END)
 
+# a finger that holds two contacts along its width
+TWO_CONTACTS = 2 * tech.CONTACT + tech.CONTACT_SPACE + 2 * tech.ACTIVE_AROUND_CONTACT
+CONTACT_PITCH = tech.CONTACT + tech.CONTACT_SPACE
+
 TIE_HALF = CONTACT_REGION // 2
 TIE_CONTACT_PITCH = tech.CONTACT + tech.CONTACT_SPACE
 # ties two contacts wide, which meets the least active and implant areas
@@ -89,6 +93,9 @@ def nand_rows(n, p, pitch):
     # source contacts sit at the outer ends of the fingers, so their straps stay clear of the lanes and the line
     n_strap = EDGE + CONTACT_IN + STRAP_END
     p_strap = rows["p_top"] - CONTACT_IN - STRAP_END
+    # p supply nodes west of the output line take contacts down the finger to a space above lane B
+    floor = max(rows["p_bottom"] + CONTACT_IN, rows["lane_b"] + HALF + tech.METAL1_SPACE + STRAP_END)
+    rows["column"] = list(range(rows["p_top"] - CONTACT_IN, floor - 1, -CONTACT_PITCH))
     fits = (n >= CONTACT_REGION and p >= CONTACT_REGION
             and n_strap + tech.METAL1_SPACE <= rows["lane_a"] - tech.METAL1_WIDTH // 2
             and OUTPUT_Y + CONTACT_IN <= rows["n_top"]
@@ -151,10 +158,18 @@ def fold(total_n, total_p, fits, least_n, least_p, down=False):
     raise ValueError(f"{total_n / 1000:g} um and {total_p / 1000:g} um can't be folded into fingers that fit the row")
 
 
+def nand_least(pitch):
+    """Least NAND2 n and p finger: a p finger holds two supply contacts wherever the row has room for them."""
+    least_n, least_p = least_fingers(nand_rows, pitch)
+    if nand_rows(least_n, TWO_CONTACTS, pitch) is not None:
+        least_p = max(least_p, TWO_CONTACTS)
+    return least_n, least_p
+
+
 def fingers(sizes=Sizes(), cell=sram6t.Sizes()):
     pitch = _pitch(cell)
     nand = fold(nm(sizes.nand_wn), nm(sizes.nand_wp), lambda n, p: nand_rows(n, p, pitch) is not None,
-                *least_fingers(nand_rows, pitch))
+                *nand_least(pitch))
     inverter = fold(nm(sizes.inv_wn), nm(sizes.inv_wp), lambda n, p: inverter_rows(n, p, pitch) is not None,
                     *least_fingers(inverter_rows, pitch))
     return Fingers(*nand, *inverter)
@@ -223,6 +238,7 @@ def frame(sizes=Sizes(), cell=sram6t.Sizes()):
     f["nand_nodes"] = [f["nand0"] + i * GATE_PITCH for i in range(count + 1)]
     f["nand_first"] = "source" if folded.nand % 2 == 0 else "output"
     f["outputs"] = [x for i, x in enumerate(f["nand_nodes"]) if i % 2 == 0 and _nand_kind(f, i) == "output"]
+    f["last_output"] = f["nand_nodes"].index(f["outputs"][-1])
     last = f["nand_nodes"][-1]
     gates = [(f["nand_nodes"][j] + f["nand_nodes"][j + 1]) // 2 for j in range(count)]
     f["nand_gates"] = [(x, _nand_input(f, j)) for j, x in enumerate(gates)]
@@ -442,22 +458,38 @@ def _row(sizes, bit_cell):
         cell.box("poly", x - g, n0 - tech.GATE_END, x + g, p1 + tech.GATE_END)
         cell.box("poly", x - POLY_PAD, y - POLY_PAD, x + POLY_PAD, y + POLY_PAD)
         contact("pc", x, y)
+    # west of the last output the p drains join in Metal2, which frees their supply neighbours for a contact column;
+    # the last output and the p drain past it, under the predecode tracks, join the handover in Metal1
+    last = f["last_output"]
+    column = nand["column"]
     for i, x in enumerate(nodes):
         kind = _nand_kind(f, i)
+        west = i < last
         if kind == "source":
             source_straps(cell, x, pitch)
         elif kind == "output":
             contact("ndc", x, output_y)
             via1(x, output_y)
-            via1(x, line_y, grow=None)
-            cell.box("m2", x - v, output_y - VIA_WIDE, x + v, line_y + VIA_WIDE)
+            top = drain_y + v if last > 1 else 0
+            if i == last:
+                via1(x, line_y, grow=None)
+                top = max(top, line_y + VIA_WIDE)
+            cell.box("m2", x - v, output_y - VIA_WIDE, x + v, top)
             contact("pdc", x, p_source_y)
             cell.box("m1", x - c, p_source_y - c - end, x + c, pitch)
+        elif west:
+            contact("pdc", x, drain_y)
+            via1(x, drain_y, grow="y")
         else:
             contact("pdc", x, drain_y)
             cell.box("m1", x - c, line0, x + c, max(line1, drain_y + c + end))
-    first_output = min(x for i, x in enumerate(nodes) if _nand_kind(f, i) != "source")
-    cell.box("m1", first_output - VIA_WIDE, line0, f["handover"] + c, line1)
+        if west and i % 2 == 0:
+            for y in column[1:]:
+                contact("pdc", x, y)
+            cell.box("m1", x - c, column[-1] - STRAP_END, x + c, pitch)
+    if last > 1:
+        cell.box("m2", nodes[1] - VIA_WIDE, drain_y - v, nodes[last] + v, drain_y + v)
+    cell.box("m1", nodes[last] - VIA_WIDE, line0, f["handover"] + c, line1)
 
     # gate lanes and the input stacks, each Metal3 bar a port reachable from the Metal2 tracks
     ports = {}
