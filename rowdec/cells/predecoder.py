@@ -3,7 +3,7 @@ import math
 
 from .. import tech
 from ..layout import Drawing
-from . import sram6t
+from . import diffusion, sram6t
 from .wldrv2 import (CONTACT_IN, CONTACT_REGION, DRAIN_Y, EDGE, GATE_PITCH, HALF, LANE_PITCH, LEFT_TIE, POLY_PAD,
                      REACH, STRAP_END, TIE_HALF, TRACK_PITCH, VIA_HALF, VIA_PAD, VIA_WIDE, contact_box, share,
                      source_straps, tie_column)
@@ -25,6 +25,8 @@ LANDING = COLUMNS[-1] + tech.METAL2_WIDTH // 2 + tech.METAL2_SPACE + VIA_HALF + 
 INPUT_BACK = POLY_PAD + tech.POLY_SPACE + GATE_HALF - GATE_PITCH // 2
 # first NAND4 node, a tie spacing past the tie column
 UNIT_START = LEFT_TIE[1] + tech.FET_TO_TIE + REGION
+# NAND4 inputs on its gates from the left, every second stack mirrored so that stacks share their ends
+STACK_INPUTS = (1, 2, 3, 4, 4, 3, 2, 1)
 
 # unit rows: the output run over the NAND4's n fingers, a space above the source straps with room for a via pad
 SOURCE_TOP = EDGE + CONTACT_IN + STRAP_END
@@ -330,10 +332,9 @@ def unit_cell(plan, width, taps, track, name="row"):
     # NAND4: stacks of a1 a2 a3 a4 | a4 a3 a2 a1, every p finger between VDD and the output
     _diffusion(cell, nodes, nand, height)
     _gate_lines(cell, nodes, height)
-    order = (1, 2, 3, 4, 4, 3, 2, 1)
     spans = {}
     for index, x in enumerate(_gates(nodes)):
-        which = order[index % 8]
+        which = STACK_INPUTS[index % 8]
         _polycontact_box(cell, x, lanes[which - 1])
         low, high = spans.get(which, (x, x))
         spans[which] = (min(low, x), max(high, x))
@@ -370,3 +371,44 @@ def unit_cell(plan, width, taps, track, name="row"):
     cell.box("m1", min(track, drains[0]) - VIA_WIDE, run - VIA_PAD, max(track, drains[-1]) + VIA_WIDE, run + VIA_PAD)
     via1(cell, track, run)
     return cell
+
+
+def _inverter_junctions(nodes, gate, names, drain, rails=("vss", "vdd")):
+    """Junctions of an inverter's n and p strips, its even nodes on the rails and its odd nodes on the drain net."""
+    devices = len(nodes) - 1
+    return [diffusion.strip(nodes, [rail if index % 2 == 0 else drain for index in range(len(nodes))],
+                            [(name, drain)] * devices, REGION, tech.POLY_WIDTH, width)
+            for name, rail, width in zip(names, rails, (gate.n, gate.p))]
+
+
+def unit_junctions(plan):
+    """Drain and source areas and perimeters of a predecode line's devices as drawn, by instance name without
+    its X."""
+    nand, nodes = plan["nand"], plan["nodes"]
+    inputs = [STACK_INPUTS[index % 8] for index in range(len(nodes) - 1)]
+
+    def n_net(index):
+        beside = set(inputs[max(index - 1, 0):index + 1])
+        return "vss" if beside == {1} else "z" if beside == {4} else f"m{min(beside)}_{index // 4}"
+
+    n_devices = [(f"N{pin}_{index // 4}", "z" if pin == 4 else f"m{pin}_{index // 4}")
+                 for index, pin in enumerate(inputs)]
+    p_nets = ["vdd" if index % 2 == 0 else "z" for index in range(len(nodes))]
+    strips = [diffusion.strip(nodes, [n_net(index) for index in range(len(nodes))], n_devices, REGION,
+                              tech.POLY_WIDTH, nand.n),
+              diffusion.strip(nodes, p_nets, [(f"P{pin}", "z") for pin in inputs], REGION, tech.POLY_WIDTH,
+                              nand.p)]
+    strips += _inverter_junctions(plan["driver_nodes"], plan["driver"], ("ND", "PD"), "y")
+    return diffusion.merged(*strips)
+
+
+def address_junctions(plan):
+    """Drain and source areas and perimeters of an address or EN stage's devices as drawn, by instance name
+    without its X."""
+    first, second = ("ab", "t") if plan["kind"] == "address" else ("e", "y")
+    strips = _inverter_junctions(plan["one"], plan["first"], ("N1", "P1"), first)
+    strips += _inverter_junctions(plan["two"], plan["second"], ("N2", "P2"), second)
+    if plan["kind"] == "address":
+        # transmission gate: every even node on ab, every odd one on c, in both strips
+        strips += _inverter_junctions(plan["three"], plan["gate"], ("NT", "PT"), "c", rails=("ab", "ab"))
+    return diffusion.merged(*strips)

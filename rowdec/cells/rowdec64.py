@@ -347,9 +347,11 @@ def netlist(sizes=Sizes(), name=NAME):
     f = frame(sizes)
     plans = {row["kind"]: row["plan"] for row in f["rows"]}
     leaf = wldrv2.netlist(sizes.leaf, name=f"{name}_leaf")
+    junctions = {kind: predecoder.address_junctions(plans[kind]) for kind in ("address", "enable")}
+    junctions["unit"] = predecoder.unit_junctions(plans["unit"])
     return render.render("rowdec64.spice.j2", name=name, ports=PORTS, leaf=leaf, address=plans["address"],
-                         enable=plans["enable"], unit=plans["unit"], bits=BITS, lines=LINES, rows=ROWS,
-                         inputs=inputs, l=nm(sizes.leaf.l))
+                         enable=plans["enable"], unit=plans["unit"], junctions=junctions, bits=BITS, lines=LINES,
+                         rows=ROWS, inputs=inputs, l=nm(sizes.leaf.l))
 
 
 def verilog(name=NAME):

@@ -3,7 +3,7 @@ import functools
 import math
 
 from .. import render, tech
-from . import sram6t
+from . import diffusion, sram6t
 from ..layout import Drawing
 from ..render import nm
 
@@ -168,9 +168,40 @@ def drawn(sizes=Sizes(), cell=sram6t.Sizes()):
     return fingers(sizes, cell).drawn
 
 
+def junctions(sizes=Sizes(), cell=sram6t.Sizes()):
+    """Drain and source areas and perimeters of row 0's devices as drawn, by instance name without its X and row
+    digit. Row 1 is the mirror image of row 0, so its devices have the same."""
+    f = frame(sizes, cell)
+    folded, region, length = f["fingers"], CONTACT_REGION // 2, f["l"]
+
+    # NAND2: n series pairs around their inner nodes, p fingers between VDD and the output line
+    nodes = f["nand_nodes"]
+    kinds = [_nand_kind(f, index) for index in range(len(nodes))]
+    n_nets = [f"S_{index // 2}" if kind == "inner" else "Y" if kind == "output" else "VSS"
+              for index, kind in enumerate(kinds)]
+    p_nets = ["Y" if kind == "inner" else "VDD" for kind in kinds]
+    n_devices = [(f"N{which}_{index // 2}", f"S_{index // 2}" if which == "A" else "Y")
+                 for index, (_, which) in enumerate(f["nand_gates"])]
+    p_devices = [(f"P{which}", "Y") for _, which in f["nand_gates"]]
+    strips = [diffusion.strip(nodes, n_nets, n_devices, region, length, folded.nand_n),
+              diffusion.strip(nodes, p_nets, p_devices, region, length, folded.nand_p)]
+
+    # inverter, one strip a group between tie columns
+    start = 0
+    for _, taken in f["inv_groups"]:
+        group = f["inv_nodes"][start:start + taken + 1]
+        start += taken + 1
+        for name, rail, width in (("NI", "VSS", folded.inverter_n), ("PI", "VDD", folded.inverter_p)):
+            nets = ["WL" if kind == "drain" else rail for _, kind in group]
+            strips.append(diffusion.strip([x for x, _ in group], nets, [(name, "WL")] * taken, region, length,
+                                          width))
+    return diffusion.merged(*strips)
+
+
 def netlist(sizes=Sizes(), cell=sram6t.Sizes(), name="wldrv2"):
     folded = fingers(sizes, cell)
-    return render.render("wldrv2.spice.j2", name=name, ports=PORTS, fingers=folded, l=nm(sizes.l))
+    return render.render("wldrv2.spice.j2", name=name, ports=PORTS, fingers=folded, l=nm(sizes.l),
+                         junctions=junctions(sizes, cell))
 
 
 def _apart(a, b):
