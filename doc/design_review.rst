@@ -241,8 +241,10 @@ later step of the order of work, it is written as not yet run.
      - Each is repaired where it is named.
      - ``tests/test_magic_scripts.py``: the scripts name no absolute path, a copied build tree
        writes only into itself, and no box of the block is painted twice (a drawing keeps each box
-       once). The drain and source areas are not built (``build:schematic_diffusion``); the speed
-       of ``rowdec size`` and the messages come with the area-minimisation issue.
+       once). ``tests/test_diffusion.py``: every device of the schematic carries the drain and
+       source areas and perimeters of its drawn diffusion, and their sums for each kind of device
+       agree with signoff's extraction within 1 % (exactly on commit 33827e2). The speed of
+       ``rowdec size`` and the messages come with the area-minimisation issue.
    * - D11
      - One access on the extracted block costs about 30 CPU s at slow, so a walk of every row
        from its complement would cost about 45 CPU minutes a corner.

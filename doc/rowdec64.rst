@@ -113,6 +113,16 @@ NAND2 (``wldrv2``)      2.26            2.26            4        each input
 final inverter          5.58            11.16           12       one wordline
 ======================  ==============  ==============  =======  ===========================
 
+Every device of the schematic also carries the drain and source areas and perimeters of its drawn
+diffusion (``rowdec.cells.diffusion``), where the kit's model would work them out from ng alone.
+A region's area is its drawn length along the row times the finger's width, and its perimeter is
+its whole outline, gate edges included. A region between two gates goes half to each finger, which
+is how Magic's extraction splits it, also at the inner nodes of a series stack, and a device of
+several fingers carries the sums over them, as the kit's model takes them with ng. The kit's own
+figures differ where a device shares its end regions with another, as in the NAND2 and NAND4
+stacks and their pfets. ``tests/test_diffusion.py`` holds the sums of AD and AS and of PD and PS of
+each kind of device to signoff's extraction within 1 %, and on commit 33827e2 they agree exactly.
+
 Outline and area
 ----------------
 
@@ -273,6 +283,24 @@ sizing, so that the figure belongs to the block simulated.
 ``leak`` is a deck (``rowdec bench leak``, written to ``build/rowdec64/benches/leak.sp``) that
 holds EN low and every address pin low through bench inverters on their own supply, and prints
 the decoder's VDD current at rest in nA.
+
+``signoff sim signoff/rowdec64.toml leak`` at typical and at slow, once with ``--schematic`` and
+once on signoff's extraction, gave the following on commit 47893da and on commit 33827e2, which
+adds the drain and source areas to the schematic (2026-12-25, same layout and sizing). The
+extraction gave the same on both.
+
+==========  ===================  ===================  ==============
+corner      schematic, 47893da   schematic, 33827e2   extracted (nA)
+            (nA)                 (nA)
+==========  ===================  ===================  ==============
+typical     81.10                81.10                78.25
+slow        451.03               450.95               449.94
+==========  ===================  ===================  ==============
+
+The areas move the schematic's leakage by under 0.1 nA. Most of the gap left at typical comes from
+the kit's ``pre_layout`` switch, which the extraction sets to 0 and the schematic leaves at 1. With
+``pre_layout=0`` on every device the schematic gives 78.42 nA at typical and 449.94 nA at slow (a
+one-off run of the same deck, not committed).
 
 Figures
 -------
