@@ -168,13 +168,15 @@ later step of the order of work, it is written as not yet run.
        to a driver, sets the extracted delay and rise (943.7 ps and 261.5 ps at slow on worst-case
        wiring in the review's preview walk).
      - high
-     - A supply grid of Metal3 straps on every rail and two Metal4 stripes over the column, with
-       the pins on the stripes, and every driver within 10 ohm of its pin.
+     - A supply grid of Metal3 straps on every rail and two stripes of Metal4 under Metal5 over
+       the column, with the pins on the Metal5 stripes; source contacts along the NAND4's supply
+       nodes and two contacts on the leaf NAND2's VDD nodes west of its output line; every
+       transistor within 10 ohm of its pin.
      - ``rowdec rails`` and ``tests/test_rails.py`` on the extracted block: 124.9 and 124.0 ohm on
-       the straps, 12.90 and 11.48 ohm on the grid, where every driving stage is within 9.10 ohm
-       and a leaf's NAND2 is over 10 ohm through its single-contact fingers
-       (``tests:rails_every_transistor``). The walks before and after the grid, and one at slow on
-       Magic's worst-case wiring, are in the block document.
+       the straps, 12.90 and 11.48 ohm on the Metal4 grid (a leaf's NAND2 the worst), and
+       9.340 and 9.388 ohm on the grid with Metal5 and the added contacts, which the test now
+       holds at 10 ohm. The walks before and after the grid, and one at slow on Magic's worst-case
+       wiring, are in the block document.
    * - D2
      - The delay model sees the predecode tracks and none of the other drawn wires, so it
        predicts 373.4 ps at typical against 578.9 ps extracted.

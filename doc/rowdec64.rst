@@ -44,28 +44,38 @@ row, as in the leaf. Seven address columns run up the left side, one Metal2 trac
 the true and complement copies of each bit (bit 0 first) and EN. A[2:0] and EN run in Metal2;
 A[5:3] run in Metal3 over the rows of the A stages and lines, and come down to Metal2 where they
 meet a NAND4 lane. Each NAND4 input is a Metal1 lane across its row, which meets its column at
-one via. Each predecode driver's output runs in Metal1 over the NAND4's n fingers to the x of its
-track, where its Metal2 track starts and runs up through the column, with one via to the Metal3
-input bar of every row that takes the line. The address columns stay left of the first track, and
+one via. Each predecode driver's output runs in Metal1 along the driver's drains, and where its
+track lies west of the driver it continues in Metal2 over the NAND4 to the track, so that the
+NAND4's n fingers stay free for their source contacts. The Metal2 track starts there and runs up
+through the column, with one via to the Metal3 input bar of every row that takes the line. No
+other track crosses that Metal2 run, because the tracks of the lines below lie west of it. The address columns stay left of the first track, and
 only the address stages, which lie below every line, use Metal2 away from the columns.
 
 Supply grid
 ~~~~~~~~~~~
 
 Every Metal1 rail of the block, 88 of them from the EN stage's bottom rail to the top of leaf 31,
-carries a Metal3 strap 0.6 um wide from x = 3.825 um, a wide-metal space east of the Metal3
-address columns, to 0.1 um short of the east edge. Where Metal2 leaves a space of 0.21 um on
-either side of a 0.3 um pad, the strap is joined to its rail by stacked Via1 and Via2 cuts on the
-via pitch of 0.41 um. Two Metal4 stripes cover the whole column, VSS from x = 0.100 to 6.790 um and
-VDD from 7.270 to 13.960 um, 0.48 um apart, and each strap is joined by Via3 cuts on the same
-pitch to the stripe of its own net. The Metal2 straps at the west edge stay, and still join the
-rails, but they are no longer the pins. The address and EN stages, whose fingers are up to
-3.2 um wide, carry source contacts along their whole fingers, where the other rows keep one
-contact at the outer end of each source.
+carries a Metal3 strap 0.6 um wide to 0.1 um short of the east edge. Over the leaves the strap
+starts 0.1 um from the west edge. Below row 0 it starts at x = 3.825 um, a wide-metal space east
+of the Metal3 address columns. Where Metal2 leaves a space of 0.21 um on either side of a 0.3 um
+pad, the strap is joined to its rail by stacked Via1 and Via2 cuts on the via pitch of 0.41 um.
+Two stripes of Metal4 under Metal5 cover the whole column, VSS from x = 0.100 to 6.790 um and VDD
+from 7.270 to 13.960 um, 0.48 um apart. Each strap is joined by Via3 cuts on the same pitch to the
+stripe of its own net, and both stripes take a row of Via4 cuts at every rail. The Metal2 straps at
+the west edge stay, and still join the rails, but they are not the pins.
+
+Source contacts follow the same aim. The address and EN stages, whose fingers are up to 3.2 um
+wide, carry source contacts along their whole fingers. The NAND4's supply nodes carry them up
+their n fingers to a space below the n-line and down their p fingers to a space above the p-line.
+In a leaf the p drains of the NAND2 west of its last output join in Metal2, and the NAND2's p
+fingers are drawn 0.64 um high, so every VDD node west of the output line takes two contacts. The
+last output and the p drain past it lie under the predecode tracks and keep the Metal1 line to the
+hand-over, so their VDD neighbours keep one contact, as do the leaf's n fingers and the final
+inverter.
 
 The generator finds the free places for the stacked cuts from the boxes it has already drawn, so
 a change of the gates below row 0 or of the leaf moves the cuts with it. ``make rules`` finds no
-space under 0.24 um beside the 0.6 um straps and the stripes (M3.e, M4.e).
+space under 0.24 um beside the 0.6 um straps and the stripes (M3.e, M4.e, M5.e).
 
 Pins
 ----
@@ -82,8 +92,8 @@ EN           input      Metal1  left edge, x 0 to 4.335, y 4.135
 WL0 to WL63  output     Metal1  right edge, x 13.605 to 14.060, 0.16 um high; WL0 at y
                                 152.620, rows 2j and 2j+1 of each leaf 4.43 um apart, leaves on
                                 a 5.25 um pitch, WL63 at y 319.800
-VDD          supply     Metal4  stripe at x 7.270 to 13.960, y 0.090 to 308.970
-VSS          supply     Metal4  stripe at x 0.100 to 6.790, y 0.090 to 308.970
+VDD          supply     Metal5  stripe at x 7.270 to 13.960, y 0.090 to 308.970
+VSS          supply     Metal5  stripe at x 0.100 to 6.790, y 0.090 to 308.970
 ===========  =========  ======  ==========================================================
 
 The wordlines leave the right edge on the pitch of ``sram6t``, so the array abuts there. The
@@ -94,23 +104,24 @@ Sizes
 -----
 
 The sizes are those of the area method in ``build/rowdec64/sizing.json`` as ``make all`` wrote
-it on commit 09ca651, 2026-12-25. Each total width is
+it on commit 782f975, 2026-12-25. Each total width is
 folded into fingers of its row's height; a share of a finger is rounded up to the 5 nm grid, but
 the input inverter of the address and EN stages rounds down, because the sizing holds the pin's
-load to a most. The schematic repeats the drawn widths.
+load to a most. The NAND2's p fingers are held at 0.64 um, the height of two contacts, so it draws
+2.56 um where the sizing asks 2.28 um. The schematic repeats the drawn widths.
 
 ======================  ==============  ==============  =======  ===========================
 gate                    n W (um)        p W (um)        fingers  note
 ======================  ==============  ==============  =======  ===========================
-address stage, input    7.975           15.95           5        also the EN stage's input
-address stage, second   8.00            15.975          5        true copy
-transmission gate       8.00            15.975          5        complement copy
+address stage, input    7.95            15.90           5        also the EN stage's input
+address stage, second   7.975           15.925          5        true copy
+transmission gate       7.975           15.925          5        complement copy
 EN stage, second        19.02           38.04           12       drives 16 NAND4 a1
-NAND4, skewed           6.34            7.94            4 x 4    each input, 4 stacks of 4
+NAND4, skewed           6.36            7.94            4 x 4    each input, 4 stacks of 4
 predecode driver,       19.915          14.945          7        one predecode line
 skewed
-NAND2 (``wldrv2``)      2.26            2.26            4        each input
-final inverter          5.58            11.16           12       one wordline
+NAND2 (``wldrv2``)      2.28            2.56            4        each input
+final inverter          5.64            11.28           12       one wordline
 ======================  ==============  ==============  =======  ===========================
 
 Every device of the schematic also carries the drain and source areas and perimeters of its drawn
@@ -174,36 +185,56 @@ Supply resistance
 net's resistor network from its pin to the sources of every transistor on it. A transistor is the
 set of fingers with one gate net on the rail that drive one net, following a series stack through
 its inner nodes, so the fingers of one drawn transistor share its current equally. The figure of a
-rail is the greatest of these resistances, held at 10 ohm.
+rail is the greatest of these resistances, held at 10 ohm, and the command also prints the worst
+transistor of each stage, named by the net it drives.
 
-=====================================  ============  ============  ============  ============
-transistors                            VDD (ohm)     VSS (ohm)     VDD (ohm)     VSS (ohm)
-                                       c6a1c43       c6a1c43       09ca651       09ca651
-=====================================  ============  ============  ============  ============
-every transistor, Metal2 straps        124.9         124.0
-every transistor, supply grid          12.90         11.48         12.83         11.40
-NAND2 of a leaf                        12.90         11.48         12.83         11.40
-NAND4 of a predecode line                                          11.87         10.48
-final stages of the word drivers       6.30          7.15          6.33          7.18
-predecode drivers                      7.85          9.10          7.79          9.03
-address and EN stages                  5.23          6.63          5.16          6.55
-=====================================  ============  ============  ============  ============
+=====================================  =======  =======  =======  =======  =======  =======
+transistors                            VDD      VSS      VDD      VSS      VDD      VSS
+                                       c6a1c43  c6a1c43  09ca651  09ca651  782f975  782f975
+=====================================  =======  =======  =======  =======  =======  =======
+every transistor, Metal2 straps        124.9    124.0
+every transistor                       12.90    11.48    12.83    11.40    9.340    9.388
+word driver, NAND2                     12.90    11.48    12.83    11.40    9.340    9.388
+predecode NAND4                                          11.87    10.48    5.124    5.053
+word driver, final stage               6.30     7.15     6.33     7.18     5.599    5.738
+predecode driver                       7.85     9.10     7.79     9.03     7.707    8.301
+address and EN stages                  5.23     6.63     5.16     6.55     4.139    5.440
+=====================================  =======  =======  =======  =======  =======  =======
 
-The straps are the block of commit 6428dd8 through ``signoff extract`` on the build of commit
-c6a1c43; the other columns are signoff's extraction in ``.ci/run`` on a clean clone of commit
-c6a1c43 (2026-12-24) and of commit 09ca651 (2026-12-25), the second with the skewed predecoders,
-grouped by the net that each transistor drives by a one-off script over ``rails.to_drivers``,
-which is not committed. The NAND4 row of c6a1c43 was not taken apart. The grid meets 10
-ohm for every driving stage, but not for the NAND2 of a leaf, whose fingers of 0.525 um (0.565 um
-at 09ca651) each take one diffusion contact of 17 ohm in Magic's extraction, nor for the NAND4s,
-whose skewed pfets of 7.94 um and whose nfet stacks keep one contact a source region as well. On
-the extraction of c6a1c43 the metal from the pin to a single source contact was at most 4.84 ohm
-on VDD and 5.51 ohm on VSS, and the contacts made up the rest. ``tests/test_rails.py`` holds the
-block to 10 ohm as an expected miss, listed in ``signoff/pending`` as
-``tests:rails_every_transistor``. The same test extracts a 1 um by 300 um Metal4 stripe with a
-stack of four cuts a level and one contact onto an nmos source at its far end: Magic gives 50.23
-ohm against 50.06 ohm by hand (0.088 ohm a square over 299 squares, three levels of four 9 ohm
-cuts, and a 17 ohm contact), and the test holds the two within 5 %.
+All figures are in ohm. The straps are the block of commit 6428dd8 through ``signoff extract`` on
+the build of commit c6a1c43. The columns of c6a1c43 and 09ca651 are signoff's extraction in
+``.ci/run`` on a clean clone of each (2026-12-24 and 2026-12-25), grouped by the net that each
+transistor drives by a one-off script over ``rails.to_drivers`` that is not committed, and the
+NAND4 row of c6a1c43 was not taken apart. The last two columns are ``rowdec rails`` itself, which
+now prints the stages, on signoff's extraction in ``.ci/run`` on a clean clone of commit 782f975
+(2026-12-25).
+
+On the Metal4 grid of 09ca651 every driving stage met 10 ohm, but a leaf's NAND2 and the NAND4s did
+not, because each source of their fingers held one diffusion contact of 17 ohm in Magic's
+extraction. The NAND2's B pfet has four fingers that share two such contacts, which alone give
+8.5 ohm, and the via stacks from the pin to the leaf rail add at least 2 ohm more. Three changes
+brought every transistor within 10 ohm:
+
+* Source contacts along the NAND4's supply nodes, and the predecode driver's output in Metal2
+  over the NAND4 (NAND4 VDD 11.87 to 5.12 ohm, VSS 10.48 to 5.05 ohm).
+* The Metal3 straps extended west over the leaves, with the stacked cuts that Metal2 leaves room
+  for there (NAND2 12.28 ohm on VDD and 10.28 ohm on VSS), and Metal5 over both stripes, which
+  halves the stripes' own resistance along the column (11.45 and 9.39 ohm). The leaves at the top
+  of the column were the worst, 1.2 to 1.4 ohm above the bottom leaf before Metal5 and 0.4 to
+  0.5 ohm after.
+* The NAND2's p drains west of its last output joined in Metal2, which lets those VDD nodes take
+  two contacts on p fingers drawn 0.64 um high (NAND2 VDD 9.34 ohm). The leaf's n fingers, at most
+  0.57 um high under the two input lanes, still hold one contact a source, and VSS meets 10 ohm
+  through the cuts and Metal5 alone (9.39 ohm).
+
+The intermediate figures are ``rowdec rails`` on ``signoff extract`` of the working tree at each
+step, 2026-12-25, not of a commit. The p fingers of 0.64 um draw 2.56 um for the 2.28 um that the
+sizing asks, so the NAND2's input load on a predecode line rises by about 6 %, which the sizing
+sees through the drawn widths. ``tests/test_rails.py`` holds the extracted block at 10 ohm. The
+same test extracts a 1 um by 300 um Metal4 stripe with a stack of four cuts a level and one contact
+onto an nmos source at its far end: Magic gives 50.23 ohm against 50.06 ohm by hand (0.088 ohm a
+square over 299 squares, three levels of four 9 ohm cuts, and a 17 ohm contact), and the test holds
+the two within 5 %.
 
 Wordline edge
 ~~~~~~~~~~~~~
@@ -308,11 +339,13 @@ Figures
 The figures below are from ``signoff run signoff/rowdec64.toml`` in ``.ci/run`` on clean clones
 with an empty HOME, on a machine of eight cores shared with other runs: commit 6428dd8
 (2026-12-24), the block with its two Metal2 supply straps; commit c6a1c43 (2026-12-24), the block
-with its supply grid; and commit 09ca651 (2026-12-25), the block with its grid and its skewed
-predecoders, sized for 665 ps. Every bench ran on signoff's extraction of the block, with typical
+with its supply grid; commit 09ca651 (2026-12-25), the block with its grid and its skewed
+predecoders, sized for 665 ps; and commit 782f975 (2026-12-25), which adds Metal5 over the stripes,
+the straps over the leaves and the source contacts that bring every transistor within 10 ohm of its
+pin (Metal5 in the table). Every bench ran on signoff's extraction of the block, with typical
 wiring at every corner. The glitch row was also run in five mismatch samples at typical, which
-gave 58.40 to 58.67 mV on the straps, 8.43 to 8.51 mV on the grid and 11.01 to 11.10 mV with the
-skewed predecoders. Energy and model error are judged at typical only, and
+gave 58.40 to 58.67 mV on the straps, 8.43 to 8.51 mV on the grid, 11.01 to 11.10 mV with the
+skewed predecoders and 8.096 to 8.453 mV with Metal5. Energy and model error are judged at typical only, and
 leakage and area saving are stretch rows.
 
 =============  =========  ==========  =======  =======  =======  =========  ======================
@@ -324,31 +357,42 @@ delay (ps)     700        grid        480.7    737.3    333.4    475.5      31 t
                                                                             corner
 delay (ps)     700        skewed      539.8    831.6    373.4    533.6      31 to 32 at every
                                                                             corner
+delay (ps)     700        Metal5      537.0    828.8    371.1    531.1      31 to 32 at every
+                                                                            corner
 wl_rise (ps)   200        straps      146.8    198.2    115.4    140.4      61 to 62 at every
                                                                             corner
 wl_rise (ps)   200        grid        104.0    150.2    76.16    99.05      0 to 1 at slow
 wl_rise (ps)   200        skewed      104.1    151.6    77.19    99.02      63 to 42 at slow
+wl_rise (ps)   200        Metal5      103.4    150.9    76.41    98.46      1 to 2 at slow
 glitch (mV)    120        straps      58.18    89.9     71.24    55.05      39 to 43 (WL35) at
                                                                             slow
 glitch (mV)    120        grid        8.48     69.57    12.95    9.067      55 to 59 (WL51) at
                                                                             slow
 glitch (mV)    120        skewed      11.01    7.532    16.68    10.99      63 to 30 (WL0) at
                                                                             fast
+glitch (mV)    120        Metal5      8.244    5.454    12.67    8.071      63 to 30 (WL0) at
+                                                                            fast
 energy (pJ)    3          straps      1.941
 energy (pJ)    3          grid        1.974
 energy (pJ)    3          skewed      1.923
+energy (pJ)    3          Metal5      1.938
 model error    -15 to 15  straps      -36.77
 (%)
 model error    -15 to 15  grid        -22.33
 (%)
 model error    -15 to 15  skewed      -23.52
 (%)
+model error    -15 to 15  Metal5      -23.12
+(%)
 leakage (nA)   20         grid        79.79                                     EN low, every address
                                                                                 low
 leakage (nA)   20         skewed      78.25                                     same
+leakage (nA)   20         Metal5      79.23                                     same
 area saving    30         grid        37.64
 (%)
 area saving    30         skewed      39.36
+(%)
+area saving    30         Metal5      38.13
 (%)
 =============  =========  ==========  =======  =======  =======  =========  ======================
 
@@ -374,6 +418,12 @@ smaller sizing that the 665 ps target allows cost delay at every corner: 831.6 p
 more than on the grid before, and 539.8 ps at typical. The area is 4,344.1 um2 against 4,505.8,
 and the far-end rise, energy and leakage moved by under 3 %. The delay row at slow and the model
 error stay in ``signoff/pending`` with these figures.
+
+Metal5 over the stripes, the straps over the leaves and the added source contacts moved every
+delay and rise by under 3 ps and the energy and leakage by under 1.3 %. They lowered the WL0 glitch
+at every corner, to 8.244 mV at typical and 12.67 mV at fast, which is still over the 10 mV aim
+(``study:glitch_aim``). The row that bounces, WL0, shares its VSS rail with the top line row of the
+predecoders, B7, whose line falls in each of the worst changes.
 
 On Magic's worst-case wiring extraction (``studies/worst_wiring``) the walk at slow gives 1,069 ps
 on the straps and 863.9 ps on the grid, a far-end rise of 267.7 and 169.1 ps, and a glitch of 78.3

@@ -41,9 +41,9 @@ copy the built ones over the committed ones.
 `sram6t`) and the leak deck (`rowdec bench leak`). The walk is a command bench that signoff runs
 at each corner and sample (`rowdec bench walk`), and `rowdec figure sizing` prints the area saving
 of the sizing report. `rowdec bench bridge` is the project's own glitch check of a block that
-signoff can't extract. `make rails` runs `rowdec rails` on signoff's extraction of the block, and
-fails where a transistor lies more than 10 ohm from its supply pin, which a leaf's NAND2 and the
-NAND4s do today. The sizing report also prints the predecode race margin of the chosen sizing at
+signoff can't extract. `make rails` runs `rowdec rails` on signoff's extraction of the block,
+prints the worst transistor of each stage, and fails where a transistor lies more than 10 ohm from
+its supply pin. The sizing report also prints the predecode race margin of the chosen sizing at
 every corner, judged against its 20 ps guard. The studies in `studies/` run outside CI:
 
     python3 studies/worst_transition/run.py    # predecode edges over every transition, the walk's study changes
@@ -85,7 +85,7 @@ reads GDS in the tests) and, for the tests, pytest.
 | cell | pitch (w x h) | pitch area | signoff area | content |
 |---|---|---|---|---|
 | `sram6t` | 2.900 x 2.625 um | 7.61 um2 | 9.46 um2 | 6T cell, PD 0.50, AX 0.20, PU 0.15 um wide, L 0.13 um |
-| `wldrv2` | 14.010 x 5.250 um | 73.55 um2 | 78.60 um2 | two word-driver rows, NAND2 2.000/2.000 um, inverter 6.045/12.025 um drawn |
+| `wldrv2` | 14.010 x 5.250 um | 73.55 um2 | 78.60 um2 | two word-driver rows, NAND2 2.000/2.560 um, inverter 6.045/12.025 um drawn |
 | `wldrv2_long` | 44.650 x 5.250 um | 234.41 um2 | 250.49 um2 | `wldrv2` at NAND2 3/3 um and inverter 30/60 um, with tie columns inside its inverter |
 | `drvtile` | 19.810 x 10.500 um | 208.01 um2 | 215.46 um2 | two `wldrv2` beside four rows of two `sram6t`, for abutment |
 | `rowdec64` | 14.060 x 320.470 um | 4505.81 um2 | 4505.81 um2 | the 6-to-64 decoder, drawn from the chosen sizing |
