@@ -413,3 +413,18 @@ def test_supply_pins_are_the_metal5_stripes_over_metal4_and_the_straps_reach_wes
         strap, = [one for one in block.boxes if one.layer == "m3" and one.y1 < y < one.y2 and one.x2 == east]
         assert strap.x1 == rowdec64.STRIPE_EDGE, f"the strap at y = {y} nm starts at {strap.x1} nm"
     assert len(leaf_rails) == rowdec64.ROWS
+
+
+def test_column_lengths_are_those_of_the_drawn_columns():
+    sizes = rowdec64.Sizes()
+    f = rowdec64.frame(sizes)
+    block = rowdec64.drawing(sizes)
+    lengths = rowdec64.column_um(f)
+    assert len(lengths) == 2 * 2 * rowdec64.BITS + 1
+    for key, line in rowdec64.columns(f).items():
+        drawn = max((one for one in block.boxes if one.layer == line["layer"]
+                     and (one.x1, one.x2) == (line["x"] - predecoder.VIA_HALF, line["x"] + predecoder.VIA_HALF)),
+                    key=lambda one: one.height)
+        assert (drawn.height - 2 * predecoder.VIA_WIDE) / 1000 == pytest.approx(lengths[key]), key
+    # EN runs from its stage at the bottom to the a1 lane of the topmost line
+    assert lengths[("EN",)] > max(length for key, length in lengths.items() if key[0] == "A")

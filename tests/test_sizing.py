@@ -47,7 +47,9 @@ def grid():
 
 @pytest.mark.parametrize("decoder", grid(), ids=lambda d: f"{d.rows}x{d.cells}")
 def test_the_lower_bound_never_exceeds_opt(tables, decoder):
-    problem = methods.Problem(decoder, tables)
+    # LB knows nothing of the race guard, so OPT is searched without it here; a 32-row decoder's skewed
+    # predecoders hold 14 to 23 ps of margin, under the guard at some corners
+    problem = methods.Problem(decoder, tables, guard=-math.inf)
     bound = methods.lower_bound(problem)
     best = methods.optimum(problem)
     assert bound["average_ps"] <= problem.check(best)["average_ps"]
@@ -127,10 +129,16 @@ def test_an_impossible_target_writes_no_report(tmp_path, tables, capsys):
     assert "100 ps" in capsys.readouterr().err
 
 
-def test_the_report_holds_every_method_and_the_chosen_sizing(tmp_path, tables):
-    out = tmp_path / "sizing.json"
+@pytest.fixture(scope="module")
+def written(tmp_path_factory, tables):
+    """The sizing report that `rowdec size` writes for rowdec64."""
+    out = tmp_path_factory.mktemp("size") / "sizing.json"
     assert cli.main(["size", "--out", str(out), "--build", str(BUILD), "--limits", str(LIMITS)]) == 0
-    found = json.loads(out.read_text())
+    return json.loads(out.read_text())
+
+
+def test_the_report_holds_every_method_and_the_chosen_sizing(written):
+    found = written
     assert set(found["methods"]) == {"OPT", "H1", "H2", "area"} and found["chosen"] == "area"
     for entry in found["methods"].values():
         assert set(entry["corners"]) == {"typical", "slow", "fast", "slow_fast"}
@@ -194,3 +202,115 @@ def test_each_limit_is_held_just_past_it(tables, problem, sized):
 def test_a_decoder_out_of_range_fails(values):
     with pytest.raises(ValueError):
         model.Decoder(**values)
+
+
+def test_every_method_holds_the_race_margin_at_every_corner(problem, sized):
+    for name, design in sized.items():
+        assert problem.holds_margin(design), name
+
+
+def _least_margin(problem, design):
+    return min(model.predecode_margin(design, problem.decoder, table)[order]["margin_ps"]
+               for table in problem.tables.values() for order in ("A_late", "B_late"))
+
+
+def test_the_margin_guard_is_held_just_past_it(tables, problem, sized):
+    design = sized["area"]
+    least = _least_margin(problem, design)
+    for step, accepted in ((0.01, False), (-0.01, True)):
+        guarded = methods.Problem(problem.decoder, tables, guard=least + step)
+        assert guarded.holds_margin(design) is accepted
+        assert guarded.accepts(design) is accepted
+
+
+def test_no_method_returns_a_sizing_that_misses_the_guard(tables, problem):
+    # no sizing of these gates reaches a margin of a nanosecond
+    guarded = methods.Problem(problem.decoder, tables, guard=1000.0)
+    bound = methods.lower_bound(guarded)
+    for method in (methods.optimum, lambda found: methods.heuristic_one(found, bound),
+                   lambda found: methods.heuristic_two(found, bound), methods.smallest):
+        with pytest.raises(methods.SizingError):
+            method(guarded)
+    assert methods.trade(guarded, methods.optimum(problem)) == []
+
+
+def test_the_table_gives_d_beside_the_path_for_every_method(written):
+    found = written
+    lines = report.table(found).splitlines()
+    assert f"D {found['sized_at']}" in lines[0]
+    rows = {line.split()[0]: line.split() for line in lines[2:7]}
+    assert set(rows) == {"LB", *report.METHODS}
+    at = found["sized_at"]
+    for method in report.METHODS:
+        # the corners' path delays, then D at the sizing corner, then rise, energy and area
+        assert float(rows[method][-4]) == round(found["methods"][method]["corners"][at]["average_ps"])
+    assert float(rows["LB"][-1]) == round(found["LB"]["average_ps"])
+    assert found["LB"]["average_ps"] <= found["methods"]["OPT"]["corners"][at]["average_ps"]
+
+
+def test_the_en_stage_drives_its_column_beside_the_nand_inputs(tables, problem, sized):
+    design, table = sized["area"], tables["slow"]
+    bare = dataclasses.replace(problem.decoder, enable_um=0.0)
+    longer = dataclasses.replace(problem.decoder, enable_um=100.0)
+    added = model.enable_load(design, longer, table) - model.enable_load(design, bare, table)
+    assert added == pytest.approx(100.0 * problem.decoder.pd_ff_um[1])
+    assert model.enable_scale(design, longer, table) > model.enable_scale(design, bare, table)
+    assert model.enable_path(design, longer, table)["rise"] > model.enable_path(design, bare, table)["rise"]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_the_en_path_takes_the_slower_predecoder_in_either_order(tables, monkeypatch, order):
+    # 128 rows: predecoder A takes four bits and B three, so their lines differ
+    decoder = model.Decoder(rows=128)
+    design = methods.optimum(methods.Problem(decoder, tables))
+    table = tables["typical"]
+    listed = decoder.predecoders()[::order]
+    monkeypatch.setattr(model.Decoder, "predecoders", lambda self: listed)
+    paths = model.enable_paths(design, decoder, table)
+    assert list(paths) == [name for name, _ in listed]
+    assert paths["A"]["rise"] != paths["B"]["rise"]
+    found = model.enable_path(design, decoder, table)
+    for edge in ("rise", "fall"):
+        assert found[edge] == max(paths["A"][edge], paths["B"][edge])
+
+
+def test_the_en_path_against_its_stages_written_out(tables, problem, sized):
+    # EN rising: the two EN inverters, the NAND4 on a1 falling, the line driver rising, the NAND2 falling and the
+    # final inverter rising, each input edge the transition of the stage ahead, and the three wires' Elmore terms;
+    # EN falling takes every edge the other way
+    design, decoder, table = sized["area"], problem.decoder, tables["typical"]
+    wire = decoder.wire(table.wiring)
+    unit = table.cin("inverter", "a")
+    chain = design.predecoders["A"]
+    first = chain.scales[0] * unit
+    load = model.enable_load(design, decoder, table)
+    second = model.enable_scale(design, decoder, table) * unit
+    nand, driver = chain.caps(table)[1:]
+    nand_a1 = chain.scales[1] * table.cin("nand4_skewed", "a1")
+    word = design.word.caps(table)
+    line = wire["pd_ff"] + 8 * word[0]
+    row = wire["wl_ff"] + wire["access_ff"]
+    pin = model.Chain.pin(design.word.stages[0], table)
+    gates = [("inverter", "a", second / first), ("inverter", "a", load / second),
+             ("nand4_skewed", "a1", driver / nand_a1), ("inverter_skewed", "a", line / driver),
+             ("nand2", pin, word[1] / word[0]), ("inverter", "a", row / word[1])]
+    wires = (wire["en_ohm"] * (load - wire["en_ff"] / 2) * 1e-3
+             + wire["pd_ohm"] * (wire["pd_ff"] / 2 + 8 * word[0]) * 1e-3 + wire["wl_ohm"] * row / 2 * 1e-3)
+    found = model.enable_path(design, decoder, table)
+    for final, edges in (("rise", ["fall", "rise"] * 3), ("fall", ["rise", "fall"] * 3)):
+        total, before = wires, None
+        for (gate, gate_pin, fanout), edge in zip(gates, edges):
+            other = "rise" if edge == "fall" else "fall"
+            excess = 0.0 if before is None else before - table.transition(gate, gate_pin, other, fanout)
+            delay, before = table.stage(gate, gate_pin, edge, fanout, excess)
+            total += delay
+        assert found[final] == pytest.approx(total, rel=1e-9)
+
+
+def test_the_report_settles_the_drawn_en_column(written):
+    columns = written["enable_columns_um"]
+    assert columns[0] == model.ENABLE_UM and len(columns) > 1
+    assert written["decoder"]["enable_um"] == columns[-1] == pytest.approx(
+        written["methods"]["area"]["area"]["enable_um"], abs=0.5)
+    for entry in written["methods"].values():
+        assert all(set(found["enable_ps"]) == {"rise", "fall"} for found in entry["corners"].values())

@@ -184,11 +184,42 @@ def track(f, field, line):
     return f["tracks"][line + (0 if field == "A" else LINES)]
 
 
+def outputs(plan):
+    """Levels in a row's own coordinates at which an address or EN row's outputs reach the landing."""
+    bar = plan["bar"]
+    found = {"t": bar - predecoder.LEVEL}
+    if plan["kind"] == "address":
+        found["c"] = bar + predecoder.LEVEL
+    return found
+
+
+def columns(f):
+    """Each address and EN column with the block's y of every via onto it: the stage outputs that land on it and
+    the NAND4 lanes that tap it."""
+    lines = _columns()
+    for row in f["rows"]:
+        kind, field, which, plan = row["kind"], row["field"], row["which"], row["plan"]
+        if kind == "unit":
+            keys = [("EN",)] + [(field,) + one for one in inputs(which)]
+            for key, lane in zip(keys, plan["lanes"]):
+                lines[key]["ys"].append(_local(row, lane))
+        else:
+            for polarity, level in outputs(plan).items():
+                key = ("EN",) if kind == "enable" else (field, which, polarity)
+                lines[key]["ys"].append(_local(row, level))
+    return lines
+
+
+def column_um(f):
+    """Drawn length of each address and EN column in um, from its lowest to its highest via."""
+    return {key: (max(line["ys"]) - min(line["ys"])) / 1000 for key, line in columns(f).items()}
+
+
 def drawing(sizes=Sizes(), name=NAME):
     f = frame(sizes)
     width, pitch = f["width"], f["pitch"]
     block = Drawing(name, width, f["height"])
-    lines = _columns()
+    lines = columns(f)
     pins = {}
     starts = {}
 
@@ -197,18 +228,19 @@ def drawing(sizes=Sizes(), name=NAME):
         kind, field, which, plan = row["kind"], row["field"], row["which"], row["plan"]
         if kind == "unit":
             continue
-        cell, pin, outputs = predecoder.address_cell(plan, width)
+        cell, pin, levels = predecoder.address_cell(plan, width)
+        if levels != outputs(plan):
+            raise ValueError(f"the {kind} row's outputs land at {levels}, not at {outputs(plan)}")
         _place(block, cell, row)
         pins["EN" if kind == "enable" else f"A{which + (BITS if field == 'B' else 0)}"] = \
             Box("m1", pin.x1, _local(row, pin.y2 if row["mirrored"] else pin.y1),
                 pin.x2, _local(row, pin.y1 if row["mirrored"] else pin.y2))
-        for polarity, level in outputs.items():
+        for polarity, level in levels.items():
             key = ("EN",) if kind == "enable" else (field, which, polarity)
             y = _local(row, level)
             x = lines[key]["x"]
             block.box("m1", x - VIA_WIDE, y - VIA_PAD, predecoder.LANDING, y + VIA_PAD)
             predecoder.via1(block, x, y)
-            lines[key]["ys"].append(y)
 
     # predecode lines: lanes onto the columns, the driver onto its track
     for row in f["rows"]:
@@ -219,8 +251,6 @@ def drawing(sizes=Sizes(), name=NAME):
         taps = {which: lines[key]["x"] for which, key in enumerate(keys, start=1)}
         cell = predecoder.unit_cell(plan, width, taps, track(f, field, line))
         _place(block, cell, row)
-        for which, key in enumerate(keys, start=1):
-            lines[key]["ys"].append(_local(row, plan["lanes"][which - 1]))
         starts[(field, line)] = _local(row, plan["run"])
 
     # columns; a Metal3 column takes a Metal2 pad and a via at each of its taps

@@ -1,8 +1,8 @@
 import math
 
 from ..cells import wldrv2
-from .model import (Chain, Design, Stage, area, evaluate, line_driver, predecoder_logic, rise_floor, word_rise,
-                    word_sizes, word_stages)
+from .model import (MARGIN_GUARD_PS, Chain, Design, Stage, area, evaluate, line_driver, margin_holds,
+                    predecode_margin, predecoder_logic, rise_floor, word_rise, word_sizes, word_stages)
 
 MOST_STAGES = 10
 GRID_UM = 0.05
@@ -36,10 +36,10 @@ def golden(function, low, high, steps=120):
 class Problem:
     """One decoder and the gate tables of every corner, sized at one corner (the slow one)."""
 
-    def __init__(self, decoder, tables, at="slow"):
+    def __init__(self, decoder, tables, at="slow", guard=MARGIN_GUARD_PS):
         if at not in tables:
             raise SizingError(f"no gate table of the sizing corner {at}")
-        self.decoder, self.tables, self.at = decoder, tables, at
+        self.decoder, self.tables, self.at, self.guard = decoder, tables, at, guard
         self.table = table = tables[at]
         self.wire = decoder.wire(table.wiring)
         self.load = self.wire["wl_ff"] + self.wire["access_ff"]
@@ -174,10 +174,21 @@ class Problem:
     def check(self, design):
         return evaluate(design, self.decoder, self.table)
 
+    def holds_margin(self, design):
+        """True if the predecode race margin holds the guard at every corner in both field orders. A decoder whose
+        predecoders have more than one NAND stage has no margin figure, and is not held to one."""
+        for table in self.tables.values():
+            margin = predecode_margin(design, self.decoder, table)
+            if margin is not None and not margin_holds(margin, self.guard):
+                return False
+        return True
+
     def accepts(self, design):
-        """True if the sizing meets the delay target and the rise limit at the sizing corner."""
+        """True if the sizing meets the delay target and the rise limit at the sizing corner, and the race margin's
+        guard at every corner."""
         found = self.check(design)
-        return found["path_ps"] <= self.decoder.target_ps and found["rise_ps"] <= self.decoder.rise_ps
+        return (found["path_ps"] <= self.decoder.target_ps and found["rise_ps"] <= self.decoder.rise_ps
+                and self.holds_margin(design))
 
 
 def nand_widths():
@@ -207,8 +218,8 @@ def lower_bound(problem):
 
 
 def fastest_of(problem, method, widths):
-    """The least delay D over every even word-driver stage count and the NAND2 widths given; the first of
-    equals."""
+    """The least delay D over every even word-driver stage count and the NAND2 widths given, of the sizings that
+    hold the race margin's guard; the first of equals."""
     best = None
     for word_count in range(2, MOST_STAGES + 1, 2):
         for nand_um in widths:
@@ -216,11 +227,14 @@ def fastest_of(problem, method, widths):
                 design = problem.fastest(method, word_count, nand_um)
             except ValueError:
                 continue
+            if not problem.holds_margin(design):
+                continue
             found = problem.check(design)
             if best is None or found["average_ps"] < best[1]["average_ps"]:
                 best = (design, found)
     if best is None:
-        raise SizingError(f"no drawable word driver for {method}")
+        raise SizingError(f"no drawable word driver for {method} holds the race margin's guard of "
+                          f"{problem.guard:g} ps")
     return best[0]
 
 
@@ -247,24 +261,31 @@ def heuristic_two(problem, bound):
     g = problem.table.g("nand2", problem.word_pin)
     x = g * problem.load / last / 4 ** (word_count - 1)
     nand_um = round(nearest_width(x / problem._unit(Stage("nand2", ("a1", "a2"))) * 2 * problem.table.unit), 3)
-    return problem.fastest("H2", word_count, nand_um)
+    design = problem.fastest("H2", word_count, nand_um)
+    if not problem.holds_margin(design):
+        raise SizingError(f"H2's sizing does not hold the race margin's guard of {problem.guard:g} ps")
+    return design
 
 
 def trade(problem, start):
-    """The trade curve: the word-driver input of a sizing reduced in grid steps, both chains re-sized for speed."""
+    """The trade curve: the word-driver input of a sizing reduced in grid steps, both chains re-sized for speed;
+    a point that misses the race margin's guard is left out."""
     word_count = start.n2
     top = (start.word.scales[0] * 4 * problem.table.unit) / 2
     points = []
     for nand_um in reversed([width for width in nand_widths() if width <= top + 1e-9]):
         try:
-            points.append(problem.fastest("trade", word_count, nand_um))
+            design = problem.fastest("trade", word_count, nand_um)
         except ValueError:
             break
+        if problem.holds_margin(design):
+            points.append(design)
     return points
 
 
 def smallest(problem):
-    """The area method: the least area that meets the delay target and the rise limit at the sizing corner, over
+    """The area method: the least area that meets the delay target and the rise limit at the sizing corner and
+    the race margin's guard at every corner, over
     every drawable NAND2 width and every final inverter on the grid; of equal areas the larger final inverter.
     The rise floor moves with the NAND2's edge, so the inverters are scanned from the least drawable up."""
     decoder, table = problem.decoder, problem.table

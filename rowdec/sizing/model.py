@@ -13,6 +13,7 @@ WORD_PINS = ("a1", "a2")
 # the word driver's gates as measured again at pre_layout=1
 HEAVY = {"nand2": "nand2_heavy", "inverter": "inverter_heavy"}
 ROUTE_UM = 20.0
+ENABLE_UM = 20.0
 FO4 = 4
 # EN is static while the addresses change, so its second inverter drives the EN inputs at this fan-out
 ENABLE_FANOUT = 4
@@ -146,6 +147,8 @@ class Decoder:
     pd_ohm_um: tuple = (0.440, 0.515)
     pd_ff_um: tuple = (0.496, 0.550)
     route_um: float = ROUTE_UM
+    # the EN column from the EN stage to the last NAND4 that it enables, a Metal2 track like the predecode lines
+    enable_um: float = ENABLE_UM
     pin_ff: float = 35.0
     # the plan's target at the sizing corner (Budgets: Delay, design review E1): 700 ps less a guard; the guard's
     # tie to the model's measured error comes with the model of every drawn wire
@@ -165,8 +168,10 @@ class Decoder:
             value = getattr(self, name)
             if not (math.isfinite(value) and value > 0):
                 raise ValueError(f"{name} must be positive, not {value}")
-        if not (math.isfinite(self.route_um) and self.route_um >= 0):
-            raise ValueError(f"route_um must be 0 or more, not {self.route_um}")
+        for name in ("route_um", "enable_um"):
+            value = getattr(self, name)
+            if not (math.isfinite(value) and value >= 0):
+                raise ValueError(f"{name} must be 0 or more, not {value}")
 
     @property
     def bits(self):
@@ -179,7 +184,8 @@ class Decoder:
         length = self.rows * self.pitch_um + self.route_um
         return {"wl_ohm": self.wl_ohm[index] * self.cells, "wl_ff": self.wl_ff[index] * self.cells,
                 "access_ff": self.access_ff[0] * self.cells, "access_heavy_ff": self.access_ff[1] * self.cells,
-                "pd_ohm": self.pd_ohm_um[index] * length, "pd_ff": self.pd_ff_um[index] * length}
+                "pd_ohm": self.pd_ohm_um[index] * length, "pd_ff": self.pd_ff_um[index] * length,
+                "en_ohm": self.pd_ohm_um[index] * self.enable_um, "en_ff": self.pd_ff_um[index] * self.enable_um}
 
     def predecoders(self):
         """(name, address bits) of the two predecoders, the larger first."""
@@ -340,7 +346,7 @@ def evaluate(design, decoder, table):
             "margin": predecode_margin(design, decoder, table),
             "rise_ps": word_rise(design.word, decoder, table),
             "rise_extracted_ps": far_rise(table, wire, design.word.scales[-1], basis="inverter", excess=excess),
-            "energy_pj": energy(energy_ff, table.vdd),
+            "energy_pj": energy(energy_ff, table.vdd), "enable_ps": enable_path(design, decoder, table),
             "fanouts": fanouts, "word_pin": pin_word, "predecoder_ps": path}
 
 
@@ -488,14 +494,76 @@ def gate_width(gate, scale, unit):
     return pairs * (n + p)
 
 
-def enable_scale(design, decoder, table):
-    """The EN stage's second inverter: the EN inputs of every predecoder gate at ENABLE_FANOUT."""
-    load = 0.0
+def enable_load(design, decoder, table):
+    """What the EN stage drives, fF: the EN inputs of every predecoder gate and the EN column."""
+    load = decoder.wire(table.wiring)["en_ff"]
     for name, bits in decoder.predecoders():
         stage = predecoder_logic(bits, decoder.rows)[0][1]
         scale = design.predecoders[name].scales[1]
         load += stage.count * scale * table.cin(stage.gate, PINS[stage.gate][0])
-    return load / ENABLE_FANOUT / table.cin("inverter", "a")
+    return load
+
+
+def enable_scale(design, decoder, table):
+    """The EN stage's second inverter: its load at ENABLE_FANOUT."""
+    return enable_load(design, decoder, table) / ENABLE_FANOUT / table.cin("inverter", "a")
+
+
+def _follow(steps, table):
+    """Delay in ps through (gate, pin, output edge, fan-out) steps, each input edge taken from the step ahead."""
+    total, before = 0.0, None
+    for gate, pin, edge, fanout in steps:
+        other = "fall" if edge == "rise" else "rise"
+        excess = 0.0 if before is None else before - table.transition(gate, pin, other, fanout)
+        delay, before = table.stage(gate, pin, edge, fanout, excess)
+        total += delay
+    return total
+
+
+def _edges(count, final):
+    """Output edges of a chain of inverting stages whose last output makes the final edge."""
+    other = "fall" if final == "rise" else "rise"
+    return [final if (count - 1 - index) % 2 == 0 else other for index in range(count)]
+
+
+def enable_path(design, decoder, table):
+    """{"rise": ps, "fall": ps} from EN to the far end of the selected wordline through the slower predecoder."""
+    paths = enable_paths(design, decoder, table)
+    return {edge: max(found[edge] for found in paths.values()) for edge in ("rise", "fall")}
+
+
+def enable_paths(design, decoder, table):
+    """{predecoder: {"rise": ps, "fall": ps}} from EN to the far end of the selected wordline, edges followed. The EN
+    stage's first inverter is the address stage's input inverter, and EN enters the first NAND of each predecoder
+    on its first input."""
+    wire = decoder.wire(table.wiring)
+    unit_cin = table.cin("inverter", "a")
+    first = max(chain.scales[0] for chain in design.predecoders.values()) * unit_cin
+    second = enable_scale(design, decoder, table) * unit_cin
+    load = enable_load(design, decoder, table)
+    en_wire = wire["en_ohm"] * (load - wire["en_ff"] / 2) * 1e-3
+    word_caps = design.word.caps(table)
+    row = wire["wl_ff"] + wire["access_ff"]
+    word = [(stage.gate, Chain.pin(stage, table), cap, following)
+            for stage, cap, following in zip(design.word.stages, word_caps, word_caps[1:] + [row])]
+    found = {}
+    for final in ("rise", "fall"):
+        for name, bits in decoder.predecoders():
+            chain = design.predecoders[name]
+            caps = chain.caps(table)
+            line, line_wire = predecode_line(wire, decoder.rows // 2 ** bits, word_caps[0])
+            stages = chain.stages[1:]
+            pins = [PINS[stages[0].gate][0]] + [Chain.pin(stage, table) for stage in stages[1:]]
+            inputs = [chain.scales[1] * table.cin(stages[0].gate, pins[0])] + caps[2:]
+            loads = [cap * stage.branch for cap, stage in zip(caps[2:], stages)] + [line]
+            steps = [(stage.gate, pin, cap, following) for stage, pin, cap, following in zip(stages, pins, inputs, loads)]
+            steps = [("inverter", "a", first, second), ("inverter", "a", second, load)] + steps + word
+            edges = _edges(len(steps), final)
+            delay = _follow([(gate, pin, edge, following / cap)
+                             for (gate, pin, cap, following), edge in zip(steps, edges)], table)
+            delay += en_wire + line_wire + wire["wl_ohm"] * row / 2 * 1e-3
+            found.setdefault(name, {})[final] = delay
+    return found
 
 
 def block_sizes(design, decoder, table):
@@ -540,7 +608,8 @@ def area(design, decoder, table):
             word = decoder.rows // 2 * f["width"] / 1000 * 2 * leaf["pitch"] / 1000
             return {"word_um2": word, "predecoders_um2": f["area_um2"] - word, "total_um2": f["area_um2"],
                     "leaf_width_um": leaf["width"] / 1000, "width_um": f["width"] / 1000,
-                    "height_um": f["height"] / 1000, "route_um": f["route"] / 1000, "set_by": leaf["set_by"],
+                    "height_um": f["height"] / 1000, "route_um": f["route"] / 1000,
+                    "enable_um": rowdec64.column_um(f)[("EN",)], "set_by": leaf["set_by"],
                     "basis": "generator",
                     "wldrv2": wldrv2.drawn(sizes.leaf), "rowdec64": dataclasses.asdict(sizes)}
     predecoders = 0.0

@@ -33,7 +33,7 @@ def describe(design, problem, tables_by_corner):
              "rowdec64": drawn.pop("rowdec64", None),
              "corners": {name: {"path_ps": found["path_ps"], "average_ps": found["average_ps"],
                                 "rise_ps": found["rise_ps"], "energy_pj": found["energy_pj"],
-                                "margin": found["margin"]}
+                                "margin": found["margin"], "enable_ps": found["enable_ps"]}
                          for name, found in at.items()},
              "area": drawn}
     return entry
@@ -42,22 +42,29 @@ def describe(design, problem, tables_by_corner):
 def size(decoder, limits, build, at="slow", drawn_route=False):
     """Every method's sizing of the decoder, as the report holds it. Raises SizingError on an impossible target.
 
-    With drawn_route, the predecode wire below row 0 is taken from the block that the chosen sizing draws, and
-    the decoder is sized again until that length settles; the first pass takes the decoder's own figure."""
+    With drawn_route, the predecode wire below row 0 and the EN column are taken from the block that the chosen
+    sizing draws, and the decoder is sized again until both lengths settle; the first pass takes the decoder's own
+    figures."""
     started = time.monotonic()
     names = list(corners(limits))
     found = tables(build, names)
-    routes = [decoder.route_um]
+    routes, columns = [decoder.route_um], [decoder.enable_um]
     for _ in range(ROUTE_PASSES):
         report = _size(decoder, found, names, build, at)
-        drawn = report["methods"][report["chosen"]]["area"].get("route_um")
-        if not drawn_route or drawn is None or abs(drawn - decoder.route_um) <= ROUTE_SETTLED_UM:
+        drawn = report["methods"][report["chosen"]]["area"]
+        route, column = drawn.get("route_um"), drawn.get("enable_um")
+        settled = (route is not None and abs(route - decoder.route_um) <= ROUTE_SETTLED_UM
+                   and column is not None and abs(column - decoder.enable_um) <= ROUTE_SETTLED_UM)
+        if not drawn_route or route is None or column is None or settled:
             break
-        decoder = replace(decoder, route_um=round(drawn, 3))
+        decoder = replace(decoder, route_um=round(route, 3), enable_um=round(column, 3))
         routes.append(decoder.route_um)
+        columns.append(decoder.enable_um)
     else:
-        raise SizingError(f"the drawn route below row 0 did not settle in {ROUTE_PASSES} passes: {routes} um")
+        raise SizingError(f"the drawn route below row 0 and EN column did not settle in {ROUTE_PASSES} passes: "
+                          f"{routes} um, {columns} um")
     report["routes_um"] = routes
+    report["enable_columns_um"] = columns
     report["seconds"] = time.monotonic() - started
     return report
 
@@ -102,14 +109,15 @@ def table(report):
     at = report["sized_at"]
     typical = "typical" if "typical" in names else at
     head = (f"{'method':7s} {'n1':>9s} {'n2':>5s}  {'fan-outs, predecoder A | word driver':38s}"
-            + "".join(f" {name:>9s}" for name in names) + f" {'rise':>6s} {'energy':>7s} {'area':>7s}")
-    unit = (f"{'':7s} {'':>9s} {'':>5s}  {'':38s}" + "".join(f" {'ps':>9s}" for _ in names)
+            + "".join(f" {name:>9s}" for name in names) + f" {'D ' + at:>9s}"
+            + f" {'rise':>6s} {'energy':>7s} {'area':>7s}")
+    unit = (f"{'':7s} {'':>9s} {'':>5s}  {'':38s}" + "".join(f" {'ps':>9s}" for _ in names) + f" {'ps':>9s}"
             + f" {'ps':>6s} {'pJ':>7s} {'um2':>7s}")
     lines = [head, unit]
     bound = report["LB"]
     counts = "/".join(f"{value:.2f}" for value in bound["n1"].values())
     lines.append(f"{'LB':7s} {counts:>9s} {bound['n2']:5.2f}  {'x = %.2f fF' % bound['x_ff']:38s}"
-                 + "".join(f" {bound['average_ps']:9.0f}" if name == at else f" {'':>9s}" for name in names))
+                 + "".join(f" {'':>9s}" for _ in names) + f" {bound['average_ps']:9.0f}")
     for method in METHODS:
         entry = report["methods"][method]
         counts = "/".join(str(value) for value in entry["n1"].values())
@@ -118,14 +126,19 @@ def table(report):
         total = entry["area"]["total_um2"]
         lines.append(f"{method:7s} {counts:>9s} {entry['n2']:5d}  {fanouts:38s}"
                      + "".join(f" {entry['corners'][name]['path_ps']:9.0f}" for name in names)
+                     + f" {entry['corners'][at]['average_ps']:9.0f}"
                      + f" {entry['corners'][at]['rise_ps']:6.0f} {entry['corners'][typical]['energy_pj']:7.3f}"
                      + (f" {total:7.0f}" if total is not None else f" {'-':>7s}"))
-    lines.append(f"delay: address pin to the far end of the selected wordline, edges followed; LB is the methods' "
-                 f"delay D at {at}, edges averaged")
+    lines.append(f"delay: address pin to the far end of the selected wordline, edges followed, at each corner; D: the "
+                 f"paper's delay of the same path at {at}, edges averaged, the only figure of LB")
     lines.append(f"rise: far-end 10 to 90 % at {at}; energy at {typical}; area from the block generator's outline "
                  f"(an estimate where it draws no block)")
     if report["area_saving_pct"] is not None:
         lines.append(f"area saving of the chosen sizing (area) against OPT: {report['area_saving_pct']:.1f} %")
+    chosen = report["methods"][report["chosen"]]["corners"]
+    lines.append(f"EN to the far end of the selected wordline of the chosen sizing ({report['chosen']}), rising and "
+                 f"falling, ps: " + ", ".join(f"{name} {chosen[name]['enable_ps']['rise']:.0f} / "
+                                                f"{chosen[name]['enable_ps']['fall']:.0f}" for name in names))
     lines += margins(report)
     return "\n".join(lines)
 
