@@ -182,8 +182,13 @@ later step of the order of work, it is written as not yet run.
        predicts 373.4 ps at typical against 578.9 ps extracted.
      - high
      - Every drawn wire enters the delay, rise and energy models from the generator's frame.
-     - Not yet built: it comes with the issue on the model's wiring. ``spec:model_error`` measures
-       the error in ``signoff run`` and stays on ``signoff/pending``.
+     - Not yet built. ``studies/model_gap`` takes the walk's change 31 to 32 apart node by node on
+       the schematic and the extraction (commit 782f975): at typical the wiring outside the model
+       adds 154 ps, 74 ps of it the address columns and lanes and 41 ps the tracks beyond the
+       model's own predecode wire, and the drawn gates are 30 ps faster than the model's, which
+       nets to the 124 ps gap. The EN column is in the model since the EN stage was sized for it.
+       ``spec:model_error`` measures the error in ``signoff run`` and stays on
+       ``signoff/pending``.
    * - D3
      - The area method scans two sizes and returns one sizing for every target.
      - high
@@ -199,7 +204,9 @@ later step of the order of work, it is written as not yet run.
        alike.
      - medium
      - Every method prints D and the path delay.
-     - Not yet built: it comes with the issue on the model's wiring.
+     - ``rowdec size`` prints D at slow beside every method's path delays, and LB in the D column
+       only; ``tests/test_sizing.py`` reads the printed table against the report and holds LB at
+       or below OPT on D (568 ps against 580 ps in the method document).
    * - D6
      - The old predecode line of one field falls after the new line of the other rises, so an
        unselected row sees both NAND2 inputs high. On the schematic at typical that row's far
@@ -225,7 +232,11 @@ later step of the order of work, it is written as not yet run.
      - EN drives its 102 fF column at a fan-out of 5.5, outside the model.
      - medium
      - The EN stage is sized with its column, and EN to wordline is a datasheet figure.
-     - Not yet built: ``build:enable`` and the issue on the model's wiring.
+     - The EN stage drives its column and the 16 NAND4 EN inputs at a fan-out of four, the column's
+       length taken from the drawn block, and ``rowdec size`` prints EN to the far end of the
+       selected wordline at every corner; ``tests/test_sizing.py`` holds the column in the load
+       and the EN path against its stages written out. The bench on the extracted block is
+       ``build:enable``.
    * - D9
      - A far-end cut of one wordline, and a swap of two wordlines in both views, pass every check.
      - high
@@ -269,10 +280,11 @@ later step of the order of work, it is written as not yet run.
      - The area method can remake the predecode race.
      - high
      - The predecode margin with its guard is a constraint of every method.
-     - Partly built: the skew's delay is in every method's path model, and ``tests/test_margin.py``
-       holds the chosen sizing to the 20 ps guard at every corner, run in ``make test``; the
-       margin is not yet a constraint inside the methods, which comes with the model-wiring
-       issue.
+     - The skew's delay is in every method's path model, and every method holds the 20 ps guard at
+       every corner in both field orders (``Problem.holds_margin``). ``tests/test_sizing.py`` holds
+       every method's sizing to it, the guard just past and inside the chosen sizing's margin, and
+       a guard of 1 ns that no method can meet; ``tests/test_margin.py`` holds the chosen sizing to
+       the guard at every corner.
    * - E3
      - On the drawn block the two fields differ, so a walk that keeps one field order of the race
        can miss the worse one.

@@ -497,7 +497,11 @@ Every method sizes at the slow corner and holds the far-end rise there. LB, OPT,
 the word driver for speed with the last fan-out held to the self-loaded floor (Wn = 5.51 um into
 the row of ``rowdec64``, from the run on the clean clone of commit ab7764a), and widen the final inverter in grid steps where the NAND2's edge still
 leaves the rise above the limit. The word driver is snapped to what ``wldrv2`` draws before it
-is judged, so every method's delay, rise and area are those of a drawable leaf.
+is judged, so every method's delay, rise and area are those of a drawable leaf. Every method also
+holds the predecode race margin's 20 ps guard at every corner in both field orders: OPT, H1 and
+the trade curve pass over a sizing that misses it, H2 and the area method fail with the reason
+where theirs does, and the area method counts it among the limits that a sizing must meet. A
+decoder whose predecoders have two NAND stages has no margin figure and is not held to one.
 
 =======  ===============================================================================================
 method   search
@@ -519,43 +523,75 @@ Sizing of rowdec64
 ------------------
 
 ``rowdec size`` prints the table and writes ``build/rowdec64/sizing.json``. Delay is the path
-delay from the address pin to the far end of the selected wordline; LB gives only D at slow.
-Rise is at slow on the heavier basis, energy at typical, and area as above.
+delay from the address pin to the far end of the selected wordline with the edges followed, at
+each corner. D is the paper's delay of the same path at slow with the edges averaged, the figure
+that LB bounds, so that LB and the other methods are compared on one basis. Rise is at slow on
+the heavier basis, energy at typical, and area as above.
 
-=======  =====  ==  ===============  ===============  =======  =====  =====  =========  ====  ======  =====
-method   n1     n2  fan-outs, pre-   fan-outs, word   typical  slow   fast   slow_fast  rise  energy  area
-                    decoder          driver           ps       ps     ps     ps         ps    pJ      um2
-=======  =====  ==  ===============  ===============  =======  =====  =====  =========  ====  ======  =====
-LB       3.61   2   x = 17.19 fF                               568
-OPT      3      2   2.7 2.9 4.3      2.6 3.0          409      651    286    408        121   2.284   7163
-H1       3      2   2.7 3.0 4.4      2.4 2.8          411      653    289    410        115   2.384   7926
-H2       3      2   2.5 2.7 4.0      3.3 4.0          410      657    284    409        148   2.007   5254
-area     3      2   2.4 2.6 3.9      3.6 5.2          413      665    285    412        175   1.880   4344
-=======  =====  ==  ===============  ===============  =======  =====  =====  =========  ====  ======  =====
+=======  =====  ==  ===============  ===============  =======  =====  =====  =========  =====  ====  ======  =====
+method   n1     n2  fan-outs, pre-   fan-outs, word   typical  slow   fast   slow_fast  D      rise  energy  area
+                    decoder          driver           ps       ps     ps     ps         slow   ps    pJ      um2
+                                                                                        ps
+=======  =====  ==  ===============  ===============  =======  =====  =====  =========  =====  ====  ======  =====
+LB       3.61   2   x = 17.19 fF                                                        568
+OPT      3      2   2.6 2.9 4.3      2.5 3.2          408      650    286    407        580    123   2.274   7034
+H1       3      2   2.8 3.0 4.5      2.1 2.8          412      653    290    410        582    113   2.454   8366
+H2       3      2   2.5 2.8 4.1      3.0 4.0          407      652    283    406        586    145   2.042   5462
+area     3      2   2.4 2.6 3.9      3.6 5.2          413      665    285    412        605    174   1.883   4360
+=======  =====  ==  ===============  ===============  =======  =====  =====  =========  =====  ====  ======  =====
 
-The chosen sizing is the area method's. It meets the 665 ps target at slow (665.0 ps) and the
-rise with 1.3 ps to spare (174.7 ps), and its area is 39.4 % below OPT's, both meeting the same
-target. Every method is sized with the route that the chosen sizing's block draws. The
-predecoders are the skewed ones of the gate table, whose slower rising line is in every method's
-delay; with them OPT gives 651 ps at slow, so the tool sizes for the plan's 665 ps target and no
-longer for 600 ps.
+The chosen sizing is the area method's. It meets the 665 ps target at slow (664.9 ps) and the
+rise with 2.3 ps to spare (173.7 ps), and its area is 38.0 % below OPT's, both meeting the same
+target. LB's D of 568 ps lies under every method's, 12 ps under OPT's. Every method is sized with
+the route and the EN column that the chosen sizing's block draws. The predecoders are the skewed
+ones of the gate table, whose slower rising line is in every method's delay; with them OPT gives
+650 ps at slow, so the tool sizes for the plan's 665 ps target and no longer for 600 ps.
 
 ==================  ==============  ==============  ==========================================
 stage               n W (um)        p W (um)        note
 ==================  ==============  ==============  ==========================================
 address stage       7.962           15.924          each of its three devices, pin 35 fF at fast
-NAND4, skewed       6.34            7.92            each input, drives one predecode chain
-line driver,        19.88           14.91           drives 265.6 um of wire and eight NAND2
+EN stage, second    23.635          47.265          drives 16 NAND4 EN inputs and its column
+NAND4, skewed       6.342           7.927           each input, drives one predecode chain
+line driver,        19.912          14.934          drives 265.6 um of wire and eight NAND2
 skewed
-NAND2               2.26            2.26            each input, ``wldrv2`` nand_wn and nand_wp
-final inverter      5.56            11.12           ``wldrv2`` inv_wn and inv_wp
+NAND2               2.28            2.28            each input, ``wldrv2`` nand_wn and nand_wp
+final inverter      5.62            11.24           ``wldrv2`` inv_wn and inv_wp
 ==================  ==============  ==============  ==========================================
 
-The leaf at these sizes is 13.91 um wide, and the block 14.06 um by 308.97 um, 4,344 um2, of which
+The leaf at these sizes is 13.91 um wide, and the block 14.06 um by 310.12 um, 4,360 um2, of which
 the word-driver column takes 2,362 um2. The sizes as the block draws them, folded into fingers,
-are in ``doc/rowdec64.rst``. The NAND2 runs at a fan-out of 3.6 into the final inverter, which
-runs at 5.2 into the row. Figures of this section: ``make all`` on commit 09ca651, 2026-12-25.
-On commit 723f62f, before the skew, the area method's sizing met 600 ps at slow with 4,506 um2.
+are in ``doc/rowdec64.rst``; the NAND2's p fingers are drawn at 2.56 um. The NAND2 runs at a
+fan-out of 3.6 into the final inverter, which runs at 5.2 into the row. Figures of this section:
+``make all`` on commit 7eb070a, 2026-12-25. On commit 782f975, before the EN stage took its column,
+the block was 308.97 um high and 4,344 um2, and on commit 723f62f, before the skew, the area
+method's sizing met 600 ps at slow with 4,506 um2.
+
+EN path
+~~~~~~~
+
+EN is static while the addresses change, and it also starts an access when the addresses are
+set up first. The EN stage is the address stage's input inverter and a second inverter that
+drives, at a fan-out of four, the EN inputs of the 16 NAND4s and the EN column, a Metal2 track
+from the EN stage to the a1 lane of the topmost line. The tool takes the column's length from the
+block that the chosen sizing draws, as it does the route below row 0, so both settle over the same
+passes (134.3 um for the chosen sizing), and the column's wire figures are those of a predecode
+track. The report prints the delay from EN to the far end of the selected wordline, rising and
+falling, edges followed through the slower predecoder: EN enters the NAND4 on a1, the input
+nearest ground.
+
+=========  ==========  ==========
+corner     rising ps   falling ps
+=========  ==========  ==========
+typical    437         388
+slow       695         615
+fast       309         272
+slow_fast  438         382
+=========  ==========  ==========
+
+EN rising is slower than the slowest address change at every corner in the model, by 30 ps at
+slow. Sizing the EN stage for its column grew its second inverter from 19.02/38.04 um to
+23.635/47.265 um and the EN row from 6.00 to 7.15 um, 16.2 um2 of the block.
 
 Run times
 ---------
@@ -565,5 +601,6 @@ Each corner's characterisation took 62 s to 71 s of one core, and ``rowdec size`
 restricted to two cores (``taskset -c 0,1``), 2026-12-24. The whole of ``.ci/run`` took 331 s
 there. With the skewed gates, 186 benches a corner against 114, each corner took 169 s to 215 s
 and ``rowdec size`` 66.5 s over its four passes, in ``.ci/run`` on a clean clone of commit 09ca651
-on eight cores shared with other runs, 2026-12-25. The times are recorded here and are not a
-test.
+on eight cores shared with other runs, 2026-12-25. With the race margin held inside every method
+at every corner, ``rowdec size`` took 103.0 s over its four passes in ``make all`` on commit 7eb070a,
+on the same shared cores. The times are recorded here and are not a test.

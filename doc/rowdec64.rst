@@ -104,7 +104,7 @@ Sizes
 -----
 
 The sizes are those of the area method in ``build/rowdec64/sizing.json`` as ``make all`` wrote
-it on commit 782f975, 2026-12-25. Each total width is
+it on commit 7eb070a, 2026-12-25. Each total width is
 folded into fingers of its row's height; a share of a finger is rounded up to the 5 nm grid, but
 the input inverter of the address and EN stages rounds down, because the sizing holds the pin's
 load to a most. The NAND2's p fingers are held at 0.64 um, the height of two contacts, so it draws
@@ -116,7 +116,8 @@ gate                    n W (um)        p W (um)        fingers  note
 address stage, input    7.95            15.90           5        also the EN stage's input
 address stage, second   7.975           15.925          5        true copy
 transmission gate       7.975           15.925          5        complement copy
-EN stage, second        19.02           38.04           12       drives 16 NAND4 a1
+EN stage, second        23.64           47.28           12       drives 16 NAND4 a1 and
+                                                                 its column
 NAND4, skewed           6.36            7.94            4 x 4    each input, 4 stacks of 4
 predecode driver,       19.915          14.945          7        one predecode line
 skewed
@@ -137,18 +138,21 @@ each kind of device to signoff's extraction within 1 %, and on commit 33827e2 th
 Outline and area
 ----------------
 
-With the skewed predecoders (``make all`` on commit 09ca651) the outline is 14.060 um by
-308.970 um, 4,344.1 um2, against the 6,500 um2 of the area row; the block of commit 723f62f was
-14.060 um by 320.470 um, 4,505.8 um2. The leaf is 13.910 um wide, and the line rows set the
-block's width at 14.060 um. The rows below row 0 are 6.00 um (EN), 6.00 um (address) and 6.15 um
-(lines) high, 140.8 um in all with the margin below the bottom rail, and the 32 leaves 168.0 um.
-The longest predecode track below row 0, from line 0 of A, is 97.6 um.
+With the EN stage sized for its column (``make all`` on commit 7eb070a) the outline is 14.060 um by
+310.120 um, 4,360.3 um2, against the 6,500 um2 of the area row. The block of commit 782f975 was
+14.060 um by 308.970 um, 4,344.1 um2, with the EN stage at 19.02/38.04 um, and the block of
+commit 723f62f, before the skew, 14.060 um by 320.470 um, 4,505.8 um2. The leaf is 13.910 um
+wide, and the line rows set the block's width at 14.060 um. The rows below row 0 are 7.15 um
+(EN), 6.00 um (address) and 6.15 um (lines) high, 141.9 um in all with the margin below the
+bottom rail, and the 32 leaves 168.0 um. The longest predecode track below row 0, from line 0 of
+A, is 97.6 um, and the EN column 134.3 um.
 
 The sizing tool takes the area of a sizing from the same frame that the generator draws
 (``rowdec.cells.rowdec64.frame``), so the area of the chosen sizing in the sizing report and the
 outline of the layout are the same figure. ``tests/test_rowdec64.py`` compares them within 2 %,
 and they agree exactly. The sizing also takes the predecode route from the drawn block and sizes
-again until the route settles, which took four passes (20, 91.2, 96.8 and 97.6 um) on commit 09ca651.
+again until the route and the EN column settle, which took four passes (route 20, 92.0, 96.8 and
+97.6 um, column 20, 128.4, 133.4 and 134.3 um) on commit 7eb070a.
 
 Verification
 ------------
