@@ -215,10 +215,22 @@ later step of the order of work, it is written as not yet run.
        only in its samples at typical, which is the ``tool:`` row ``corners:glitch``.
    * - D7
      - The netlist that signoff simulates holds typical wiring at every corner, and its devices
-       carry ``pre_layout=0``.
+       carry ``pre_layout=0``, which drops the kit's allowance for gate overlap and fringe.
      - medium
-     - A slow run on worst-case wiring beside signoff's, and a study of the device basis.
-     - Not yet built: it comes with the issue on the model's wiring.
+     - A slow run on worst-case wiring beside signoff's, and a study of the device basis, with a
+       ``tool:`` row only where it shows signoff's basis wrong.
+     - The device-basis study (``studies/device_basis``, 2026-12-25, commit 836a4dc):
+       ``pre_layout=1`` adds 0.285 and 0.332 fF/um to an nfet and a pfet gate that is off, and
+       0.413 and 0.508 fF/um over a swing, at typical (0.280 and 0.306 fF/um of overlap by hand),
+       while Magic puts 0.012 to 0.013 fF/um on the gates of the ``rowdec64`` leaf and has no rule
+       between poly and diffusion or contacts. The extracted netlist at ``pre_layout=0`` lacks the
+       allowance, so the figures and the tool's gate fits belong on ``pre_layout=1``, and
+       signoff's basis is the ``tool:`` row ``extraction:device_basis``. Signoff's walk at slow
+       gives 828.8 ps and 150.9 ps of delay and rise on its own basis, and 1,009.0 ps and 165.1 ps
+       with the block's devices at ``pre_layout=1``. The worst-wiring study's walk at slow
+       (863.9 ps on the grid, commit c6a1c43) ran the block's devices at ``pre_layout=1`` too. The
+       gate fits at ``pre_layout=1`` and a walk with the wordline loads at ``pre_layout=1`` on
+       worst-case wiring are not yet run: they come with the issue on the model's wiring.
    * - D8
      - EN drives its 102 fF column at a fan-out of 5.5, outside the model.
      - medium

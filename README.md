@@ -53,6 +53,7 @@ every corner, judged against its 20 ps guard. The studies in `studies/` run outs
     python3 studies/predecode_margin/sweep.py v3 --size nand_wp=13.5 --size driver_wn=29.8   # other predecoder sizes
     python3 studies/predecode_margin/shapes.py characterise   # candidate skew shapes, then `shapes.py table`
     python3 studies/worst_wiring/run.py        # the walk at slow on Magic's worst-case wiring extraction
+    python3 studies/device_basis/run.py        # what pre_layout=1 adds to the gates against Magic's extraction of a leaf; --walk runs the walk at slow on both bases
 
 `bash .ci/run` runs `make test`, `make` and `make rules` in a virtual environment of its own, then runs
 `signoff run signoff/rowdec64.toml` and prints `signoff/pending`. `make rules` fails on a
