@@ -85,6 +85,9 @@ def bench(args):
     if args.name == "walk":
         from .benches import walk
         return walk.run_signoff()
+    if args.name == "enable":
+        from .benches import enable
+        return enable.run_signoff()
     if args.name == "bridge":
         from .benches import bridge
         return bridge.run()
@@ -125,9 +128,9 @@ def main(argv=None):
     loads = commands.add_parser("load", help="write the wordline load model from the extracted sram6t")
     loads.add_argument("--extracted", default="build/extracted/sram6t.spice")
     loads.add_argument("--build", default="build")
-    benches = commands.add_parser("bench", help="write the leak deck, or run the walk under signoff (from its "
-                                                "SIGNOFF_ variables)")
-    benches.add_argument("name", choices=["walk", "leak", "bridge"])
+    benches = commands.add_parser("bench", help="write the leak deck, or run the walk or the EN bench under signoff "
+                                                "(from its SIGNOFF_ variables)")
+    benches.add_argument("name", choices=["walk", "enable", "leak", "bridge"])
     benches.add_argument("--build", default="build")
     supplies = commands.add_parser("rails", help="the largest resistance from each supply pin to the source of a "
                                                  "transistor of the extracted rowdec64")

@@ -98,15 +98,16 @@ def steps(walk, period):
             for n, (old, new) in enumerate(zip(walk, walk[1:]))]
 
 
-def sources(walk, period, vdd):
-    """PWL text of each address source; the bench inverter makes the pin the source's inverse."""
+def sources(walk, period, vdd, start=SETTLE_PS):
+    """PWL text of each address source, the first change at start ps; the bench inverter makes the pin the
+    source's inverse."""
     found = []
     for bit in range(BITS):
         level = [0.0 if address >> bit & 1 else vdd for address in walk]
         points = [(0.0, level[0])]
         for n in range(1, len(walk)):
             if level[n] != level[n - 1]:
-                at = SETTLE_PS + (n - 1) * period
+                at = start + (n - 1) * period
                 points += [(at, level[n - 1]), (at + EDGE_PS, level[n])]
         found.append(" ".join(f"{at:g}p {volts:g}" for at, volts in points))
     return found
@@ -118,12 +119,15 @@ def vectors(extra=()):
 
 
 def deck(walk, period, corner, vdd, header, netlist, load, waves="walk.txt", title="walk", extra=(),
-         largest=LARGEST_PS, options=OPTIONS):
-    stop = SETTLE_PS + (len(walk) - 1) * period + TAIL_PS
+         largest=LARGEST_PS, options=OPTIONS, start=SETTLE_PS, stop=None, enable=None):
+    """The walk's deck, its address changes from start and its run to stop, in ps; enable is the PWL text of an EN
+    source in place of EN held high."""
+    if stop is None:
+        stop = start + (len(walk) - 1) * period + TAIL_PS
     return render.render("walk.sp.j2", title=title, corner=corner, header=header, netlist=netlist, load=load,
-                         vdd=f"{vdd:g}", bits=BITS, rows=ROWS, sources=sources(walk, period, vdd),
+                         vdd=f"{vdd:g}", bits=BITS, rows=ROWS, sources=sources(walk, period, vdd, start),
                          step=f"{STEP_PS}p", stop=f"{stop}p", largest=f"{largest}p", options=options, waves=waves,
-                         vectors=vectors(extra))
+                         vectors=vectors(extra), enable=enable)
 
 
 def read_waves(path, names):
@@ -291,8 +295,8 @@ def figures(results, energy, predicted_ps):
             "model_error_pct": (predicted_ps - delay["delay_ps"]) / delay["delay_ps"] * 100}, (delay, rise, glitch)
 
 
-def simulate(text, folder):
-    """Run one deck in batch ngspice in folder with the kit's start-up file; CPU seconds of the run."""
+def simulate(text, folder, name="walk"):
+    """Run one deck, name.sp, in batch ngspice in folder with the kit's start-up file; CPU seconds of the run."""
     root = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2"
     init = root / "libs.tech/ngspice/.spiceinit"
     if not init.exists():
@@ -300,21 +304,21 @@ def simulate(text, folder):
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
     shutil.copy(init, folder / ".spiceinit")
-    (folder / "walk.sp").write_text(text)
+    (folder / f"{name}.sp").write_text(text)
     before = os.times()
     try:
-        done = subprocess.run(["ngspice", "-b", "walk.sp"], cwd=folder, capture_output=True, text=True,
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=folder, capture_output=True, text=True,
                               stdin=subprocess.DEVNULL,
                               env=dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=str(root.parent), OMP_NUM_THREADS="1"))
     except FileNotFoundError:
         raise WalkError("ngspice is not on the PATH") from None
     after = os.times()
-    (folder / "walk.log").write_text(done.stdout + done.stderr)
+    (folder / f"{name}.log").write_text(done.stdout + done.stderr)
     if done.returncode:
-        raise WalkError(f"ngspice failed in {folder}; see walk.log")
+        raise WalkError(f"ngspice failed in {folder}; see {name}.log")
     for line in (done.stdout + done.stderr).splitlines():
         if line.lower().startswith("error") or "timestep too small" in line.lower():
-            raise WalkError(f"ngspice: {line.strip()} (in {folder}/walk.log)")
+            raise WalkError(f"ngspice: {line.strip()} (in {folder}/{name}.log)")
     return after.children_user + after.children_system - before.children_user - before.children_system
 
 

@@ -14,8 +14,13 @@ vss vss 0 0
 vbench bench 0 {{ vdd }}
 vpre pre 0 {{ vdd }}
 
+{% if enable is defined and enable %}
+* EN and each address pin are the inverse of their sources
+ven en_in 0 pwl({{ enable }})
+{% else %}
 * EN high through its driver; each address pin is the inverse of its source
 ven en_in 0 0
+{% endif %}
 xen en_in en bench 0 walk_driver
 {% for bit in range(bits) %}
 va{{ bit }} in{{ bit }} 0 pwl({{ sources[bit] }})
