@@ -2,7 +2,7 @@ from pathlib import Path
 
 import pytest
 
-from rowdec.benches import enable, walk
+from rowdec.benches import bridge, enable, walk
 
 ROOT = Path(__file__).resolve().parents[1]
 CASES = ROOT / "tests" / "cases"
@@ -228,3 +228,25 @@ def test_the_pulses_follow_the_source_schedule():
     assert first.rise == pytest.approx(5000 * PICO) and first.fall == pytest.approx(6000 * PICO)
     assert first.stop == pytest.approx(second.rise) and second.stop == pytest.approx(9000 * PICO)
     assert enable.SELECTED == (0, 31, 32, 63)
+
+
+@pytest.mark.parametrize("delay, code", [(699.5, 0), (700.5, 1)])
+def test_the_run_exits_past_700_ps_with_the_reason_last(tmp_path, monkeypatch, capsys, delay, code):
+    (tmp_path / "signoff").mkdir()
+    (tmp_path / "signoff" / "rowdec64.limits.toml").write_text((ROOT / bridge.LIMITS).read_text())
+    (tmp_path / "build" / "rowdec64" / "benches").mkdir(parents=True)
+    (tmp_path / walk.LOAD).write_text(LOAD)
+    (tmp_path / walk.SIZING).write_text('{"chosen": "area", "methods": {"area": {"corners": {"typical": '
+                                        '{"path_ps": 500}}}}}')
+    rises = {row: 450.0 for row in enable.SELECTED} | {32: delay}
+    found = waves(rises, rows=enable.SELECTED)
+    monkeypatch.chdir(tmp_path)
+    monkeypatch.setattr(walk, "simulate", lambda text, folder, name: 1.0)
+    monkeypatch.setattr(walk, "read_waves", lambda path, names: found)
+    for name, value in (("CORNER", "typical"), ("VDD", "1.2"), ("HEADER", "header.spice"),
+                        ("NETLIST", "cells.spice"), ("DIR", str(tmp_path))):
+        monkeypatch.setenv(f"SIGNOFF_{name}", value)
+    assert enable.run_signoff() == code
+    lines = capsys.readouterr().out.splitlines()
+    assert f"enable_rise_worst_ps = {delay:.4g}" in lines
+    assert ("FAIL against 700 ps" in lines[-1]) is bool(code)

@@ -188,8 +188,10 @@ def run_signoff():
         print(f"enable: {error}", file=sys.stderr)
         return 1
     print(f"enable: slowest rise on row {rise['row']}, slowest fall on row {fall['row']}")
-    for _, line in verdicts:
-        print(f"enable: {line}")
     for name, value in found.items():
         print(f"{name} = {value:.4g}")
+
+    # a failing verdict goes last, because signoff quotes a failed command's last line
+    for _, line in sorted(verdicts, key=lambda verdict: verdict[0], reverse=True):
+        print(f"enable: {line}")
     return 0 if all(holds for holds, _ in verdicts) else 1
