@@ -114,7 +114,7 @@ def test_the_glitch_is_judged_against_the_walks_level_just_either_side(height, h
 def test_a_glitch_as_the_address_moves_with_en_low_counts():
     found = waves({3: 450.0, 40: 450.0})
     first = enable.pulses((3, 40), HOLD)[0]
-    bump(found, "v(far40)", first.fall + 800 * PICO, 0.130)
+    bump(found, "v(far40)", first.fall + 600 * PICO, 0.130)
     results, _ = measured(found)
     assert results[0]["glitch_mv"] == pytest.approx(130, abs=0.01)
     assert results[0]["victim"] == 40
@@ -211,8 +211,8 @@ def test_the_en_deck_pulses_en_and_moves_the_address_with_en_low():
     assert text.startswith("* rowdec64 enable bench at slow")
     assert "ven en_in 0 pwl(0p 1.2 5000p 1.2 5050p 0 6000p 0 6050p 1.2 7000p 1.2 7050p 0 8000p 0 8050p 1.2)\n" in text
     assert "ven en_in 0 0\n" not in text
-    # row 0 to row 31 at 6750 ps, three quarters into the first EN-low window: bits 0 to 4 rise on the pins
-    assert "va0 in0 0 pwl(0p 1.2 6750p 1.2 6800p 0)\n" in text
+    # row 0 to row 31 at 6500 ps, halfway into the first EN-low window: bits 0 to 4 rise on the pins
+    assert "va0 in0 0 pwl(0p 1.2 6500p 1.2 6550p 0)\n" in text
     assert "va5 in5 0 pwl(0p 1.2)\n" in text
     assert f"tran 2p {9000 + walk.TAIL_PS}p 0 {walk.LARGEST_PS}p" in text
     assert "wrdata enable.txt " in text and text.count(" v(en)") == 1

@@ -10,8 +10,9 @@ from . import bridge, walk
 SELECTED = (0, 31, 32, 63)
 RISE_LIMIT_PS = 700
 LOW_FRACTION = 0.1
-# EN is high for twice the tool's predicted worst address delay and low for as long; the address moves three
-# quarters into the low time, because the selected row can take longer than the predicted delay to fall
+# EN is high for twice the tool's predicted worst address delay and low for as long; the address moves halfway
+# into the low time, because a later change leaves the next row unsettled when EN rises, which speeds its rise by a
+# few ps, and an earlier one comes during the fall
 HOLD_GRID_PS = 100
 VECTORS = walk.vectors(["v(en)"])
 
@@ -51,10 +52,10 @@ def source(count, hold, vdd):
 
 
 def deck(rows, hold, corner, vdd, header, netlist, load):
-    """The walk's deck with the EN pulses, and each address change three quarters into an EN-low window."""
+    """The walk's deck with the EN pulses, and each address change halfway into an EN-low window."""
     stop = walk.SETTLE_PS + 2 * len(rows) * hold + walk.TAIL_PS
     return walk.deck(list(rows), 2 * hold, corner, vdd, header, netlist, load, waves="enable.txt",
-                     title="enable bench", extra=["v(en)"], start=walk.SETTLE_PS + hold + 3 * hold // 4, stop=stop,
+                     title="enable bench", extra=["v(en)"], start=walk.SETTLE_PS + hold + hold // 2, stop=stop,
                      enable=source(len(rows), hold, vdd))
 
 
