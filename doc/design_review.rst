@@ -102,8 +102,9 @@ later step of the order of work, it is written as not yet run.
      - EN gets an input stage held to 35 fF and is driven like an address pin. EN rising to the
        selected wordline is held to 700 ps and EN falling to every wordline low is measured, at
        every corner, and both are printed in the datasheet.
-     - An EN bench at every corner. Not yet run: it comes with ``rowdec64`` and is listed as
-       ``build:enable``.
+     - The EN bench (``rowdec bench enable``) at every corner under ``signoff sim``: 755.5 ps from
+       EN to the wordline at slow, past 700 ps, and the wordlines fall within 509.3 ps (commit
+       da4d154), so ``build:enable`` stays open with its figure.
    * - R9
      - A walk that reaches row 63 from row 54 switches one nfet in each NAND4 stack, while a change
        from the complement address turns on three series nfets together, so the worst-address
@@ -223,7 +224,8 @@ later step of the order of work, it is written as not yet run.
      - EN drives its 102 fF column at a fan-out of 5.5, outside the model.
      - medium
      - The EN stage is sized with its column, and EN to wordline is a datasheet figure.
-     - Not yet built: ``build:enable`` and the issue on the model's wiring.
+     - The EN bench measures EN to the wordline (755.5 ps at slow, commit da4d154). Not yet built:
+       the issue on the model's wiring.
    * - D9
      - A far-end cut of one wordline, and a swap of two wordlines in both views, pass every check.
      - high

@@ -218,8 +218,8 @@ rows 2 and 3 in both the schematic and the layout. Signoff's LVS passes on the s
 of this tree with the patch applied, 2026-12-24), and the truth table of addresses 0 to 7 finds rows 2 and
 3 wrong. The walk's loads hang on the WL pins of the extracted block.
 
-Not yet measured: the pattern test through ``slice16``, the EN bench and the capacitance of the
-pins after extraction. Each is a row of ``signoff/pending``.
+Not yet measured: the pattern test through ``slice16`` and the capacitance of the pins after
+extraction. Each is a row of ``signoff/pending``.
 
 Benches
 -------
@@ -275,6 +275,60 @@ largest step  delay ps    rise ps     glitch mV   energy pJ   ngspice CPU s
 
 The CPU times are ngspice's own analysis times, taken while every one of the machine's eight
 cores was busy.
+
+``enable`` is a command bench as well (``rowdec bench enable``), rendered from the walk's template
+with a source on EN in place of EN held high, and with the walk's bench inverters, loads, step and
+5 ns of settling. It selects rows 0, 31, 32 and 63 in turn, the far and near rows and the middle
+pair, because the slowest row from EN is not known yet. For each row EN rises, stays high, falls
+and stays low, each for twice the tool's predicted worst delay at the corner rounded up to 100 ps
+(900 ps at typical and slow_fast, 1,400 ps at slow, 600 ps at fast), and the address moves to the
+next row halfway into the low time, so that the pins are static whenever EN is high. The rise
+delay is taken from the 50 % crossing of the EN pin to the 50 % crossing at the far end of the
+selected wordline, and the fall delay from EN's falling 50 % crossing to the same far end's. The
+glitch is the peak over both ends of every other wordline from EN's rise to the end of the low
+time, so the fall and the address change count as well. At the end of each low time the far end
+of every wordline must be below 10 % of VDD. A crossing that does not come in its window or a
+far end left high fails the bench with the row named.
+
+The locked limits hold no EN row, so the bench is the project's own gate. It holds its worst rise
+to 700 ps and its glitch to the 120 mV of the glitch row, prints pass or FAIL for each, and exits
+with 1 on a failure. ``signoff run`` leaves out a bench whose figures no row uses, so the bench runs
+under ``signoff sim signoff/rowdec64.toml enable``, at every corner, and ``.ci/run`` does not run
+it yet. It prints ``enable_rise_worst_ps``, ``enable_fall_worst_ps`` and
+``enable_glitch_peak_mv``, with a line for each row.
+
+``signoff sim signoff/rowdec64.toml enable -j 2`` on signoff's extraction, and with
+``--schematic --corner typical``, on commit da4d154 (2026-12-25) with a build copied from another
+worktree whose LEF and Verilog views equal those of commit 836a4dc, gave the following. The CPU time is that of the bench's ngspice process, two
+runs at a time on a machine of eight shared cores.
+
+===================  ========  ========  =========  =======  ==========  ======
+case                 rise ps   fall ps   glitch mV  EN held  simulated   CPU s
+                                                    ps       ns
+===================  ========  ========  =========  =======  ==========  ======
+typical              489.7     339.3     7.863      900      12.2        200
+slow                 755.5     509.3     4.472      1,400    16.2        230
+fast                 342.9     242.5     11.19      600      9.8         159
+slow_fast            488.9     334.0     7.859      900      12.2        190
+typical, schematic   416.4     283.9     1.329      900      12.2        29
+===================  ========  ========  =========  =======  ==========  ======
+
+The rise at slow is past 700 ps, so ``build:enable`` stays in ``signoff/pending`` with this
+figure. The rise is slowest on row 0 in every case, and the four rows lie within 16 ps of each
+other on the extracted block. The fall is slowest on row 32 on the extracted block and the same
+on every row within 0.1 ps on the schematic. The glitch on the extracted block is on WL0 while row
+63 is selected, the row of the walk's worst glitch at typical, fast and slow_fast. Every far end
+was below 1 mV at the end of each low time.
+
+The selected far end reaches 90 % 921 ps after EN's source rises at slow, 614 ps at typical and
+439 ps at fast, and falls to 1 % 741, 503 and 377 ps after it falls. The high time could
+therefore be 15 to 30 % shorter, which would save under a tenth of the CPU time, and the 5 ns of
+settling is 31 to 51 % of the simulated time. The low time holds both the fall and the address
+change, and the rise after it depends on how long the address has settled: with the address moved
+a quarter, a half and three quarters into the low time, row 32 rises in 405.2, 404.7 and 403.1 ps
+on the schematic at typical (a one-off run of the bench's deck, not committed). On the extracted
+block two runs with the address three quarters in (commits 27dad5a and 2c783d2) differed by up to
+1.8 ps. Signoff extracts the block afresh in each run, and the difference was not traced further.
 
 ``sizing`` prints ``sizing.area_saving_pct`` from the sizing report (``rowdec figure sizing``) after
 it checks that the final stage of every wordline in signoff's netlist has the widths of the chosen
@@ -492,6 +546,7 @@ the same, skewed predecoders                           787 s            ``studie
 ``shorted_wordlines_glitch``, one short walk each on   about 58 s each  ``rowdec bench bridge``, the
 the clean and the bridged block, with extraction                        sources of commit f2073d2
 leak, typical                                          41.5 s           ``signoff sim``, 795a756
+the EN bench, one corner (4 rows)                      159 to 230 s     ``signoff sim -j 2``, da4d154
 an access on the block with 8 extracted slice rows,    29.3 s           ``studies/pattern_budget``, 5d2ab0f
 slow (settling 121.4 s)
 =====================================================  ===============  =====================================

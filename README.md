@@ -40,7 +40,10 @@ copy the built ones over the committed ones.
 `make` also writes the wordline load of the benches (`rowdec load`, from signoff's extraction of
 `sram6t`) and the leak deck (`rowdec bench leak`). The walk is a command bench that signoff runs
 at each corner and sample (`rowdec bench walk`), and `rowdec figure sizing` prints the area saving
-of the sizing report. `rowdec bench bridge` is the project's own glitch check of a block that
+of the sizing report. The EN bench (`rowdec bench enable`) raises and lowers EN on rows 0, 31, 32
+and 63 and fails past 700 ps from EN to the selected wordline; no row of the locked limits uses
+it, so `signoff run` leaves it out, and `signoff sim signoff/rowdec64.toml enable` runs it at
+every corner. `rowdec bench bridge` is the project's own glitch check of a block that
 signoff can't extract. `make rails` runs `rowdec rails` on signoff's extraction of the block, and
 fails where a transistor lies more than 10 ohm from its supply pin, which a leaf's NAND2 and the
 NAND4s do today. The sizing report also prints the predecode race margin of the chosen sizing at
