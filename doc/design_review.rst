@@ -102,8 +102,11 @@ later step of the order of work, it is written as not yet run.
      - EN gets an input stage held to 35 fF and is driven like an address pin. EN rising to the
        selected wordline is held to 700 ps and EN falling to every wordline low is measured, at
        every corner, and both are printed in the datasheet.
-     - An EN bench at every corner. Not yet run: it comes with ``rowdec64`` and is listed as
-       ``build:enable``.
+     - The EN bench (``rowdec bench enable``) at every corner, judged by the project's rows
+       ``enable_rise`` and ``enable_glitch`` in ``signoff run``: 755.5 ps from EN to the wordline
+       at slow, past 700 ps, and the wordlines fall within 509.3 ps (commit da4d154), so
+       ``rowdec64:spec:enable_rise`` stays open with its figure. The EN input stage is the address
+       stage's own.
    * - R9
      - A walk that reaches row 63 from row 54 switches one nfet in each NAND4 stack, while a change
        from the complement address turns on three series nfets together, so the worst-address
@@ -247,8 +250,9 @@ later step of the order of work, it is written as not yet run.
      - The EN stage drives its column and the 16 NAND4 EN inputs at a fan-out of four, the column's
        length taken from the drawn block, and ``rowdec size`` prints EN to the far end of the
        selected wordline at every corner; ``tests/test_sizing.py`` holds the column in the load
-       and the EN path against its stages written out. The bench on the extracted block is
-       ``build:enable``.
+       and the EN path against its stages written out. The EN bench measures it on the extracted
+       block (755.5 ps at slow on the EN stage before it took its column, commit da4d154), and its
+       row ``enable_rise`` stays on ``signoff/pending``.
    * - D9
      - A far-end cut of one wordline, and a swap of two wordlines in both views, pass every check.
      - high

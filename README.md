@@ -40,11 +40,14 @@ copy the built ones over the committed ones.
 `make` also writes the wordline load of the benches (`rowdec load`, from signoff's extraction of
 `sram6t`) and the leak deck (`rowdec bench leak`). The walk is a command bench that signoff runs
 at each corner and sample (`rowdec bench walk`), and `rowdec figure sizing` prints the area saving
-of the sizing report. `rowdec bench bridge` is the project's own glitch check of a block that
-signoff can't extract. `make rails` runs `rowdec rails` on signoff's extraction of the block,
-prints the worst transistor of each stage, and fails where a transistor lies more than 10 ohm from
-its supply pin. The sizing report also prints the predecode race margin of the chosen sizing at
-every corner, judged against its 20 ps guard. The studies in `studies/` run outside CI:
+of the sizing report. The EN bench (`rowdec bench enable`) raises and lowers EN on rows 0, 31, 32
+and 63, and signoff runs it at every corner for the project's own rows `enable_rise` (700 ps) and
+`enable_glitch` (120 mV) of `signoff/rowdec64.toml`. `rowdec bench bridge` is the project's own
+glitch check of a block that signoff can't extract. `make rails` runs `rowdec rails` on signoff's
+extraction of the block, prints the worst transistor of each stage, and fails where a transistor
+lies more than 10 ohm from its supply pin. The sizing report also prints the predecode race margin
+of the chosen sizing at every corner, judged against its 20 ps guard, and the delay from EN to the
+far end of the selected wordline. The studies in `studies/` run outside CI:
 
     python3 studies/worst_transition/run.py    # predecode edges over every transition, the walk's study changes
     python3 studies/every_row/run.py           # every row from its complement against the walk's list
