@@ -590,7 +590,10 @@ slow_fast  438         382
 =========  ==========  ==========
 
 EN rising is slower than the slowest address change at every corner in the model, by 30 ps at
-slow. Sizing the EN stage for its column grew its second inverter from 19.02/38.04 um to
+slow. The EN bench on the extracted block gives 488.8 ps at typical and 753.4 ps at slow (block
+document, Benches), so the tool lies 10.6 % and 7.8 % under it, about half the address path's
+error. The EN path runs through no address column, which ``studies/model_gap`` finds the largest
+wiring that the model leaves out. Sizing the EN stage for its column grew its second inverter from 19.02/38.04 um to
 23.635/47.265 um and the EN row from 6.00 to 7.15 um, 16.2 um2 of the block.
 
 Run times

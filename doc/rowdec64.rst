@@ -350,8 +350,8 @@ typical, schematic   416.4     283.9     1.329      900      12.2        29
 ===================  ========  ========  =========  =======  ==========  ======
 
 With the EN stage sized for its column (23.64/47.28 um), ``signoff sim signoff/rowdec64.toml
-enable -j 4`` on the build of commit MERGE (2026-12-25) gave 488.8, 753.4, 342.6 and 488.6 ps of
-rise at typical, slow, fast and slow_fast, 335.6, 502.9, 239.9 and 329.7 ps of fall, and 7.987,
+enable -j 4`` on the block of commit 7eb070a with the bench of commit 073f292 (2026-12-25) gave
+488.8, 753.4, 342.6 and 488.6 ps of rise at typical, slow, fast and slow_fast, 335.6, 502.9, 239.9 and 329.7 ps of fall, and 7.987,
 4.447, 11.62 and 7.920 mV of glitch, in 168 to 217 CPU s a corner. The larger EN stage took 2.1 ps
 off the rise at slow. The sizing tool predicts 437, 695, 309 and 438 ps of rise for it, 10.6 %
 under the bench at typical and 7.8 % under at slow, and 388, 615, 272 and 382 ps of fall, which
