@@ -157,23 +157,25 @@ again until the route and the EN column settle, which took four passes (route 20
 Verification
 ------------
 
-``signoff run signoff/rowdec64.toml`` in ``.ci/run`` on a clean clone of commit 09ca651
-(2026-12-25), the block with its supply grid and skewed predecoders, gave the following for
-``rowdec64``.
+``signoff run signoff/rowdec64.toml`` in ``.ci/run`` on a clean clone of commit 782f975
+(2026-12-25), the block with Metal5 over its stripes and the added source contacts, gave the
+following for ``rowdec64``. Its ``rebuilt`` check failed, because the LEF view committed then
+still had its pins on Metal4; the view of the build was committed in 836a4dc.
 
 ==========  ===============================================================================
 check       result
 ==========  ===============================================================================
 drc         no violation in the kit's deck
-lvs         1,233 devices and 73 ports match in netgen (1,160 on commit 723f62f)
-pex         2,280 fF in 17,917 capacitors and 13,037 resistors of wiring in the extracted
-            netlist (2,006 fF and 10,777 resistors on commit 723f62f, before the grid; the
-            resistor count of the extraction moves by a few between runs)
+lvs         1,160 devices and 73 ports match in netgen (1,233 on commit 09ca651)
+pex         2,373 fF in 14,726 resistors of wiring in the extracted netlist (2,280 fF and
+            13,037 resistors on commit 09ca651, 2,006 fF and 10,777 resistors on commit 723f62f,
+            before the grid; the resistor count of the extraction moves by a few between runs)
 lef         the abstract is true of the layout
-rebuilt     ``views/rowdec64.lef`` and ``views/rowdec64.v`` equal the ones just built
+rebuilt     ``views/rowdec64.v`` equals the one just built; ``views/rowdec64.lef`` did not
+            (above)
 area        4,344.1 um2 (``rowdec64.area_um2``), at most 6,500 um2
 faults      ``shorted_wordlines_lvs`` caught by lvs (WL31 and WL32 shorted), ``pitch_cut``
-            caught by drc (Gat.b)
+            caught by drc (Gat.b), ``weak_driver`` caught by wl_rise (437.2 ps at slow)
 ==========  ===============================================================================
 
 In the same run ``make rules`` finds every N+ point of the block within 13.2 um of a substrate
@@ -666,8 +668,10 @@ rise row at three corners, with 271.4 ps at typical, 407.3 ps at slow and 243.6 
 and meets it at fast with 182.4 ps (``.ci/run`` on a clean clone of commit c6a1c43), so it is still
 caught. With the skewed predecoders it fails the rise row with 294.2 ps at typical, 441.6 ps at
 slow and 263.5 ps at slow_fast, and meets it at fast with 197.4 ps (``.ci/run`` on a clean clone
-of commit 09ca651). ``shorted_wordlines_lvs`` and ``pitch_cut`` are caught in the same run, and
-``shorted_wordlines_glitch`` gives 646.8 mV on WL32 there.
+of commit 09ca651), and with Metal5 over the stripes with 291.1, 437.2 and 260.9 ps, meeting it at
+fast with 195.4 ps (``.ci/run`` on a clean clone of commit 782f975). ``shorted_wordlines_lvs`` and
+``pitch_cut`` are caught in both runs, and ``shorted_wordlines_glitch`` gives 646.8 mV and
+646.1 mV on WL32.
 
 Signoff can't extract the bridged block, because two of its ports are then one net, so
 ``shorted_wordlines`` gives no figure and stands in ``signoff/pending`` as a ``tool:`` row. Its own
