@@ -496,7 +496,12 @@ predecoders, B7, whose line falls in each of the worst changes.
 
 On Magic's worst-case wiring extraction (``studies/worst_wiring``) the walk at slow gives 1,069 ps
 on the straps and 863.9 ps on the grid, a far-end rise of 267.7 and 169.1 ps, and a glitch of 78.3
-and 16.8 mV. These are the project's own figures beside signoff's, which holds typical wiring.
+and 16.8 mV. On the block of commit 782f975 it gives 1,008 ps (11 to 52), a rise of 166.9 ps and a
+glitch of 13.3 mV. These are the project's own figures beside signoff's, which holds typical
+wiring. That study's netlist leaves the devices at the kit's default of ``pre_layout=1``, the
+heavier basis that ``doc/device_basis.rst`` finds right for Magic's extraction, where signoff sets
+0; on typical wiring with that basis the walk gives 1,009.0 ps, so the devices, not the wiring,
+make most of the step from signoff's 828.8 ps.
 
 The walk's list has changed with the grid: the study's changes at slow come from the extracted
 block, and its race pairings there moved from 32 to 1 and 39 to 43 to 42 to 11 and 55 to 59.
