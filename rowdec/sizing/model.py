@@ -556,8 +556,9 @@ def enable_paths(design, decoder, table):
             pins = [PINS[stages[0].gate][0]] + [Chain.pin(stage, table) for stage in stages[1:]]
             inputs = [chain.scales[1] * table.cin(stages[0].gate, pins[0])] + caps[2:]
             loads = [cap * stage.branch for cap, stage in zip(caps[2:], stages)] + [line]
-            steps = [(stage.gate, pin, cap, following) for stage, pin, cap, following in zip(stages, pins, inputs, loads)]
-            steps = [("inverter", "a", first, second), ("inverter", "a", second, load)] + steps + word
+            steps = [("inverter", "a", first, second), ("inverter", "a", second, load)]
+            steps += [(stage.gate, pin, cap, following)
+                      for stage, pin, cap, following in zip(stages, pins, inputs, loads)] + word
             edges = _edges(len(steps), final)
             delay = _follow([(gate, pin, edge, following / cap)
                              for (gate, pin, cap, following), edge in zip(steps, edges)], table)
