@@ -61,8 +61,11 @@ def size(args):
     decoder = model.Decoder(rows=args.rows, cells=args.cells, wl_ohm=tuple(args.wl_ohm), wl_ff=tuple(args.wl_ff),
                             access_ff=args.access_ff, pd_ohm_um=tuple(args.pd_ohm_um), pd_ff_um=tuple(args.pd_ff_um),
                             route_um=defaults.route_um if args.route_um is None else args.route_um,
-                            pin_ff=args.pin_ff, target_ps=args.target_ps, rise_ps=args.rise_ps)
-    found = report.size(decoder, args.limits, args.build, at=args.at, drawn_route=args.route_um is None)
+                            pin_ff=args.pin_ff,
+                            target_ps=defaults.target_ps if args.target_ps is None else args.target_ps,
+                            rise_ps=args.rise_ps)
+    found = report.size(decoder, args.limits, args.build, at=args.at, drawn_route=args.route_um is None,
+                        allowance=report.ALLOWANCE_PCT if args.target_ps is None else None)
     out = args.out or Path(args.build) / f"rowdec{args.rows}" / "sizing.json"
     print(report.table(found))
     print(f"sizing: {report.write(found, out)}")
@@ -154,12 +157,14 @@ def main(argv=None):
     sizing.add_argument("--pd-ff-um", type=float, nargs=2, default=defaults.pd_ff_um, metavar=("TYPICAL", "WORST"),
                         help="predecode wire capacitance, fF per um")
     sizing.add_argument("--route-um", type=float,
-                        help="predecode wire from the predecoders to row 0, um (default: as the chosen sizing's "
-                             f"block draws it, from a first pass at {defaults.route_um:g} um)")
+                        help="predecode wire from the predecoders to row 0, um, with the per-um figures (default: "
+                             "every wire as the chosen sizing's block draws it)")
     sizing.add_argument("--pin-ff", type=float, default=defaults.pin_ff,
                         help="most input capacitance of an address pin, fF")
-    sizing.add_argument("--target-ps", type=float, default=defaults.target_ps,
-                        help="delay target at the sizing corner, ps")
+    sizing.add_argument("--target-ps", type=float,
+                        help="delay target at the sizing corner, ps, refused where no sizing meets it (default: "
+                             f"the tool's {defaults.target_ps:g} ps, where a miss is printed and the area method takes "
+                             f"the least area within {report.ALLOWANCE_PCT:g} % of the fastest sizing)")
     sizing.add_argument("--rise-ps", type=float, default=defaults.rise_ps,
                         help="most far-end rise at the sizing corner, ps")
     sizing.add_argument("--at", default="slow", help="the sizing corner")

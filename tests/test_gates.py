@@ -137,10 +137,10 @@ def test_the_skewed_gates_have_wider_line_falling_devices_than_the_plain_ones():
     assert subcircuit(text, "inverter_skewed") == {"xn": 1.0, "xp": 0.75}
     plain, skewed = subcircuit(text, "nand4"), subcircuit(text, "nand4_skewed")
     assert {plain[f"xn{i}"] for i in range(1, 5)} == {skewed[f"xn{i}"] for i in range(1, 5)} == {2.0}
-    assert {plain[f"xp{i}"] for i in range(1, 5)} == {1.0} and {skewed[f"xp{i}"] for i in range(1, 5)} == {2.5}
+    assert {plain[f"xp{i}"] for i in range(1, 5)} == {1.0} and {skewed[f"xp{i}"] for i in range(1, 5)} == {3.0}
     # the block's widths follow the same shapes
     assert model.widths("inverter_skewed", 3, 1.0) == (6.0, 4.5, 1)
-    assert model.widths("nand4_skewed", 3, 1.0) == (12.0, 15.0, 4)
+    assert model.widths("nand4_skewed", 3, 1.0) == (12.0, 18.0, 4)
     assert model.widths("nand4", 3, 1.0) == (12.0, 6.0, 4)
     assert model.widths("address", 3, 1.0) == (3.0, 6.0, 3)
 

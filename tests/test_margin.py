@@ -51,7 +51,7 @@ def test_margin_against_the_schematic_sweep(chosen, corner):
 def test_every_transition_of_a_field_is_timed(chosen):
     design, decoder, tables = chosen
     wire = decoder.wire("typical")
-    edges = model.field_edges(design.predecoders["A"], 3, 8, wire, design.word.caps(tables["typical"])[0],
+    edges = model.field_edges(design.predecoders["A"], "A", 3, 8, wire, design.word.caps(tables["typical"])[0],
                               tables["typical"])
     assert len(edges) == 56
     # a change of every bit falls at its first input and rises at its last, so it is never the latest fall

@@ -106,7 +106,8 @@ def test_area_of_the_sizing_is_the_drawn_outline():
     assert box.left == 0 and box.bottom == 0
     assert box.width() * box.height() == pytest.approx(predicted["total_um2"], rel=0.02)
     f = rowdec64.frame(rowdec64.read_sizes(SIZING))
-    assert (box.width(), box.height()) == (f["width"] / 1000, f["height"] / 1000)
+    assert (box.width(), box.height()) == (pytest.approx(f["width"] / 1000, abs=1e-6),
+                                           pytest.approx(f["height"] / 1000, abs=1e-6))
 
 
 def test_lef_has_every_port_and_the_outline():

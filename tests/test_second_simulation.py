@@ -46,8 +46,8 @@ def predicted(table, edges=("rise", "fall", "rise")):
     stages = (("inverter", "a"), ("nand4", "a2"), ("inverter", "a"))
     wire = CELL_OHM * CELL_FF * CELLS * (CELLS - 1) / 2 * 1e-3
     delay = sum(table.delay(gate, pin, edge, h) for (gate, pin), edge, h in zip(stages, edges, fanouts)) + wire
-    rise = model.far_rise(table, {"wl_ohm": CELL_OHM * CELLS, "wl_ff": load, "access_ff": 0.0}, SCALES[2],
-                          basis="inverter")
+    rise = model.far_rise(table, {"wl_ohm": CELL_OHM * CELLS, "wl_ff": load, "access_ff": 0.0, "exit_ohm": 0.0},
+                          SCALES[2], basis="inverter")
     return delay, rise
 
 

@@ -7,7 +7,8 @@ from pathlib import Path
 import pytest
 
 from rowdec import cli
-from rowdec.sizing import gates, methods, model, report
+from rowdec.cells import rowdec64
+from rowdec.sizing import gates, methods, model, report, wires
 
 ROOT = Path(__file__).resolve().parents[1]
 LIMITS = ROOT / "signoff" / "rowdec64.limits.toml"
@@ -144,10 +145,11 @@ def test_the_report_holds_every_method_and_the_chosen_sizing(written):
         assert set(entry["corners"]) == {"typical", "slow", "fast", "slow_fast"}
     assert found["methods"]["area"]["wldrv2"] is not None
     assert found["area_saving_pct"] >= 0
-    # the route below row 0 is the one that the chosen sizing's block draws, settled within half a micron
-    drawn = found["methods"]["area"]["area"]["route_um"]
-    assert found["routes_um"][0] == model.ROUTE_UM and len(found["routes_um"]) > 1
-    assert found["decoder"]["route_um"] == found["routes_um"][-1] == pytest.approx(drawn, abs=0.5)
+    # the wires are those that the chosen sizing's block draws, at both wirings, once its sizes settle
+    sizes = rowdec64.Sizes.of(found["methods"]["area"]["rowdec64"])
+    assert found["passes"] > 1
+    for wiring in wires.STYLES:
+        assert found["decoder"]["drawn"][wiring] == json.loads(json.dumps(wires.drawn(sizes, wiring)))
 
 
 def test_a_route_given_is_kept(tmp_path, tables):
@@ -155,13 +157,13 @@ def test_a_route_given_is_kept(tmp_path, tables):
     assert cli.main(["size", "--route-um", "50", "--out", str(out), "--build", str(BUILD),
                      "--limits", str(LIMITS)]) == 0
     found = json.loads(out.read_text())
-    assert found["routes_um"] == [50] and found["decoder"]["route_um"] == 50
+    assert found["passes"] == 1 and found["decoder"]["route_um"] == 50 and found["decoder"]["drawn"] is None
 
 
 def test_a_route_that_does_not_settle_fails(tables, monkeypatch):
     monkeypatch.setattr(report, "ROUTE_PASSES", 1)
     with pytest.raises(methods.SizingError, match="did not settle"):
-        report.size(model.Decoder(), LIMITS, BUILD, drawn_route=True)
+        report.size(model.Decoder(), LIMITS, BUILD, drawn_route=True, allowance=report.ALLOWANCE_PCT)
 
 
 @pytest.mark.parametrize("order", [0, 1])
@@ -288,14 +290,15 @@ def test_the_en_path_against_its_stages_written_out(tables, problem, sized):
     nand, driver = chain.caps(table)[1:]
     nand_a1 = chain.scales[1] * table.cin("nand4_skewed", "a1")
     word = design.word.caps(table)
-    line = wire["pd_ff"] + 8 * word[0]
+    line = wire["line"]["A"]["c_ff"] + 8 * word[0]
     row = wire["wl_ff"] + wire["access_ff"]
     pin = model.Chain.pin(design.word.stages[0], table)
     gates = [("inverter", "a", second / first), ("inverter", "a", load / second),
              ("nand4_skewed", "a1", driver / nand_a1), ("inverter_skewed", "a", line / driver),
              ("nand2", pin, word[1] / word[0]), ("inverter", "a", row / word[1])]
     wires = (wire["en_ohm"] * (load - wire["en_ff"] / 2) * 1e-3
-             + wire["pd_ohm"] * (wire["pd_ff"] / 2 + 8 * word[0]) * 1e-3 + wire["wl_ohm"] * row / 2 * 1e-3)
+             + wire["line"]["A"]["r_ohm"] * (wire["line"]["A"]["c_ff"] / 2 + 8 * word[0]) * 1e-3
+             + (wire["exit_ohm"] + wire["wl_ohm"] / 2) * row * 1e-3)
     found = model.enable_path(design, decoder, table)
     for final, edges in (("rise", ["fall", "rise"] * 3), ("fall", ["rise", "fall"] * 3)):
         total, before = wires, None
@@ -307,10 +310,74 @@ def test_the_en_path_against_its_stages_written_out(tables, problem, sized):
         assert found[final] == pytest.approx(total, rel=1e-9)
 
 
-def test_the_report_settles_the_drawn_en_column(written):
-    columns = written["enable_columns_um"]
-    assert columns[0] == model.ENABLE_UM and len(columns) > 1
-    assert written["decoder"]["enable_um"] == columns[-1] == pytest.approx(
-        written["methods"]["area"]["area"]["enable_um"], abs=0.5)
+def test_the_report_takes_the_drawn_en_net(written):
+    sizes = rowdec64.Sizes.of(written["methods"]["area"]["rowdec64"])
+    enable = wires.drawn(sizes, "typical")["enable"]
+    assert written["decoder"]["drawn"]["typical"]["enable"]["c_ff"] == pytest.approx(enable["c_ff"])
     for entry in written["methods"].values():
         assert all(set(found["enable_ps"]) == {"rise", "fall"} for found in entry["corners"].values())
+
+
+@pytest.fixture(scope="module")
+def fastest(tables):
+    """OPT's path delay at slow for rowdec64 on the per-um wires, which no target changes."""
+    problem = methods.Problem(model.Decoder(), tables)
+    return problem.check(methods.optimum(problem))["path_ps"]
+
+
+def test_a_target_just_under_the_fastest_is_reported_missed_and_the_area_method_takes_the_allowance(tables, fastest):
+    target = round(fastest - 0.1, 1)
+    found = report._size(model.Decoder(target_ps=target), tables, list(tables), BUILD, "slow")
+    assert found["methods"]["OPT"]["corners"]["slow"]["path_ps"] == pytest.approx(fastest)
+    assert not found["target_met"]
+    assert found["area_target_ps"] == pytest.approx(fastest * (1 + report.ALLOWANCE_PCT / 100), abs=0.05)
+    assert found["methods"]["area"]["corners"]["slow"]["path_ps"] <= found["area_target_ps"]
+    assert "MISSED by every sizing" in report.table(found)
+
+
+def test_a_target_just_past_the_fastest_is_met(tables, fastest):
+    target = round(fastest + 0.1, 1)
+    found = report._size(model.Decoder(target_ps=target), tables, list(tables), BUILD, "slow")
+    assert found["target_met"] and found["area_target_ps"] == target
+    assert "met by the chosen sizing" in report.table(found)
+
+
+def test_a_method_that_finds_no_sizing_is_reported_beside_the_others(tables, monkeypatch):
+    def fails(problem, bound):
+        raise methods.SizingError("no sizing of this heuristic holds the guard")
+
+    monkeypatch.setattr(report, "heuristic_two", fails)
+    found = report._size(model.Decoder(), tables, list(tables), BUILD, "slow")
+    assert found["methods"]["H2"] == {"failed": "no sizing of this heuristic holds the guard"}
+    assert "corners" in found["methods"]["H1"] and "corners" in found["methods"]["area"]
+    lines = report.table(found).splitlines()
+    assert any(line.split()[:2] == ["H2", "failed:"] for line in lines)
+
+
+def test_predecoders_of_the_same_gates_take_one_size(tables):
+    design = methods.optimum(methods.Problem(model.Decoder(), tables))
+    assert design.predecoders["A"].scales == design.predecoders["B"].scales
+    # 128 rows: a NAND4 and a NAND3 predecoder, each at its own size
+    wide = methods.optimum(methods.Problem(model.Decoder(rows=128), tables))
+    assert wide.predecoders["A"].scales != wide.predecoders["B"].scales
+
+
+def test_the_chosen_sizing_holds_the_guard_on_the_wires_of_its_block(written):
+    chosen = written["methods"][written["chosen"]]["corners"]
+    for name, found in chosen.items():
+        assert model.margin_holds(found["margin"]), f"{name}: {found['margin']}"
+
+
+def test_a_passing_sizing_is_judged_again_on_the_wires_of_its_block(tables, monkeypatch):
+    # on the wires of its own block the sizing passes by 1 ps; with its address nets coupling 50 fF more it fails
+    decoder = model.Decoder(drawn={wiring: wires.drawn(rowdec64.Sizes(), wiring) for wiring in wires.STYLES})
+    design = methods.optimum(methods.Problem(decoder, tables, guard=-math.inf))
+    own = model.drawn_decoder(design, decoder, tables["slow"])
+    path = model.evaluate(design, own, tables["slow"])["path_ps"]
+    problem = methods.Problem(dataclasses.replace(own, target_ps=path + 1.0), tables, guard=-math.inf)
+    assert problem.accepts(design)
+    heavy = {wiring: {**one, "address": {field: {**net, "couple_ff": net["couple_ff"] + 50.0}
+                                         for field, net in one["address"].items()}}
+             for wiring, one in own.drawn.items()}
+    monkeypatch.setattr(methods, "drawn_decoder", lambda *_: dataclasses.replace(problem.decoder, drawn=heavy))
+    assert not problem.accepts(design)

@@ -35,9 +35,9 @@ STRUCTURE = (31, 32, 31, 0, 1, 2, 61, 62, 63, 0, 63)
 # extracted block, where the two fields differ, so it takes the study's extracted case
 STUDY_CASE = {"typical": "typical", "slow": "slow_extracted", "fast": "fast", "slow_fast": "slow_fast"}
 STUDY = {
-    "typical": (("race_a_late", 59, 26), ("race_b_late", 31, 19), ("slow_a_last", 18, 45), ("slow_b_last", 16, 43)),
-    "slow": (("race_a_late", 42, 11), ("race_b_late", 52, 56), ("slow_a_last", 40, 49), ("slow_b_last", 56, 1)),
-    "fast": (("race_a_late", 63, 30), ("race_b_late", 47, 35), ("slow_a_last", 18, 45), ("slow_b_last", 16, 43)),
+    "typical": (("race_a_late", 59, 26), ("race_b_late", 31, 19), ("slow_a_last", 18, 45), ("slow_b_last", 16, 47)),
+    "slow": (("race_a_late", 43, 10), ("race_b_late", 52, 56), ("slow_a_last", 43, 52), ("slow_b_last", 59, 4)),
+    "fast": (("race_a_late", 63, 30), ("race_b_late", 15, 3), ("slow_a_last", 18, 45), ("slow_b_last", 16, 43)),
     "slow_fast": (("race_a_late", 59, 26), ("race_b_late", 31, 19), ("slow_a_last", 18, 45), ("slow_b_last", 16, 47)),
 }
 

@@ -16,11 +16,13 @@ FANOUTS = (1, 2, 3, 4, 6, 8)
 EDGES = ("rise", "fall")
 # every gate but the address stage: its inputs, the widths of the nfet and of the pfet of one input in units,
 # and the device basis (pre_layout). A skewed predecode gate makes its line fall before a new line rises
-# (design review D6): the NAND's pfets are 2.5 times the plain NAND's, and the line driver's nfet is twice the
-# plain inverter's and its pfet three quarters of it. The shapes are those of studies/predecode_margin.
+# (design review D6): the NAND's pfets are 3 times the plain NAND's, and the line driver's nfet is twice the
+# plain inverter's and its pfet three quarters of it. The NAND's pfets were 2.5 times the plain NAND's in the
+# shapes of studies/predecode_margin, and were widened once the address columns entered the margin, because field
+# B's heavier Metal3 columns make its old line fall later.
 SHAPES = {"inverter": (1, 1, 2, 0), "inverter_heavy": (1, 1, 2, 1), "inverter_skewed": (1, 2, 1.5, 0),
           "nand2": (2, 2, 2, 0), "nand2_heavy": (2, 2, 2, 1), "nand3": (3, 3, 2, 0), "nand4": (4, 4, 2, 0),
-          "nand2_skewed": (2, 2, 5, 0), "nand3_skewed": (3, 3, 5, 0), "nand4_skewed": (4, 4, 5, 0)}
+          "nand2_skewed": (2, 2, 6, 0), "nand3_skewed": (3, 3, 6, 0), "nand4_skewed": (4, 4, 6, 0)}
 # output pins of every gate: the input of a NAND counted from ground, the address stage's two copies
 PINS = {**{gate: ("a",) if shape[0] == 1 else tuple(f"a{n}" for n in range(1, shape[0] + 1))
            for gate, shape in SHAPES.items()}, "address": ("true", "complement")}

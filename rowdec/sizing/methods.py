@@ -1,8 +1,10 @@
 import math
 
 from ..cells import wldrv2
-from .model import (MARGIN_GUARD_PS, Chain, Design, Stage, area, evaluate, line_driver, margin_holds,
-                    predecode_margin, predecoder_logic, rise_floor, word_rise, word_sizes, word_stages)
+from .model import (MARGIN_GUARD_PS, Chain, Design, Stage, area, column, drawn_decoder, evaluate, line_driver,
+                    margin_holds,
+                    predecode_line, predecode_margin, predecoder_logic, rise_floor, word_rise, word_sizes,
+                    word_stages, wordline_elmore)
 
 MOST_STAGES = 10
 GRID_UM = 0.05
@@ -70,16 +72,20 @@ class Problem:
             g, p = self._gp(stage)
             effort, parasitic, branching = effort * g, parasitic + p, branching * stage.branch
         p_inv = self.table.p("inverter", "a")
-        total = effort * branching * (self.wire["pd_ff"] + drivers * x) / self.cin
-        wire = self.wire["pd_ohm"] * (self.wire["pd_ff"] / 2 + drivers * x) * 1e-3 / self.table.tau
-        return stages_count * total ** (1 / stages_count) + parasitic + (stages_count - len(stages)) * p_inv + wire
+        load, wire = predecode_line(self.wire, name, drivers, x)
+        total = effort * branching * load / self.cin
+        # the pin fixes the address stage's input, so its column adds a constant effort and its Elmore delay
+        column_ff, column_ps = column(self.wire, name, 0.0)
+        fixed = self._gp(stages[0])[0] * column_ff / self.cin + column_ps / self.table.tau
+        return (stages_count * total ** (1 / stages_count) + parasitic + (stages_count - len(stages)) * p_inv
+                + wire / self.table.tau + fixed)
 
     def word_delay(self, stages_count, x):
         """Delay of the word-driver chain and the wordline, in tau, the final fan-out held by the rise limit."""
         g, p = self.table.g("nand2", self.word_pin), self.table.p("nand2", self.word_pin)
         p_inv = self.table.p("inverter", "a")
         effort = g * self.load / x
-        wire = self.wire["wl_ohm"] * self.load / 2 * 1e-3 / self.table.tau
+        wire = wordline_elmore(self.wire, self.load) / self.table.tau
         parasitic = p + (stages_count - 1) * p_inv
         if effort ** (1 / stages_count) <= self.hmax:
             return stages_count * effort ** (1 / stages_count) + parasitic + wire
@@ -123,7 +129,7 @@ class Problem:
         lines = 2 ** dict(self.decoder.predecoders())[name]
         stages = (logic + [Stage("inverter", ("a",), count=lines)] * (count - len(logic) - 1)
                   + [Stage(line_driver(logic), ("a",), count=lines)])
-        caps = self.size(stages, self.cin, self.wire["pd_ff"] + drivers * x)
+        caps = self.size(stages, self.cin, predecode_line(self.wire, name, drivers, x)[0])
         return Chain(stages, self.scales(stages, caps))
 
     def word(self, count, nand_um, inverter_um=None):
@@ -167,9 +173,15 @@ class Problem:
         return self._around(method, counts, word)
 
     def _around(self, method, counts, word):
-        """A design of a word-driver chain and predecoders of the given stage counts sized for its load."""
+        """A design of a word-driver chain and predecoders of the given stage counts sized for its load. Predecoders
+        of the same gates are drawn at one size, the larger of each stage, as rowdec64 draws them."""
         x = word.caps(self.table)[0]
-        return Design(method, {name: self.predecoder(name, counts[name], x) for name in self.logic}, word)
+        chains = {name: self.predecoder(name, counts[name], x) for name in self.logic}
+        gates = {tuple(stage.gate for stage in chain.stages) for chain in chains.values()}
+        if len(gates) == 1:
+            scales = [max(values) for values in zip(*(chain.scales for chain in chains.values()))]
+            chains = {name: Chain(chain.stages, list(scales)) for name, chain in chains.items()}
+        return Design(method, chains, word)
 
     def check(self, design):
         return evaluate(design, self.decoder, self.table)
@@ -185,7 +197,16 @@ class Problem:
 
     def accepts(self, design):
         """True if the sizing meets the delay target and the rise limit at the sizing corner, and the race margin's
-        guard at every corner."""
+        guard at every corner. A sizing that passes on the decoder's wires is judged again on the wires of the
+        block that it draws."""
+        if not self._accepts(design):
+            return False
+        own = drawn_decoder(design, self.decoder, self.table)
+        if own is self.decoder:
+            return True
+        return Problem(own, self.tables, self.at, self.guard)._accepts(design)
+
+    def _accepts(self, design):
         found = self.check(design)
         return (found["path_ps"] <= self.decoder.target_ps and found["rise_ps"] <= self.decoder.rise_ps
                 and self.holds_margin(design))

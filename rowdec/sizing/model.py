@@ -5,6 +5,7 @@ from dataclasses import dataclass
 from pathlib import Path
 
 from ..cells import rowdec64, sram6t, wldrv2
+from . import wires
 from .gates import EDGES, PINS, SHAPES, SLOPE_GATES, GatesError
 
 # the kit's wiring corners as the decoder's wire figures name them; best case is taken at typical
@@ -150,6 +151,9 @@ class Decoder:
     # the EN column from the EN stage to the last NAND4 that it enables, a Metal2 track like the predecode lines
     enable_um: float = ENABLE_UM
     pin_ff: float = 35.0
+    # the drawn wires of the block at each wiring (wires.drawn), where the generator draws the decoder; without
+    # them the predecode lines take the per-um figures over the column and the route, and no other wire is seen
+    drawn: dict = None
     # the plan's target at the sizing corner (Budgets: Delay, design review E1): 700 ps less a guard; the guard's
     # tie to the model's measured error comes with the model of every drawn wire
     target_ps: float = 665.0
@@ -172,24 +176,91 @@ class Decoder:
             value = getattr(self, name)
             if not (math.isfinite(value) and value >= 0):
                 raise ValueError(f"{name} must be 0 or more, not {value}")
+        if self.drawn is not None:
+            _check_drawn(self.drawn, [name for name, _ in self.predecoders()])
 
     @property
     def bits(self):
         return self.rows.bit_length() - 1
 
     def wire(self, wiring):
-        """Totals of one wiring: wordline R (ohm) and C (fF), predecode R and C of one line, and the access gates
-        of a row on both device bases."""
+        """Totals of one wiring: the wordline's R (ohm) and C (fF) over the row with the exit's C, the exit's R,
+        per predecoder its line and its address net of most C, the EN net, and the access gates of a row on both
+        device bases."""
         index = 0 if wiring == "typical" else 1
-        length = self.rows * self.pitch_um + self.route_um
-        return {"wl_ohm": self.wl_ohm[index] * self.cells, "wl_ff": self.wl_ff[index] * self.cells,
-                "access_ff": self.access_ff[0] * self.cells, "access_heavy_ff": self.access_ff[1] * self.cells,
-                "pd_ohm": self.pd_ohm_um[index] * length, "pd_ff": self.pd_ff_um[index] * length,
-                "en_ohm": self.pd_ohm_um[index] * self.enable_um, "en_ff": self.pd_ff_um[index] * self.enable_um}
+        found = {"wl_ohm": self.wl_ohm[index] * self.cells, "wl_ff": self.wl_ff[index] * self.cells,
+                 "access_ff": self.access_ff[0] * self.cells, "access_heavy_ff": self.access_ff[1] * self.cells}
+        drawn = None if self.drawn is None else self.drawn[wiring]
+        if drawn is None:
+            length = self.rows * self.pitch_um + self.route_um
+            line = {"c_ff": self.pd_ff_um[index] * length, "r_ohm": self.pd_ohm_um[index] * length}
+            found["line"] = {name: line for name, _ in self.predecoders()}
+            found["address"] = {name: {"c_ff": 0.0, "couple_ff": 0.0, "r_ohm": 0.0} for name, _ in self.predecoders()}
+            found["en_ohm"] = self.pd_ohm_um[index] * self.enable_um
+            found["en_ff"] = self.pd_ff_um[index] * self.enable_um
+            found["exit_ohm"] = 0.0
+        else:
+            found["line"], found["address"] = drawn["line"], drawn["address"]
+            found["en_ohm"], found["en_ff"] = drawn["enable"]["r_ohm"], drawn["enable"]["c_ff"]
+            found["exit_ohm"] = drawn["exit"]["r_ohm"]
+            found["wl_ff"] += drawn["exit"]["c_ff"]
+        return found
 
     def predecoders(self):
         """(name, address bits) of the two predecoders, the larger first."""
         return [("A", (self.bits + 1) // 2), ("B", self.bits // 2)]
+
+
+def _check_drawn(drawn, names):
+    for wiring in ("typical", "worst"):
+        try:
+            one = drawn[wiring]
+            figures = [one["address"][name] for name in names] + [one["line"][name] for name in names]
+            figures += [one["enable"], one["exit"]]
+            values = [figure[key] for figure in figures for key in ("c_ff", "r_ohm")]
+            values += [one["address"][name]["couple_ff"] for name in names]
+        except (KeyError, TypeError) as error:
+            raise ValueError(f"the drawn wires lack {error} of the {wiring} wiring") from None
+        if not all(isinstance(value, (int, float)) and math.isfinite(value) and value >= 0 for value in values):
+            raise ValueError(f"the drawn wires of the {wiring} wiring hold a figure that is not 0 or more")
+
+
+def wordline_elmore(wire, load):
+    """Elmore delay in ps of the wordline from its driver: the exit's R into the whole row and the row's own R
+    into half of it."""
+    return (wire["exit_ohm"] + wire["wl_ohm"] / 2) * load * 1e-3
+
+
+def column(wire, name, gates_ff):
+    """An address net of a predecoder: the C that its driver sees, coupling counted twice because every
+    neighbouring column switches the other way in the worst change, and its Elmore delay in ps into the NAND
+    inputs that it carries."""
+    net = wire["address"][name]
+    load = net["c_ff"] + net["couple_ff"]
+    return load, net["r_ohm"] * (load / 2 + gates_ff) * 1e-3
+
+
+def moving_column(wire, name, net, changed, new, gates_ff, late):
+    """An address net in one transition of its field, as column() gives it: each neighbour's coupling counted
+    twice where it switches the other way, not at all where it switches the same way and once where it is static.
+    The other field's nets, whose transition is not known here, count twice on a late edge and not at all on an
+    early one. Without the nets' own figures, the field's net of most C at twice its coupling."""
+    nets = wire["address"][name].get("nets")
+    if not nets:
+        return column(wire, name, gates_ff)
+    one = nets[net]
+    field = name.lower()
+    rising = (new >> int(net[2:]) & 1) == (net[1] == "t")
+    load = one["c_ff"]
+    for other, ff in one["couples"].items():
+        if other[0] == field:
+            bit = int(other[2:])
+            if bit not in changed:
+                continue
+            load += ff if ((new >> bit & 1) == (other[1] == "t")) != rising else -ff
+        elif other != "enable":
+            load += ff if late else -ff
+    return load, one["r_ohm"] * (load / 2 + gates_ff) * 1e-3
 
 
 @dataclass(frozen=True)
@@ -266,28 +337,34 @@ def far_rise(table, wire, last_scale, basis="inverter_heavy", excess=0.0):
     of its own copies."""
     load = wire["wl_ff"] + wire["access_heavy_ff" if basis == "inverter_heavy" else "access_ff"]
     _, near = table.stage(basis, "a", "rise", load / (last_scale * table.cin(basis, "a")), excess)
-    return near + 2.2 * wire["wl_ohm"] * load / 2 * 1e-3
+    return near + 2.2 * wordline_elmore(wire, load)
 
 
 def rise_floor(table, wire, limit):
     """The least scale of the final inverter whose far-end rise on the heavier basis meets the limit."""
     load = wire["wl_ff"] + wire["access_heavy_ff"]
     fits = table.gates["inverter_heavy", "a"]["rise"]
-    fanout = (limit - 2.2 * wire["wl_ohm"] * load / 2 * 1e-3 - fits["t_intercept"]) / fits["t_slope"]
+    fanout = (limit - 2.2 * wordline_elmore(wire, load) - fits["t_intercept"]) / fits["t_slope"]
     if fanout <= 0:
         return math.inf
     return load / fanout / table.cin("inverter_heavy", "a")
 
 
-def _chain(stages, caps, load, table):
+def _chain(stages, caps, load, table, first=None):
     """Averaged and edge-followed delay of a sized chain, the capacitance of each output node, the fan-outs,
-    and how much slower than self-loaded the last stage's input edge is."""
+    and how much slower than self-loaded the last stage's input edge is. `first` is the wire on the first stage's
+    output, a function of the gate C that it carries giving its C and its Elmore delay."""
     total_avg = total_path = 0.0
     nodes, outs = [], []
     before = None
     excess = 0.0
     for index, (stage, cap) in enumerate(zip(stages, caps)):
         following = caps[index + 1] * stage.branch if index + 1 < len(caps) else load
+        if index == 0 and first is not None and len(caps) > 1:
+            wire_ff, wire_ps = first(following)
+            following += wire_ff
+            total_avg += wire_ps
+            total_path += wire_ps
         fanout = following / cap
         pin = Chain.pin(stage, table)
         total_avg += (table.g(stage.gate, pin) * fanout + table.p(stage.gate, pin)) * table.tau
@@ -304,10 +381,11 @@ def _chain(stages, caps, load, table):
     return total_avg, total_path, nodes, outs, excess
 
 
-def predecode_line(wire, drivers, word_ff):
+def predecode_line(wire, name, drivers, word_ff):
     """A predecode line's load in fF, its wire and the word-driver inputs on it, and the wire's Elmore delay in
     ps."""
-    return wire["pd_ff"] + drivers * word_ff, wire["pd_ohm"] * (wire["pd_ff"] / 2 + drivers * word_ff) * 1e-3
+    line = wire["line"][name]
+    return line["c_ff"] + drivers * word_ff, line["r_ohm"] * (line["c_ff"] / 2 + drivers * word_ff) * 1e-3
 
 
 def evaluate(design, decoder, table):
@@ -326,8 +404,9 @@ def evaluate(design, decoder, table):
         stages, drivers = predecoder_logic(bits, decoder.rows)
         pre = design.predecoders[name]
         caps = pre.caps(table)
-        line, wire_delay = predecode_line(wire, drivers, x)
-        avg, edge_path, nodes, outs, _ = _chain(pre.stages, caps, line, table)
+        line, wire_delay = predecode_line(wire, name, drivers, x)
+        avg, edge_path, nodes, outs, _ = _chain(pre.stages, caps, line, table,
+                                                first=lambda gates, name=name: column(wire, name, gates))
         average[name], path[name] = avg + wire_delay, edge_path + wire_delay
         fanouts[name] = outs
 
@@ -339,7 +418,7 @@ def evaluate(design, decoder, table):
 
     row = wire["wl_ff"] + wire["access_ff"]
     avg, edge_path, nodes, outs, excess = _chain(design.word.stages, word_caps, row, table)
-    wl_delay = wire["wl_ohm"] * row / 2 * 1e-3
+    wl_delay = wordline_elmore(wire, row)
     fanouts["word"] = outs
     energy_ff += sum(nodes)
     return {"average_ps": max(average.values()) + avg + wl_delay, "path_ps": path[worst_pre] + edge_path + wl_delay,
@@ -350,7 +429,7 @@ def evaluate(design, decoder, table):
             "fanouts": fanouts, "word_pin": pin_word, "predecoder_ps": path}
 
 
-def field_edges(chain, bits, drivers, wire, word_ff, table):
+def field_edges(chain, name, bits, drivers, wire, word_ff, table):
     """{(old, new): (fall, rise)} of one predecoder's field over every transition between two of its values: the
     50 % fall of the old line and the 50 % rise of the new one in ps from the address pins, edges followed.
 
@@ -361,10 +440,15 @@ def field_edges(chain, bits, drivers, wire, word_ff, table):
         return None
     address, nand, driver = chain.stages
     caps = chain.caps(table)
-    load, wire_ps = predecode_line(wire, drivers, word_ff)
-    fanouts = (caps[1] * address.branch / caps[0], caps[2] / caps[1], load / caps[2])
-    copy = {(polarity, edge): table.delay("address", polarity, edge, fanouts[0])
-            for polarity in ("true", "complement") for edge in EDGES}
+    load, wire_ps = predecode_line(wire, name, drivers, word_ff)
+    gates = caps[1] * address.branch
+    fanouts = (None, caps[2] / caps[1], load / caps[2])
+
+    def copy(bit, polarity, edge, changed, new):
+        """50 % time of an address net at its farthest tap in one transition of the field."""
+        net = f"{name.lower()}{'t' if polarity == 'true' else 'c'}{bit}"
+        column_ff, column_ps = moving_column(wire, name, net, changed, new, gates, late=edge == "fall")
+        return table.delay("address", polarity, edge, (gates + column_ff) / caps[0]) + column_ps
 
     def through(bit, edge):
         """Delay from the address copy's edge on bit k's NAND input to the line's edge at the driver."""
@@ -380,10 +464,10 @@ def field_edges(chain, bits, drivers, wire, word_ff, table):
             if old == new:
                 continue
             changed = [bit for bit in range(bits) if (old ^ new) >> bit & 1]
-            fall = min(copy["true" if old >> bit & 1 else "complement", "fall"] + through(bit, "fall")
-                       for bit in changed)
-            rise = max(copy["true" if new >> bit & 1 else "complement", "rise"] + through(bit, "rise")
-                       for bit in changed)
+            fall = min(copy(bit, "true" if old >> bit & 1 else "complement", "fall", changed, new)
+                       + through(bit, "fall") for bit in changed)
+            rise = max(copy(bit, "true" if new >> bit & 1 else "complement", "rise", changed, new)
+                       + through(bit, "rise") for bit in changed)
             found[old, new] = (fall + wire_ps, rise + wire_ps)
     return found
 
@@ -398,7 +482,7 @@ def predecode_margin(design, decoder, table):
     edges = {}
     for name, bits in decoder.predecoders():
         drivers = decoder.rows // 2 ** bits
-        edges[name] = field_edges(design.predecoders[name], bits, drivers, wire, word_ff, table)
+        edges[name] = field_edges(design.predecoders[name], name, bits, drivers, wire, word_ff, table)
         if edges[name] is None:
             return None
     found = {}
@@ -551,7 +635,7 @@ def enable_paths(design, decoder, table):
         for name, bits in decoder.predecoders():
             chain = design.predecoders[name]
             caps = chain.caps(table)
-            line, line_wire = predecode_line(wire, decoder.rows // 2 ** bits, word_caps[0])
+            line, line_wire = predecode_line(wire, name, decoder.rows // 2 ** bits, word_caps[0])
             stages = chain.stages[1:]
             pins = [PINS[stages[0].gate][0]] + [Chain.pin(stage, table) for stage in stages[1:]]
             inputs = [chain.scales[1] * table.cin(stages[0].gate, pins[0])] + caps[2:]
@@ -562,7 +646,7 @@ def enable_paths(design, decoder, table):
             edges = _edges(len(steps), final)
             delay = _follow([(gate, pin, edge, following / cap)
                              for (gate, pin, cap, following), edge in zip(steps, edges)], table)
-            delay += en_wire + line_wire + wire["wl_ohm"] * row / 2 * 1e-3
+            delay += en_wire + line_wire + wordline_elmore(wire, row)
             found.setdefault(name, {})[final] = delay
     return found
 
@@ -592,6 +676,17 @@ def block_sizes(design, decoder, table):
         return rowdec64.Sizes.of(values)
     except ValueError:
         return None
+
+
+def drawn_decoder(design, decoder, table):
+    """The decoder with the wires of the block that this sizing draws, where it takes drawn wires and the generator
+    draws the sizing; otherwise the decoder as it is."""
+    if decoder.drawn is None:
+        return decoder
+    sizes = block_sizes(design, decoder, table)
+    if sizes is None:
+        return decoder
+    return dataclasses.replace(decoder, drawn={wiring: wires.drawn(sizes, wiring) for wiring in wires.STYLES})
 
 
 def area(design, decoder, table):

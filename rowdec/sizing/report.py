@@ -3,13 +3,16 @@ import time
 from dataclasses import asdict, replace
 from pathlib import Path
 
+from ..cells import rowdec64
+from . import wires
 from .gates import corners
 from .methods import Problem, heuristic_one, heuristic_two, lower_bound, optimum, smallest, trade, SizingError
-from .model import MARGIN_GUARD_PS, Chain, area, evaluate, margin_holds, tables, widths
+from .model import MARGIN_GUARD_PS, Chain, area, drawn_decoder, evaluate, margin_holds, tables, widths
 
 METHODS = ("OPT", "H1", "H2", "area")
 ROUTE_PASSES = 8
-ROUTE_SETTLED_UM = 0.5
+# how far past the fastest sizing's delay the area method may go where no sizing meets the target, percent
+ALLOWANCE_PCT = 5.0
 
 
 def describe(design, problem, tables_by_corner):
@@ -24,6 +27,8 @@ def describe(design, problem, tables_by_corner):
                          "wp_um": wp, "cin_ff": cap, "branch": stage.branch})
         return rows
 
+    # each sizing is judged on the wires of the block that it draws
+    decoder = drawn_decoder(design, decoder, table)
     at = {name: evaluate(design, decoder, found) for name, found in tables_by_corner.items()}
     sized = at[problem.at]
     drawn = area(design, decoder, table)
@@ -39,50 +44,70 @@ def describe(design, problem, tables_by_corner):
     return entry
 
 
-def size(decoder, limits, build, at="slow", drawn_route=False):
-    """Every method's sizing of the decoder, as the report holds it. Raises SizingError on an impossible target.
+def size(decoder, limits, build, at="slow", drawn_route=False, allowance=None):
+    """Every method's sizing of the decoder, as the report holds it. Without an allowance a target that no sizing
+    meets raises SizingError; with one, the area method takes the least area within that many percent of the
+    fastest sizing's delay.
 
-    With drawn_route, the predecode wire below row 0 and the EN column are taken from the block that the chosen
-    sizing draws, and the decoder is sized again until both lengths settle; the first pass takes the decoder's own
-    figures."""
+    With drawn_route, the wires are taken from the block that the chosen sizing draws, at both wirings, and the
+    decoder is sized again until the chosen sizing's drawn sizes settle; the first pass takes the wires of the
+    block at its default sizes."""
     started = time.monotonic()
     names = list(corners(limits))
     found = tables(build, names)
-    routes, columns = [decoder.route_um], [decoder.enable_um]
+    if drawn_route and decoder.rows == rowdec64.ROWS and decoder.drawn is None:
+        decoder = replace(decoder, drawn={wiring: wires.drawn(rowdec64.Sizes(), wiring) for wiring in wires.STYLES})
+    passes, reports = [], []
     for _ in range(ROUTE_PASSES):
-        report = _size(decoder, found, names, build, at)
-        drawn = report["methods"][report["chosen"]]["area"]
-        route, column = drawn.get("route_um"), drawn.get("enable_um")
-        settled = (route is not None and abs(route - decoder.route_um) <= ROUTE_SETTLED_UM
-                   and column is not None and abs(column - decoder.enable_um) <= ROUTE_SETTLED_UM)
-        if not drawn_route or route is None or column is None or settled:
+        report = _size(decoder, found, names, build, at, allowance)
+        sizes = report["methods"][report["chosen"]]["rowdec64"]
+        if not drawn_route or sizes is None or (passes and passes[-1] == sizes):
+            passes.append(sizes)
             break
-        decoder = replace(decoder, route_um=round(route, 3), enable_um=round(column, 3))
-        routes.append(decoder.route_um)
-        columns.append(decoder.enable_um)
+        if sizes in passes:
+            # the passes cycle: each chosen sizing holds its limits on its own wires, so the least area is taken
+            cycle = reports[passes.index(sizes):] + [report]
+            report = min(cycle, key=lambda one: one["methods"][one["chosen"]]["area"]["total_um2"])
+            passes.append(sizes)
+            break
+        passes.append(sizes)
+        reports.append(report)
+        drawn = rowdec64.Sizes.of(sizes)
+        decoder = replace(decoder, drawn={wiring: wires.drawn(drawn, wiring) for wiring in wires.STYLES})
     else:
-        raise SizingError(f"the drawn route below row 0 and EN column did not settle in {ROUTE_PASSES} passes: "
-                          f"{routes} um, {columns} um")
-    report["routes_um"] = routes
-    report["enable_columns_um"] = columns
+        raise SizingError(f"the chosen sizing's drawn sizes did not settle with the drawn wires in {ROUTE_PASSES} "
+                          f"passes")
+    report["passes"] = len(passes)
     report["seconds"] = time.monotonic() - started
     return report
 
 
-def _size(decoder, found, names, build, at):
+def _size(decoder, found, names, build, at, allowance=ALLOWANCE_PCT):
     problem = Problem(decoder, found, at)
     bound = lower_bound(problem)
     designs = {"OPT": optimum(problem)}
-    designs["H1"] = heuristic_one(problem, bound)
-    designs["H2"] = heuristic_two(problem, bound)
-    designs["area"] = smallest(problem)
+    failed = {}
+    for name, method in (("H1", heuristic_one), ("H2", heuristic_two)):
+        try:
+            designs[name] = method(problem, bound)
+        except SizingError as error:
+            failed[name] = str(error)
+
+    # where no sizing meets the target, the area method takes the least area within the allowance of the fastest
+    fastest = designs["OPT"]
+    fastest_ps = evaluate(fastest, drawn_decoder(fastest, decoder, problem.table), problem.table)["path_ps"]
+    area_target = decoder.target_ps
+    if fastest_ps > decoder.target_ps:
+        if allowance is None:
+            raise SizingError(f"no sizing meets {decoder.target_ps:g} ps at {at}: OPT, the fastest, gives "
+                              f"{fastest_ps:.0f} ps")
+        area_target = round(fastest_ps * (1 + allowance / 100), 1)
+    designs["area"] = smallest(Problem(replace(decoder, target_ps=area_target), found, at))
     curve = trade(problem, designs["OPT"])
     methods = {name: describe(design, problem, found) for name, design in designs.items()}
+    methods.update({name: {"failed": reason} for name, reason in failed.items()})
 
     fastest = methods["OPT"]
-    if fastest["corners"][at]["path_ps"] > decoder.target_ps:
-        raise SizingError(f"OPT is {fastest['corners'][at]['path_ps']:.0f} ps at {at}, past the target of "
-                          f"{decoder.target_ps:g} ps")
     chosen = methods["area"]
     saving = None
     if fastest["area"]["total_um2"] is not None:
@@ -100,7 +125,9 @@ def _size(decoder, found, names, build, at):
             "gates": {name: str(Path(build) / "gates" / f"{name}.json") for name in names},
             "tau_ps": {name: table.tau for name, table in found.items()},
             "pin_scale": problem.pin_scale, "rise_fanout": problem.hmax,
-            "LB": bound, "methods": methods, "trade": points, "chosen": "area", "area_saving_pct": saving}
+            "LB": bound, "methods": methods, "trade": points, "chosen": "area", "area_saving_pct": saving,
+            "target_met": fastest_ps <= decoder.target_ps, "area_target_ps": area_target,
+            "allowance_pct": allowance}
 
 
 def table(report):
@@ -120,6 +147,9 @@ def table(report):
                  + "".join(f" {'':>9s}" for _ in names) + f" {bound['average_ps']:9.0f}")
     for method in METHODS:
         entry = report["methods"][method]
+        if "failed" in entry:
+            lines.append(f"{method:7s} failed: {entry['failed']}")
+            continue
         counts = "/".join(str(value) for value in entry["n1"].values())
         fanouts = " ".join(f"{value:.1f}" for value in entry["fanouts"]["A"]) + " | " + " ".join(
             f"{value:.1f}" for value in entry["fanouts"]["word"])
@@ -133,6 +163,14 @@ def table(report):
                  f"paper's delay of the same path at {at}, edges averaged, the only figure of LB")
     lines.append(f"rise: far-end 10 to 90 % at {at}; energy at {typical}; area from the block generator's outline "
                  f"(an estimate where it draws no block)")
+    target = report["decoder"]["target_ps"]
+    if report["target_met"]:
+        lines.append(f"target at {at}: {target:g} ps, met by the chosen sizing")
+    else:
+        fastest = report["methods"]["OPT"]["corners"][at]["path_ps"]
+        lines.append(f"target at {at}: {target:g} ps, MISSED by every sizing: OPT gives {fastest:.0f} ps, and the area "
+                     f"method takes the least area within {report['allowance_pct']:g} % of it "
+                     f"({report['area_target_ps']:g} ps)")
     if report["area_saving_pct"] is not None:
         lines.append(f"area saving of the chosen sizing (area) against OPT: {report['area_saving_pct']:.1f} %")
     chosen = report["methods"][report["chosen"]]["corners"]

@@ -225,12 +225,16 @@ def read_report():
     return report, decoder, model.Design(report["chosen"], predecoders, word)
 
 
-def chain_stages(stages, caps, load, table):
+def chain_stages(stages, caps, load, table, first=None):
     """The tool's edge-followed stages of a chain as _chain follows them: delay, output transition, fan-out, and
-    the input transition that each figure stands for."""
-    found, before = [], None
+    the input transition that each figure stands for. `first` is the wire on the first stage's output, as _chain
+    takes it; its C loads the stage, and its Elmore delay is returned beside the stages."""
+    found, before, column_ps = [], None, 0.0
     for index, (stage, cap) in enumerate(zip(stages, caps)):
         following = caps[index + 1] * stage.branch if index + 1 < len(caps) else load
+        if index == 0 and first is not None and len(caps) > 1:
+            wire_ff, column_ps = first(following)
+            following += wire_ff
         fanout = following / cap
         pin = model.Chain.pin(stage, table)
         edge = "rise" if (len(stages) - 1 - index) % 2 == 0 else "fall"
@@ -244,7 +248,7 @@ def chain_stages(stages, caps, load, table):
                       "transition_ps": after, "input_ps": before if corrected and before is not None else own,
                       "slope_per_ps": slope_coefficient(table, stage.gate, pin, edge)})
         before = after
-    return found
+    return found, column_ps
 
 
 def slope_coefficient(table, gate, pin, edge):
@@ -258,8 +262,12 @@ def tool(corner_name, wiring=None, tracks=True):
     """The tool's figures of the chosen sizing at a corner, stage by stage along its worst predecoder, on the
     corner's own wiring or on the one given, and with or without its predecode wire."""
     report, decoder, design = read_report()
-    if not tracks:
+    if not tracks and decoder.drawn is None:
         decoder = dataclasses.replace(decoder, pd_ohm_um=(0.0, 0.0), pd_ff_um=(0.0, 0.0))
+    elif not tracks:
+        bare = {field: {"c_ff": 0.0, "r_ohm": 0.0} for field in ("A", "B")}
+        decoder = dataclasses.replace(decoder, drawn={wiring: {**one, "line": bare}
+                                                      for wiring, one in decoder.drawn.items()})
     table = model.Table.read(ROOT / "build" / "gates" / f"{corner_name}.json", corner=corner_name)
     own = table.wiring
     table.wiring = wiring or own
@@ -274,17 +282,18 @@ def tool(corner_name, wiring=None, tracks=True):
     bits = dict(decoder.predecoders())[worst]
     stages, drivers = model.predecoder_logic(bits, decoder.rows)
     chain = design.predecoders[worst]
-    line_ff, line_ps = model.predecode_line(wire, drivers, word_caps[0])
-    pre = chain_stages(chain.stages, chain.caps(table), line_ff, table)
+    line_ff, line_ps = model.predecode_line(wire, worst, drivers, word_caps[0])
+    column = lambda gates: model.column(wire, worst, gates)
+    pre, column_ps = chain_stages(chain.stages, chain.caps(table), line_ff, table, first=column)
     row = wire["wl_ff"] + wire["access_ff"]
-    word = chain_stages(design.word.stages, word_caps, row, table)
-    for stages_found, caps, load, chain_of in ((pre, chain.caps(table), line_ff, chain),
-                                               (word, word_caps, row, design.word)):
-        total = model._chain(chain_of.stages, caps, load, table)[1]
-        if abs(sum(stage["delay_ps"] for stage in stages_found) - total) > 1e-6:
+    word, _ = chain_stages(design.word.stages, word_caps, row, table)
+    chains = ((pre, column_ps, chain.caps(table), line_ff, chain, column), (word, 0.0, word_caps, row, design.word, None))
+    for stages_found, extra, caps, load, chain_of, wired in chains:
+        total = model._chain(chain_of.stages, caps, load, table, first=wired)[1]
+        if abs(sum(stage["delay_ps"] for stage in stages_found) + extra - total) > 1e-6:
             raise walk.WalkError("the stage-by-stage figures do not add up to the tool's own chain delay")
-    wordline_ps = wire["wl_ohm"] * row / 2 * 1e-3
-    figures = {"address": pre[0], "column": None, "nand4": pre[1], "driver": pre[2],
+    wordline_ps = model.wordline_elmore(wire, row)
+    figures = {"address": pre[0], "column": {"delay_ps": column_ps}, "nand4": pre[1], "driver": pre[2],
                "line": {"delay_ps": line_ps}, "other": None, "nand2": word[0], "inverter": word[1],
                "wordline": {"delay_ps": wordline_ps}}
     total = sum(one["delay_ps"] for one in figures.values() if one)
