@@ -185,13 +185,15 @@ later step of the order of work, it is written as not yet run.
        predicts 373.4 ps at typical against 578.9 ps extracted.
      - high
      - Every drawn wire enters the delay, rise and energy models from the generator's frame.
-     - Not yet built. ``studies/model_gap`` takes the walk's change 31 to 32 apart node by node on
-       the schematic and the extraction (commit 782f975): at typical the wiring outside the model
-       adds 154 ps, 74 ps of it the address columns and lanes and 41 ps the tracks beyond the
-       model's own predecode wire, and the drawn gates are 30 ps faster than the model's, which
-       nets to the 124 ps gap. The EN column is in the model since the EN stage was sized for it.
-       ``spec:model_error`` measures the error in ``signoff run`` and stays on
-       ``signoff/pending``.
+     - ``rowdec.sizing.wires`` figures the address and EN nets (output run, column, lanes, gate
+       poly, with the columns' coupling), the predecode lines (run, track, bars, stacks, lanes,
+       poly) and the wordline exits from the block's frame at the candidate's sizes and the kit's
+       Magic rules of each wiring, and the delay, rise, energy and EN models take them.
+       ``tests/test_wires.py`` holds each kind of wire against a hand figure from its length,
+       width and layer, within 20 to 30 %. ``studies/model_gap`` (commit 782f975) found the gap
+       that this closes. The supply rails, the leaf's NAND2 output link and the NAND4's slower
+       input edge behind a column are not in the model. ``spec:model_error`` measures the error in
+       ``signoff run`` (method document, Model against the extracted block).
    * - D3
      - The area method scans two sizes and returns one sizing for every target.
      - high
@@ -201,7 +203,9 @@ later step of the order of work, it is written as not yet run.
      - One method's failure ends the tool, and ``--cells 128`` stops it.
      - medium
      - Sizes are clamped in one place, and a failed method is reported beside the others.
-     - Not yet built: it comes with the area-minimisation issue.
+     - A heuristic that finds no sizing is reported with its reason beside the others
+       (``tests/test_sizing.py``). The clamping in one place and ``--cells 128`` come with the
+       area-minimisation issue.
    * - D5
      - LB's D and the other methods' edge-followed path delays are printed side by side as if
        alike.
@@ -216,15 +220,17 @@ later step of the order of work, it is written as not yet run.
        end reached 135.8 mV in the review, over the 120 mV glitch limit.
      - high
      - Every predecode line falls before any line rises: each predecoder's NAND4 and line driver
-       are skewed (NAND4 pfets 2.5 times, driver nfet twice the plain share), characterised
-       beside the tool's gates so that the skew's delay is in the path model. The walk carries
-       the worst race pairing of the worst-transition study at each corner, in both field orders.
-     - ``tests/test_margin.py`` holds the tool's margin within 15 ps of the study's schematic sweep
-       at every corner and the chosen sizing to the 20 ps guard at every corner, run in ``make
-       test``; on the schematic the margin is 26.1 to 63.0 ps and on the extracted block at slow
-       52.6 and 104.8 ps (``studies/worst_transition`` on commit 09ca651). The margin is not yet a
-       constraint of the sizing methods (the model-wiring issue). Signoff judges the glitch row
-       only in its samples at typical, which is the ``tool:`` row ``corners:glitch``.
+       are skewed (NAND4 pfets 3 times, driver nfet twice the plain share; the pfets were 2.5 times
+       until the address columns entered the margin), characterised beside the tool's gates so that
+       the skew's delay is in the path model. The walk carries the worst race pairing of the
+       worst-transition study at each corner, in both field orders.
+     - ``tests/test_margin.py`` holds the tool's margin without wires within 15 ps of the study's
+       schematic sweep at every corner, and ``tests/test_sizing.py`` the chosen sizing to the 20 ps
+       guard at every corner on the wires of its block, run in ``make test``. On the schematic the
+       margin is 40.1 to 95.4 ps and on the extracted block at slow 82.9 and 138.4 ps
+       (``studies/worst_transition``, 2026-12-25); the tool with the drawn columns gives 20.2 to
+       89.9 ps, on the short side (``study:margin_model``). Signoff judges the glitch row only in
+       its samples at typical, which is the ``tool:`` row ``corners:glitch``.
    * - D7
      - The netlist that signoff simulates holds typical wiring at every corner, and its devices
        carry ``pre_layout=0``, which drops the kit's allowance for gate overlap and fringe.
@@ -239,10 +245,11 @@ later step of the order of work, it is written as not yet run.
        allowance, so the figures and the tool's gate fits belong on ``pre_layout=1``, and
        signoff's basis is the ``tool:`` row ``extraction:device_basis``. Signoff's walk at slow
        gives 828.8 ps and 150.9 ps of delay and rise on its own basis, and 1,009.0 ps and 165.1 ps
-       with the block's devices at ``pre_layout=1``. The worst-wiring study's walk at slow
-       (863.9 ps on the grid, commit c6a1c43) ran the block's devices at ``pre_layout=1`` too. The
-       gate fits at ``pre_layout=1`` and a walk with the wordline loads at ``pre_layout=1`` on
-       worst-case wiring are not yet run: they come with the issue on the model's wiring.
+       with the block's devices at ``pre_layout=1``. The tool sizes at slow on worst-case wiring,
+       and the worst-wiring study's walk at slow, with a choice of device basis, gives 849.2 ps at
+       ``pre_layout=0``, 1.8 % over the tool, and 1,046 ps at ``pre_layout=1`` on the block sized
+       with the drawn wires (method document, Model against the extracted block). The gate fits at
+       ``pre_layout=1`` and a walk with the wordline loads at ``pre_layout=1`` are not run.
    * - D8
      - EN drives its 102 fF column at a fan-out of 5.5, outside the model.
      - medium
@@ -251,8 +258,8 @@ later step of the order of work, it is written as not yet run.
        length taken from the drawn block, and ``rowdec size`` prints EN to the far end of the
        selected wordline at every corner; ``tests/test_sizing.py`` holds the column in the load
        and the EN path against its stages written out. The EN bench measures it on the extracted
-       block (755.5 ps at slow on the EN stage before it took its column, commit da4d154), and its
-       row ``enable_rise`` stays on ``signoff/pending``.
+       block, within 3.7 % of the tool at every corner (776.3 ps against 779 ps at slow, method
+       document, EN path), and its row ``enable_rise`` stays on ``signoff/pending``.
    * - D9
      - A far-end cut of one wordline, and a swap of two wordlines in both views, pass every check.
      - high
@@ -289,15 +296,18 @@ later step of the order of work, it is written as not yet run.
      - The 600 ps target counts the drawn wiring twice once the model sees it.
      - high
      - The slow target is 700 ps less a guard from the model's measured error.
-     - The tool's target is the plan's 665 ps since the skewed predecoders (commit 09ca651); the
-       guard's tie to the model's measured error is not yet built: it comes with the issue on the
-       model's wiring.
+     - The tool's target is the plan's 665 ps since the skewed predecoders (commit 09ca651). With
+       every drawn wire in the model no sizing meets it (OPT gives 827 ps at slow), so the tool
+       prints the miss and the area method takes the least area within 5 % of OPT's delay; a target
+       given on the command line is refused instead (``tests/test_sizing.py``). The guard's tie to
+       the model's measured error is not built, and is listed as ``build:target_guard``.
    * - E2
      - The area method can remake the predecode race.
      - high
      - The predecode margin with its guard is a constraint of every method.
      - The skew's delay is in every method's path model, and every method holds the 20 ps guard at
-       every corner in both field orders (``Problem.holds_margin``). ``tests/test_sizing.py`` holds
+       every corner in both field orders (``Problem.holds_margin``), on the wires of the block that
+       each sizing draws, the address nets' coupling taken by transition. ``tests/test_sizing.py`` holds
        every method's sizing to it, the guard just past and inside the chosen sizing's margin, and
        a guard of 1 ns that no method can meet; ``tests/test_margin.py`` holds the chosen sizing to
        the guard at every corner.

@@ -423,29 +423,52 @@ defaults are those of ``rowdec64``. The slow corner takes worst-case wiring and 
 typical wiring. The fast corner's best-case wiring is taken at typical, because no best-case
 figures exist yet.
 
-============================  ==============  ==============  ================================================
-figure                        typical         worst case      source
-============================  ==============  ==============  ================================================
-wordline R, one cell          1.99 ohm        2.45 ohm        final-stage study
-wordline wiring C, one cell   1.278 fF        1.409 fF        final-stage study
-access gates, one cell        0.410 fF        0.529 fF        final-stage study, pre_layout=0 and 1
-predecode R                   0.440 ohm/um    0.515 ohm/um    predecode wire study
-predecode C                   0.496 fF/um     0.550 fF/um     predecode wire study, heaviest inner track
-predecode length              265.6 um        265.6 um        64 rows of 2.625 um and 97.6 um below row 0
-address pin                   35 fF           35 fF           the most input capacitance at any corner
-delay target                  665 ps at slow                  the plan's target (design review E1); 600 ps
-                                                              before the skewed predecoders (R2)
-far-end rise                  176 ps at slow                  design review R1
-============================  ==============  ==============  ================================================
+============================  =================  =================  ============================================
+figure                        typical            worst case         source
+============================  =================  =================  ============================================
+wordline R, one cell          1.99 ohm           2.45 ohm           final-stage study
+wordline wiring C, one cell   1.278 fF           1.409 fF           final-stage study
+access gates, one cell        0.410 fF           0.529 fF           final-stage study, pre_layout=0 and 1
+drawn wires of ``rowdec64``   ``ngspice()``      ``ngspice(hrhc)``  the block's frame and the kit's Magic rules
+address pin                   35 fF              35 fF              the most input capacitance at any corner
+delay target                  665 ps at slow                        the plan's target (design review E1)
+far-end rise                  176 ps at slow                        design review R1
+============================  =================  =================  ============================================
 
-The access gates are taken at ``pre_layout=0`` for delay and at ``pre_layout=1`` for the rise
-floor. The predecode wire below row 0 is the longest track of the block that the chosen sizing
-draws, from the driver of line 0 of predecoder A, the lowest, to row 0. ``rowdec size`` takes
-20 um on a first pass and then sizes again with the drawn route until it moves by less than
-0.5 um, and every method is sized with that route. For ``rowdec64`` the passes took 20, 95.2,
-106.4, 108.0 and 108.8 um in ``.ci/run`` on a clean clone of commit 723f62f, and 20, 91.2, 96.8
-and 97.6 um with the skewed predecoders (commit 09ca651). A route given on the command line is
-kept as it is.
+Every wire that the block generator draws between two gates enters the delay, rise and energy
+models (``rowdec.sizing.wires``). The lengths and neighbours come from ``rowdec64.frame`` at the
+sizes of the block that the chosen sizing draws, and the R and C per unit from the area, fringe,
+sidewall and overlap capacitances, sheet resistances and contact resistances of the kit's Magic
+extraction rules, in the typical style ``ngspice()`` and the worst-case style ``ngspice(hrhc)``.
+Each kind of wire is figured as the study of the model gap (``studies/model_gap``) first did by hand,
+where the hand figures lay 8 to 15 % under signoff's extraction in C and within 5 % in R:
+
+==================  ====================================================================================
+wire                in the model
+==================  ====================================================================================
+address net         the stage's output run, its Metal2 (field A) or Metal3 (field B) column, the Metal1
+                    lanes of its NAND4 inputs and their gate poly outside active; the field's net of
+                    most C, and R to its farthest NAND4 gate; the column's coupling to the neighbouring
+                    columns is counted twice on the path, because in the worst change every neighbour
+                    switches the other way
+EN net              the same parts of the EN column, on the EN path
+predecode line      the driver's run, the Metal2 track, and each fed row's Metal3 bar, stack, lane and
+                    NAND2 gate poly; the field's line of most C, and R to the NAND2 of its top row
+wordline exit       the final inverter's drain straps, the Metal1 bus and the exit to the block's edge,
+                    added to the row's C and, as a lumped R, ahead of it
+==================  ====================================================================================
+
+The address net's C loads the address stage, whose input the pin fixes, and its Elmore delay
+R (C/2 + C of the NAND4 inputs) is added to the path; in LB the column is the constant effort
+g C/C_pin and its Elmore delay without the gates. The supply rails and grid, the NAND2 output link
+inside the leaf and the slower input edge that a column gives the NAND4 are not in the model
+(``studies/model_gap`` puts them at 15.4, about 5 and about 46 ps of the typical path of commit
+782f975). For a decoder that the generator does not draw, each predecode line takes the per-um
+figures of the predecode wire study (0.440 and 0.515 ohm/um, 0.496 and 0.550 fF/um) over the
+column and a route of 20 um, and no other wire is seen. ``rowdec size`` sizes ``rowdec64`` first
+with the wires of the block at its default sizes, then again with those of the block that the
+chosen sizing draws, until the chosen sizing's drawn sizes come back unchanged. A route given on
+the command line keeps the per-um figures.
 
 The decoder is split into two predecoders of n/2 address bits each, the larger first where n is
 odd. A predecoder of up to three bits is one NAND of the bits and EN, with EN on the input
@@ -501,7 +524,24 @@ is judged, so every method's delay, rise and area are those of a drawable leaf. 
 holds the predecode race margin's 20 ps guard at every corner in both field orders: OPT, H1 and
 the trade curve pass over a sizing that misses it, H2 and the area method fail with the reason
 where theirs does, and the area method counts it among the limits that a sizing must meet. A
-decoder whose predecoders have two NAND stages has no margin figure and is not held to one.
+decoder whose predecoders have two NAND stages has no margin figure and is not held to one. A
+heuristic that finds no sizing is printed as failed, with its reason, beside the others; OPT and
+the area method end the run with theirs. Where OPT misses the delay target, the tool prints the
+miss and the area method takes the least area within 5 % of OPT's delay instead. A sizing that
+meets its limits on the wires of the pass is judged again on the wires of the block that it draws.
+Both predecoders of ``rowdec64`` are drawn at one size, the larger of each stage, and every method
+sizes them so.
+
+In the margin, each address net takes its own wires, and its coupling to a neighbouring column is
+counted twice where the neighbour switches the other way in that transition, once where it is
+static and not at all where it switches the same way. The other field's column under or over it,
+whose transition is not known there, counts twice on a falling old line and not at all on a rising
+new one. Field B's columns in Metal3 are longer and carry twice field A's coupling, so its old
+line falls late: with the NAND4 pfets at 2.5 times the plain share, no sizing held the guard in
+the order where B is late (6.5 ps at slow_fast on the block of commit 782f975), and the pfets are
+3 times the plain share since. The model leaves out the NAND4's input slope, under which a skewed
+NAND switches early on a slow falling input and late on a slow rising one, so it errs on the
+short side of the margin (Predecode race in ``doc/rowdec64.rst``).
 
 =======  ===============================================================================================
 method   search
@@ -526,75 +566,124 @@ Sizing of rowdec64
 delay from the address pin to the far end of the selected wordline with the edges followed, at
 each corner. D is the paper's delay of the same path at slow with the edges averaged, the figure
 that LB bounds, so that LB and the other methods are compared on one basis. Rise is at slow on
-the heavier basis, energy at typical, and area as above.
+the heavier basis, energy at typical, and area as above. Every sizing is judged on the wires of
+the block that it draws.
 
 =======  =====  ==  ===============  ===============  =======  =====  =====  =========  =====  ====  ======  =====
 method   n1     n2  fan-outs, pre-   fan-outs, word   typical  slow   fast   slow_fast  D      rise  energy  area
                     decoder          driver           ps       ps     ps     ps         slow   ps    pJ      um2
                                                                                         ps
 =======  =====  ==  ===============  ===============  =======  =====  =====  =========  =====  ====  ======  =====
-LB       3.61   2   x = 17.19 fF                                                        568
-OPT      3      2   2.6 2.9 4.3      2.5 3.2          408      650    286    407        580    123   2.274   7034
-H1       3      2   2.8 3.0 4.5      2.1 2.8          412      653    290    410        582    113   2.454   8366
-H2       3      2   2.5 2.8 4.1      3.0 4.0          407      652    283    406        586    145   2.042   5462
-area     3      2   2.4 2.6 3.9      3.6 5.2          413      665    285    412        605    174   1.883   4360
+LB       3.68   2   x = 14.95 fF                                                        720
+OPT      3      2   4.9 2.9 4.6      2.7 3.4          506      827    357    502        741    132   2.694   6818
+H1       3      2   5.0 3.0 4.9      2.4 3.1          511      834    362    507        748    124   2.854   7560
+H2       3      2   4.9 2.8 4.3      3.1 4.0          509      834    356    505        749    147   2.544   5595
+area     3      2   4.7 2.8 4.2      2.7 5.6          507      834    355    503        765    174   2.439   4719
 =======  =====  ==  ===============  ===============  =======  =====  =====  =========  =====  ====  ======  =====
 
-The chosen sizing is the area method's. It meets the 665 ps target at slow (664.9 ps) and the
-rise with 2.3 ps to spare (173.7 ps), and its area is 38.0 % below OPT's, both meeting the same
-target. LB's D of 568 ps lies under every method's, 12 ps under OPT's. Every method is sized with
-the route and the EN column that the chosen sizing's block draws. The predecoders are the skewed
-ones of the gate table, whose slower rising line is in every method's delay; with them OPT gives
-650 ps at slow, so the tool sizes for the plan's 665 ps target and no longer for 600 ps.
+No sizing meets the 665 ps target at slow on the model with the drawn wires: OPT, the fastest, gives
+827 ps. The tool prints the miss, and the area method then takes the least area within 5 % of OPT's
+delay (868.5 ps), where the rise floor and the race margin's guard bind before the delay does. The
+chosen sizing gives 834 ps at slow, a rise of 174.2 ps, and an area 30.8 % below OPT's. LB's D of
+720 ps lies under every method's, 21 ps under OPT's. The address stage is held by the pin, and the
+address columns behind it are the same for every sizing, so OPT gains only 7 ps over the area
+method for 44 % more area.
 
 ==================  ==============  ==============  ==========================================
 stage               n W (um)        p W (um)        note
 ==================  ==============  ==============  ==========================================
-address stage       7.962           15.924          each of its three devices, pin 35 fF at fast
-EN stage, second    23.635          47.265          drives 16 NAND4 EN inputs and its column
-NAND4, skewed       6.342           7.927           each input, drives one predecode chain
-line driver,        19.912          14.934          drives 265.6 um of wire and eight NAND2
-skewed
-NAND2               2.28            2.28            each input, ``wldrv2`` nand_wn and nand_wp
-final inverter      5.62            11.24           ``wldrv2`` inv_wn and inv_wp
+address stage       7.963           15.925          each of its three devices, pin 35 fF at fast
+EN stage, second    26.885          53.77           drives 16 NAND4 EN inputs and its net
+NAND4, skewed       6.254           9.381           each input, drives one predecode chain
+line driver,        22.713          17.035          drives a line of 163.2 fF of wire and eight
+skewed                                              NAND2
+NAND2               2.875           2.875           each input, ``wldrv2`` nand_wn and nand_wp
+final inverter      5.317           10.633          ``wldrv2`` inv_wn and inv_wp
 ==================  ==============  ==============  ==========================================
 
-The leaf at these sizes is 13.91 um wide, and the block 14.06 um by 310.12 um, 4,360 um2, of which
-the word-driver column takes 2,362 um2. The sizes as the block draws them, folded into fingers,
-are in ``doc/rowdec64.rst``; the NAND2's p fingers are drawn at 2.56 um. The NAND2 runs at a
-fan-out of 3.6 into the final inverter, which runs at 5.2 into the row. Figures of this section:
-``make all`` on commit 7eb070a, 2026-12-25. On commit 782f975, before the EN stage took its column,
-the block was 308.97 um high and 4,344 um2, and on commit 723f62f, before the skew, the area
-method's sizing met 600 ps at slow with 4,506 um2.
+The block at these sizes is 15.03 um by 313.97 um, 4,719 um2, of which the word-driver column takes
+2,525 um2. The sizes as the block draws them, folded into fingers, are in ``doc/rowdec64.rst``. The
+NAND2 runs at a fan-out of 2.7 into the final inverter, which runs at 5.6 into the row. The wires
+of the chosen block are below, the address nets and lines those of most C in each field.
+
+==============  ===================  ===================  ===================  ===================
+wire            typical C (fF)       typical R (ohm)      worst-case C (fF)    worst-case R (ohm)
+==============  ===================  ===================  ===================  ===================
+address net A   41.2 (21.4 coupled)  84.0                 45.2 (23.5 coupled)  138.9
+address net B   73.2 (52.5 coupled)  131.3                80.4 (57.8 coupled)  213.3
+line A          163.2                165.7                179.2                234.5
+line B          117.4                130.3                128.8                193.0
+EN net          91.7                 117.8                100.3                178.4
+wordline exit   2.5                  2.6                  2.8                  3.2
+==============  ===================  ===================  ===================  ===================
+
+Figures of this section: ``make all`` on commit 3a8b52d, 2026-12-25, whose ``rowdec size`` took
+four passes. Before the drawn wires entered the model (commit 7eb070a) the area method's sizing met
+665 ps on the model with 4,360 um2, and on commit 723f62f, before the skew, 600 ps with 4,506 um2.
 
 EN path
 ~~~~~~~
 
 EN is static while the addresses change, and it also starts an access when the addresses are
 set up first. The EN stage is the address stage's input inverter and a second inverter that
-drives, at a fan-out of four, the EN inputs of the 16 NAND4s and the EN column, a Metal2 track
-from the EN stage to the a1 lane of the topmost line. The tool takes the column's length from the
-block that the chosen sizing draws, as it does the route below row 0, so both settle over the same
-passes (134.3 um for the chosen sizing), and the column's wire figures are those of a predecode
-track. The report prints the delay from EN to the far end of the selected wordline, rising and
-falling, edges followed through the slower predecoder: EN enters the NAND4 on a1, the input
-nearest ground.
+drives, at a fan-out of four, the EN inputs of the 16 NAND4s and the EN net, whose column, lanes
+and gate poly the tool takes from the drawn block like the address nets. The report prints the
+delay from EN to the far end of the selected wordline, rising and falling, edges followed through
+the slower predecoder: EN enters the NAND4 on a1, the input nearest ground.
 
-=========  ==========  ==========
-corner     rising ps   falling ps
-=========  ==========  ==========
-typical    437         388
-slow       695         615
-fast       309         272
-slow_fast  438         382
-=========  ==========  ==========
+=========  ==========  ==========  ===========  =========
+corner     tool,       tool,       EN bench,    tool
+           rising ps   falling ps  rising ps    error
+=========  ==========  ==========  ===========  =========
+typical    486         419         503.9        -3.6 %
+slow       779         673         776.3        +0.4 %
+fast       356         305         353.9        +0.6 %
+slow_fast  486         413         504.7        -3.7 %
+=========  ==========  ==========  ===========  =========
 
-EN rising is slower than the slowest address change at every corner in the model, by 30 ps at
-slow. The EN bench on the extracted block gives 488.8 ps at typical and 753.4 ps at slow (block
-document, Benches), so the tool lies 10.6 % and 7.8 % under it, about half the address path's
-error. The EN path runs through no address column, which ``studies/model_gap`` finds the largest
-wiring that the model leaves out. Sizing the EN stage for its column grew its second inverter from 19.02/38.04 um to
-23.635/47.265 um and the EN row from 6.00 to 7.15 um, 16.2 um2 of the block.
+The bench figures are those of ``signoff run signoff/rowdec64.toml --only spec`` on the tree of
+commit 3a8b52d with the walk's earlier study changes (2026-12-25), on signoff's
+extraction with typical wiring at every corner; the tool's slow figure takes worst-case wiring.
+EN rising misses the project's 700 ps row at slow (``enable_rise`` on ``signoff/pending``).
+
+Model against the extracted block
+---------------------------------
+
+The tool's path delay of the chosen sizing is set beside the walk's worst delay at each corner,
+each on the extraction that it was measured on. Signoff's extraction holds typical wiring at every
+corner, so at slow the tool is also given typical wiring there; the project's own walk at slow on
+Magic's worst-case wiring (``studies/worst_wiring --basis 0``, devices at ``pre_layout=0`` as in
+signoff's netlist) stands beside the tool's worst-case figure.
+
+=====================================  =========  =========  ==========  ============
+corner and extraction                  tool ps    walk ps    error       walk's worst
+                                                                         change
+=====================================  =========  =========  ==========  ============
+typical, signoff                       507.5      553.6      -8.3 %      31 to 32
+slow, signoff (typical wiring)         793.1      855.4      -7.3 %      31 to 32
+slow, worst-case wiring                834.1      849.2      -1.8 %      11 to 52
+fast, signoff                          354.6      382.8      -7.4 %      31 to 32
+slow_fast, signoff                     503.4      548.0      -8.1 %      31 to 32
+=====================================  =========  =========  ==========  ============
+
+Signoff's rows are from the run named above; the worst-case wiring walk is on the block of the
+same tree with the walk's earlier study changes (2026-12-25). With the devices at
+``pre_layout=1``, the heavier basis of ``doc/device_basis.rst``, the worst-case wiring walk gives
+1,046 ps at slow, 20.2 % over the tool, whose gate fits are on signoff's basis. At
+``pre_layout=0`` the worst-case wiring walk is 6.2 ps faster than signoff's typical-wiring walk on
+this block, which was not looked into. Before the drawn wires entered the model the error at typical was
+-23.1 % (commit 782f975). The error left is mostly the slower input edge of the NAND4 behind the
+address columns and of the NAND2 behind the lines, and the supply rails (``studies/model_gap``).
+
+The plan's target is 700 ps less a guard from this error on worst-case wiring, 665 ps while the
+model holds 5 %; at -1.8 % the target stays 665 ps. It is set in the tool and is not yet derived
+from the measured error by a script. By stage along the chosen sizing's slowest path at slow on
+worst-case wiring, the tool gives the address stage 263.8 ps, its column 32.4 ps, the NAND4
+173.9 ps, the line driver 151.4 ps, the line 24.5 ps, the NAND2 91.7 ps, the final inverter
+86.5 ps and the wordline 9.7 ps. The word driver and wordline (188 ps) are held by the rise floor,
+so a sizing that meets 665 ps needs the address stage to the line in 477 ps against 646 ps today.
+The address stage is sized by the 35 fF pin and drives its column's 80 fF with its coupling, so
+the levers are in the address path's structure, not in the sizes.
 
 Run times
 ---------
@@ -606,4 +695,6 @@ there. With the skewed gates, 186 benches a corner against 114, each corner took
 and ``rowdec size`` 66.5 s over its four passes, in ``.ci/run`` on a clean clone of commit 09ca651
 on eight cores shared with other runs, 2026-12-25. With the race margin held inside every method
 at every corner, ``rowdec size`` took 103.0 s over its four passes in ``make all`` on commit 7eb070a,
-on the same shared cores. The times are recorded here and are not a test.
+on the same shared cores. With the drawn wires, each sizing judged again on those of its own block,
+it took 144.2 s over four passes in ``make all`` on commit 3a8b52d. The times are recorded here
+and are not a test.

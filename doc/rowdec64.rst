@@ -18,7 +18,7 @@ the complement through one inverter and an always-on transmission gate, so that 
 about the same delay. A[2:0] feed predecoder A and A[5:3] predecoder B. Each predecoder has eight
 lines, each a NAND4 and an inverter that drives the line. The NAND4 takes EN on its input nearest
 ground (a1) and the three address copies of its line on a2 to a4, bit 0 on a2. Both are skewed so
-that a line falls faster than it rises: the NAND4's pfets are 2.5 times and the driver's nfet twice
+that a line falls faster than it rises: the NAND4's pfets are 3 times and the driver's nfet twice
 the plain gates' share of their width, so that after an address change every old line falls before
 any new line rises (see Predecode race). EN enters an EN
 stage of two inverters, whose input inverter is the address stage's own, and drives all 16 NAND4
@@ -547,39 +547,45 @@ inputs high for the overlap (design review finding D6). With the skewed NAND4 an
 every old line falls before any new line rises, in both field orders and at every corner.
 
 The sizing report prints the race margin of the chosen sizing at every corner in both field orders,
-from the gate fits of the skewed gates, with the transitions that set it and whether it holds the
-20 ps guard: the earliest rise of a new line in one field less the latest fall of an old line in
-the other, over the 56 transitions of each field. In the tool's model the two fields are alike, so
-both orders give one figure. The sweeps are the worst-transition study's, which measures every
-transition of both fields in one run.
+with the transitions that set it and whether it holds the 20 ps guard: the earliest rise of a new
+line in one field less the latest fall of an old line in the other, over the 56 transitions of
+each field. The tool takes each address net's own wires and its coupling by transition (method
+document, Sizing methods), on the corner's wiring. Without the drawn wires the two fields are
+alike in the model and both orders give one figure, which is the one to set beside the schematic.
+The sweeps are the worst-transition study's, which measures every transition of both fields in
+one run.
 
-==========  ==========  ============  ============  ==============  ==============
-corner      tool (ps)   schematic,    schematic,    extracted, A    extracted, B
-                        A late (ps)   B late (ps)   late (ps)       late (ps)
-==========  ==========  ============  ============  ==============  ==============
-typical     43.6        34.5          39.1
-slow        67.6        56.9          63.0          104.8           52.6
-fast        34.0        26.1          30.4
-slow_fast   38.6        34.0          38.1
-==========  ==========  ============  ============  ==============  ==============
+==========  ===========  ===========  ===========  ===========  ===========  ===========
+corner      tool, no     tool, A      tool, B      schematic,   schematic,   extracted,
+            wires (ps)   late (ps)    late (ps)    A late (ps)  B late (ps)  A / B late
+                                                                             (ps)
+==========  ===========  ===========  ===========  ===========  ===========  ===========
+typical     58.3         56.4         28.0         55.4         60.5
+slow        90.0         89.9         33.0         89.3         95.4         138.4 / 82.9
+fast        44.8         42.2         25.4         40.1         45.0
+slow_fast   53.5         50.5         20.2         54.2         58.8
+==========  ===========  ===========  ===========  ===========  ===========  ===========
 
-The tool's figures are those of the sizing report of commit 09ca651, and the sweeps those of
-``studies/worst_transition`` on the tree of that commit before its walk list was filled in
-(2026-12-25). ``tests/test_margin.py`` holds the tool within 15 ps of the schematic sweep at every
-corner and the chosen sizing to the guard at every corner. Before the skew the same figures were
--57.9 ps (tool) and -114.2 to -45.8 ps (schematic), and -117.4 and -172.8 ps on the extracted
-block at slow (commit eb1ecf0). The extracted block is measured at slow only.
+The tool's figures are those of the chosen sizing of ``make all`` on commit 3a8b52d (worst-case
+wiring at slow; 89.3 and 40.7 ps on typical wiring, which the extraction holds), and the sweeps
+those of ``studies/worst_transition`` on the same tree (2026-12-25). ``tests/test_margin.py`` holds
+the tool without wires within 15 ps of the schematic sweep at every corner; it lies within 5.3 ps.
+On the extracted block at slow the tool with the drawn wires lies 49.1 and 42.2 ps under the sweep
+in the two orders, on the short side: it leaves out the NAND4's input slope, and a skewed NAND
+switches early on the slow falling edge of a loaded column and late on its slow rising edge. Before
+the skew the same figures were -57.9 ps (tool) and -114.2 to -45.8 ps (schematic), and -117.4 and
+-172.8 ps on the extracted block at slow (commit eb1ecf0). The extracted block is measured at slow
+only.
 
-The skew's cost is on the rising line, which the slowest access follows: on the schematic the
-latest line rise moved from 295.6 to 347.4 ps at typical and from 438.7 to 520.7 ps at slow. The
-tool sees it in the fits of the skewed gates, and with it no sizing met the old 600 ps target at
-slow (OPT gives 651 ps), so the tool now sizes for the plan's 665 ps. The shapes were chosen in
-``studies/predecode_margin`` from candidates characterised beside the tool's gates; a NAND4 with
-pfets of twice the plain share and a driver nfet of 2.5 times, which the tool puts at 22.0 ps at
-fast, gave only 10.6 ps on the schematic there.
-
-The margin is a property of the shapes and is printed, but it is not yet a constraint of the
-sizing methods; that comes with the model-wiring issue.
+The skew's cost is on the rising line, which the slowest access follows. With the drawn columns in
+the margin, field B's old line falls late in the tool, because its Metal3 columns are longer and
+couple twice as much as field A's, and with the NAND4 pfets at 2.5 times the plain share no sizing
+held the guard in the order where B is late (6.5 ps at slow_fast on the sizing of commit 782f975).
+The pfets are 3 times the plain share since. On the extracted block at slow the slowest access of
+the study is 844.7 ps (59 to 4), against 820.1 ps on the block of commit 09ca651 with the narrower
+pfets and the sizing of that commit, and the margin grew from 104.8 and 52.6 ps to 138.4 and
+82.9 ps. The first shapes were chosen in ``studies/predecode_margin`` from candidates
+characterised beside the tool's gates.
 
 Cost
 ----

@@ -31,7 +31,12 @@ On a fresh machine with the tools below:
 `make` characterises each corner of `signoff/rowdec64.limits.toml` in one ngspice process
 (`build/gates/CORNER.json`), and `make -j` runs the corners side by side. It then writes
 `build/rowdec64/sizing.json` and prints the method table. `rowdec size --help` lists the
-decoder's figures that the sizing takes, with the defaults of `rowdec64`. Last, `rowdec block`
+decoder's figures that the sizing takes, with the defaults of `rowdec64`. For `rowdec64` the model
+takes every wire that the block generator draws, from the block's frame and the kit's Magic
+extraction rules, and the sizing is repeated until the chosen sizing draws the block whose wires
+it was sized with. Where no sizing meets the tool's own target, the table says so and the area
+method takes the least area within 5 % of the fastest sizing; a target given with `--target-ps`
+is refused instead. Last, `rowdec block`
 writes `build/schematic/rowdec64.spice`, `build/gds/rowdec64.gds`, `build/views/rowdec64.lef` and
 `build/views/rowdec64.v` from the chosen sizing. The LEF and Verilog views are committed in
 `views/`, and `signoff` compares them with the ones just built; after a change that moves them,
@@ -55,7 +60,7 @@ far end of the selected wordline. The studies in `studies/` run outside CI:
     python3 studies/pattern_budget/run.py      # cost of an access with extracted slice rows
     python3 studies/predecode_margin/sweep.py v3 --size nand_wp=13.5 --size driver_wn=29.8   # other predecoder sizes
     python3 studies/predecode_margin/shapes.py characterise   # candidate skew shapes, then `shapes.py table`
-    python3 studies/worst_wiring/run.py        # the walk at slow on Magic's worst-case wiring extraction
+    python3 studies/worst_wiring/run.py        # the walk at slow on Magic's worst-case wiring extraction; --basis 0 as signoff sets the devices
     python3 studies/model_gap/run.py           # the tool's stage delays against the schematic and the extraction, 31 to 32
     python3 studies/device_basis/run.py        # what pre_layout=1 adds to the gates against Magic's extraction of a leaf; --walk runs the walk at slow on both bases
 
