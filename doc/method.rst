@@ -641,9 +641,9 @@ fast       356         305         353.9        +0.6 %
 slow_fast  486         413         504.7        -3.7 %
 =========  ==========  ==========  ===========  =========
 
-The bench figures are those of ``signoff run signoff/rowdec64.toml --only spec`` on the tree of
-commit 3a8b52d with the walk's earlier study changes (2026-12-25), on signoff's
-extraction with typical wiring at every corner; the tool's slow figure takes worst-case wiring.
+The bench figures are those of ``signoff run signoff/rowdec64.toml`` in ``.ci/run`` on a clean
+clone of commit e591b63 (2026-12-25), on signoff's extraction with typical wiring at every corner;
+the tool's slow figure takes worst-case wiring.
 EN rising misses the project's 700 ps row at slow (``enable_rise`` on ``signoff/pending``).
 
 Model against the extracted block
@@ -660,14 +660,14 @@ corner and extraction                  tool ps    walk ps    error       walk's 
                                                                          change
 =====================================  =========  =========  ==========  ============
 typical, signoff                       507.5      553.6      -8.3 %      31 to 32
-slow, signoff (typical wiring)         793.1      855.4      -7.3 %      31 to 32
+slow, signoff (typical wiring)         793.1      855.5      -7.3 %      31 to 32
 slow, worst-case wiring                834.1      849.2      -1.8 %      11 to 52
 fast, signoff                          354.6      382.8      -7.4 %      31 to 32
 slow_fast, signoff                     503.4      548.0      -8.1 %      31 to 32
 =====================================  =========  =========  ==========  ============
 
-Signoff's rows are from the run named above; the worst-case wiring walk is on the block of the
-same tree with the walk's earlier study changes (2026-12-25). With the devices at
+Signoff's rows are from the same run. The worst-case wiring walk is on the block of commit
+3a8b52d, which e591b63 draws the same, with the walk's earlier study changes (2026-12-25). With the devices at
 ``pre_layout=1``, the heavier basis of ``doc/device_basis.rst``, the worst-case wiring walk gives
 1,046 ps at slow, 20.2 % over the tool, whose gate fits are on signoff's basis. At
 ``pre_layout=0`` the worst-case wiring walk is 6.2 ps faster than signoff's typical-wiring walk on
@@ -682,8 +682,9 @@ worst-case wiring, the tool gives the address stage 263.8 ps, its column 32.4 ps
 173.9 ps, the line driver 151.4 ps, the line 24.5 ps, the NAND2 91.7 ps, the final inverter
 86.5 ps and the wordline 9.7 ps. The word driver and wordline (188 ps) are held by the rise floor,
 so a sizing that meets 665 ps needs the address stage to the line in 477 ps against 646 ps today.
-The address stage is sized by the 35 fF pin and drives its column's 80 fF with its coupling, so
-the levers are in the address path's structure, not in the sizes.
+The address stage is sized by the 35 fF pin and drives a field B net of 80.4 fF at worst-case
+wiring, 57.8 fF of it coupling that counts twice on the path, so the levers are in the address
+path's structure (a buffered address stage, lighter field B columns), not in the sizes.
 
 Run times
 ---------

@@ -86,14 +86,14 @@ the outline, from ``views/rowdec64.lef``.
 ===========  =========  ======  ==========================================================
 pin          direction  layer   place
 ===========  =========  ======  ==========================================================
-A0 to A5     input      Metal1  left edge, x 0 to 4.335, 0.16 um high; A0 at y 40.415, A1
-                                32.705, A2 28.315, A3 20.605, A4 16.215, A5 8.505
-EN           input      Metal1  left edge, x 0 to 4.335, y 4.135
-WL0 to WL63  output     Metal1  right edge, x 13.605 to 14.060, 0.16 um high; WL0 at y
-                                152.620, rows 2j and 2j+1 of each leaf 4.43 um apart, leaves on
-                                a 5.25 um pitch, WL63 at y 319.800
-VDD          supply     Metal5  stripe at x 7.270 to 13.960, y 0.090 to 308.970
-VSS          supply     Metal5  stripe at x 0.100 to 6.790, y 0.090 to 308.970
+A0 to A5     input      Metal1  left edge, x 0 to 4.335, 0.16 um high; A0 at y 41.135, A1
+                                33.485, A2 29.135, A3 21.485, A4 17.135, A5 9.485
+EN           input      Metal1  left edge, x 0 to 4.335, y 4.800
+WL0 to WL63  output     Metal1  right edge, x 14.625 to 15.030, 0.16 um high; WL0 at y
+                                146.120, rows 2j and 2j+1 of each leaf 4.43 um apart, leaves on
+                                a 5.25 um pitch, WL63 at y 313.300
+VDD          supply     Metal5  stripe at x 7.755 to 14.930, y 0.090 to 313.970
+VSS          supply     Metal5  stripe at x 0.100 to 7.275, y 0.090 to 313.970
 ===========  =========  ======  ==========================================================
 
 The wordlines leave the right edge on the pitch of ``sram6t``, so the array abuts there. The
@@ -104,25 +104,25 @@ Sizes
 -----
 
 The sizes are those of the area method in ``build/rowdec64/sizing.json`` as ``make all`` wrote
-it on commit 7eb070a, 2026-12-25. Each total width is
+it on commit 3a8b52d, 2026-12-25. Each total width is
 folded into fingers of its row's height; a share of a finger is rounded up to the 5 nm grid, but
 the input inverter of the address and EN stages rounds down, because the sizing holds the pin's
 load to a most. The NAND2's p fingers are held at 0.64 um, the height of two contacts, so it draws
-2.56 um where the sizing asks 2.28 um. The schematic repeats the drawn widths.
+3.84 um where the sizing asks 2.875 um. The schematic repeats the drawn widths.
 
 ======================  ==============  ==============  =======  ===========================
 gate                    n W (um)        p W (um)        fingers  note
 ======================  ==============  ==============  =======  ===========================
-address stage, input    7.95            15.90           5        also the EN stage's input
+address stage, input    7.95            15.925          5        also the EN stage's input
 address stage, second   7.975           15.925          5        true copy
 transmission gate       7.975           15.925          5        complement copy
-EN stage, second        23.64           47.28           12       drives 16 NAND4 a1 and
-                                                                 its column
-NAND4, skewed           6.36            7.94            4 x 4    each input, 4 stacks of 4
-predecode driver,       19.915          14.945          7        one predecode line
+EN stage, second        26.95           53.83           14       drives 16 NAND4 a1 and
+                                                                 its net
+NAND4, skewed           6.26            9.40            4 x 4    each input, 4 stacks of 4
+predecode driver,       22.72           17.04           8        one predecode line
 skewed
-NAND2 (``wldrv2``)      2.28            2.56            4        each input
-final inverter          5.64            11.28           12       one wordline
+NAND2 (``wldrv2``)      2.88            3.84            6        each input
+final inverter          5.335           10.67           11       one wordline
 ======================  ==============  ==============  =======  ===========================
 
 Every device of the schematic also carries the drain and source areas and perimeters of its drawn
@@ -138,21 +138,22 @@ each kind of device to signoff's extraction within 1 %, and on commit 33827e2 th
 Outline and area
 ----------------
 
-With the EN stage sized for its column (``make all`` on commit 7eb070a) the outline is 14.060 um by
-310.120 um, 4,360.3 um2, against the 6,500 um2 of the area row. The block of commit 782f975 was
-14.060 um by 308.970 um, 4,344.1 um2, with the EN stage at 19.02/38.04 um, and the block of
-commit 723f62f, before the skew, 14.060 um by 320.470 um, 4,505.8 um2. The leaf is 13.910 um
-wide, and the line rows set the block's width at 14.060 um. The rows below row 0 are 7.15 um
-(EN), 6.00 um (address) and 6.15 um (lines) high, 141.9 um in all with the margin below the
-bottom rail, and the 32 leaves 168.0 um. The longest predecode track below row 0, from line 0 of
-A, is 97.6 um, and the EN column 134.3 um.
+Sized with every drawn wire in the model (``make all`` on commit 3a8b52d) the outline is
+15.030 um by 313.970 um, 4,719.0 um2, against the 6,500 um2 of the area row. The block of commit
+7eb070a, sized on a model without the address columns and with the NAND4 pfets at 2.5 times the
+plain share, was 14.060 um by 310.120 um, 4,360.3 um2, and the block of commit 723f62f, before the
+skew, 14.060 um by 320.470 um, 4,505.8 um2. The leaf is 15.030 um wide and sets the block's width.
+The rows below row 0 are 7.00 um (EN), 6.00 um (address) and 6.40 um
+(lines) high, 145.8 um in all with the margin below the bottom rail, and the 32 leaves 168.0 um.
+The longest predecode track below row 0, from line 0 of A, is 101.6 um, and the EN column
+138.2 um.
 
 The sizing tool takes the area of a sizing from the same frame that the generator draws
 (``rowdec.cells.rowdec64.frame``), so the area of the chosen sizing in the sizing report and the
 outline of the layout are the same figure. ``tests/test_rowdec64.py`` compares them within 2 %,
-and they agree exactly. The sizing also takes the predecode route from the drawn block and sizes
-again until the route and the EN column settle, which took four passes (route 20, 92.0, 96.8 and
-97.6 um, column 20, 128.4, 133.4 and 134.3 um) on commit 7eb070a.
+and they agree exactly. The sizing also takes every wire from the drawn block and sizes again
+until the chosen sizing draws the block whose wires it was sized with, which took four passes on
+commit 3a8b52d.
 
 Verification
 ------------
@@ -194,18 +195,18 @@ its inner nodes, so the fingers of one drawn transistor share its current equall
 rail is the greatest of these resistances, held at 10 ohm, and the command also prints the worst
 transistor of each stage, named by the net it drives.
 
-=====================================  =======  =======  =======  =======  =======  =======
-transistors                            VDD      VSS      VDD      VSS      VDD      VSS
-                                       c6a1c43  c6a1c43  09ca651  09ca651  782f975  782f975
-=====================================  =======  =======  =======  =======  =======  =======
+=====================================  =======  =======  =======  =======  =======  =======  =======  =======
+transistors                            VDD      VSS      VDD      VSS      VDD      VSS      VDD      VSS
+                                       c6a1c43  c6a1c43  09ca651  09ca651  782f975  782f975  3a8b52d  3a8b52d
+=====================================  =======  =======  =======  =======  =======  =======  =======  =======
 every transistor, Metal2 straps        124.9    124.0
-every transistor                       12.90    11.48    12.83    11.40    9.340    9.388
-word driver, NAND2                     12.90    11.48    12.83    11.40    9.340    9.388
-predecode NAND4                                          11.87    10.48    5.124    5.053
-word driver, final stage               6.30     7.15     6.33     7.18     5.599    5.738
-predecode driver                       7.85     9.10     7.79     9.03     7.707    8.301
-address and EN stages                  5.23     6.63     5.16     6.55     4.139    5.440
-=====================================  =======  =======  =======  =======  =======  =======
+every transistor                       12.90    11.48    12.83    11.40    9.340    9.388    7.029    7.476
+word driver, NAND2                     12.90    11.48    12.83    11.40    9.340    9.388    6.533    7.476
+predecode NAND4                                          11.87    10.48    5.124    5.053    4.355    4.951
+word driver, final stage               6.30     7.15     6.33     7.18     5.599    5.738    6.499    6.377
+predecode driver                       7.85     9.10     7.79     9.03     7.707    8.301    7.029    7.271
+address and EN stages                  5.23     6.63     5.16     6.55     4.139    5.440    4.180    5.413
+=====================================  =======  =======  =======  =======  =======  =======  =======  =======
 
 All figures are in ohm. The straps are the block of commit 6428dd8 through ``signoff extract`` on
 the build of commit c6a1c43. The columns of c6a1c43 and 09ca651 are signoff's extraction in
@@ -213,7 +214,8 @@ the build of commit c6a1c43. The columns of c6a1c43 and 09ca651 are signoff's ex
 transistor drives by a one-off script over ``rails.to_drivers`` that is not committed, and the
 NAND4 row of c6a1c43 was not taken apart. The last two columns are ``rowdec rails`` itself, which
 now prints the stages, on signoff's extraction in ``.ci/run`` on a clean clone of commit 782f975
-(2026-12-25).
+(2026-12-25), and on signoff's extraction of the block that ``make all`` built on commit 3a8b52d
+(2026-12-25), whose NAND2 p fingers are six to an input.
 
 On the Metal4 grid of 09ca651 every driving stage met 10 ohm, but a leaf's NAND2 and the NAND4s did
 not, because each source of their fingers held one diffusion contact of 17 ohm in Magic's
@@ -277,8 +279,8 @@ slower at typical; that case stays in the tests as an expected miss.
 differ by corner. It renders ``templates/walk.sp.j2`` with bench inverters of lv devices (Wn 2 um,
 Wp 4 um, on a supply of their own) into the address pins and EN, EN high, and 5 ns of settling
 before the first change. The access period is twice the tool's predicted worst delay at the
-corner plus 1 ns, rounded up to 100 ps: 1,800 ps at typical and slow_fast, 2,200 ps at slow and
-1,600 ps at fast. The list of changes is
+corner plus 1 ns, rounded up to 100 ps: 2,100 ps at typical and slow_fast, 2,700 ps at slow and
+1,800 ps at fast on the sizing of commit 3a8b52d. The list of changes is
 
 #. 31 to 32 and 32 to 31 (each from its complement), 31 to 0, 0 to 1, 1 to 2, 2 to 61, 61 to 62,
    62 to 63, 63 to 0 and 0 to 63 (each from its complement), and then
@@ -286,7 +288,8 @@ corner plus 1 ns, rounded up to 100 ps: 1,800 ps at typical and slow_fast, 2,200
    slowest access, each in both field orders), each reached by a step to its first address where
    the walk is not already there.
 
-That is 18 changes at every corner with the study changes of commit c6a1c43 (17 at typical before). At slow the study's changes are those
+That is 17 or 18 changes a corner, as the study's changes share their first addresses with the
+walk. At slow the study's changes are those
 of its extracted case, because the two fields of the drawn block differ there. Each change has a
 window from its source time to the next one. In it the delay is taken from the 50 % crossing of
 the first address pin that switches to the 50 % crossing at the far end of the new row, and the
@@ -411,10 +414,12 @@ with an empty HOME, on a machine of eight cores shared with other runs: commit 6
 with its supply grid; commit 09ca651 (2026-12-25), the block with its grid and its skewed
 predecoders, sized for 665 ps; and commit 782f975 (2026-12-25), which adds Metal5 over the stripes,
 the straps over the leaves and the source contacts that bring every transistor within 10 ohm of its
-pin (Metal5 in the table). Every bench ran on signoff's extraction of the block, with typical
-wiring at every corner. The glitch row was also run in five mismatch samples at typical, which
-gave 58.40 to 58.67 mV on the straps, 8.43 to 8.51 mV on the grid, 11.01 to 11.10 mV with the
-skewed predecoders and 8.096 to 8.453 mV with Metal5. Energy and model error are judged at typical only, and
+pin (Metal5 in the table); and commit e591b63 (2026-12-25), the block sized on the model with every
+drawn wire and the NAND4 pfets at 3 times the plain share (wires in the table). Every bench ran on
+signoff's extraction of the block, with typical wiring at every corner. The glitch row was also
+run in five mismatch samples at typical, which gave 58.40 to 58.67 mV on the straps, 8.43 to
+8.51 mV on the grid, 11.01 to 11.10 mV with the skewed predecoders, 8.096 to 8.453 mV with Metal5
+and 10.18 to 10.38 mV with the wires. Energy and model error are judged at typical only, and
 leakage and area saving are stretch rows.
 
 =============  =========  ==========  =======  =======  =======  =========  ======================
@@ -428,11 +433,14 @@ delay (ps)     700        skewed      539.8    831.6    373.4    533.6      31 t
                                                                             corner
 delay (ps)     700        Metal5      537.0    828.8    371.1    531.1      31 to 32 at every
                                                                             corner
+delay (ps)     700        wires       553.6    855.5    382.8    548.0      31 to 32 at every
+                                                                            corner
 wl_rise (ps)   200        straps      146.8    198.2    115.4    140.4      61 to 62 at every
                                                                             corner
 wl_rise (ps)   200        grid        104.0    150.2    76.16    99.05      0 to 1 at slow
 wl_rise (ps)   200        skewed      104.1    151.6    77.19    99.02      63 to 42 at slow
 wl_rise (ps)   200        Metal5      103.4    150.9    76.41    98.46      1 to 2 at slow
+wl_rise (ps)   200        wires       103.9    150.4    76.78    96.88      1 to 2 at slow
 glitch (mV)    120        straps      58.18    89.9     71.24    55.05      39 to 43 (WL35) at
                                                                             slow
 glitch (mV)    120        grid        8.48     69.57    12.95    9.067      55 to 59 (WL51) at
@@ -441,10 +449,13 @@ glitch (mV)    120        skewed      11.01    7.532    16.68    10.99      63 t
                                                                             fast
 glitch (mV)    120        Metal5      8.244    5.454    12.67    8.071      63 to 30 (WL0) at
                                                                             fast
+glitch (mV)    120        wires       10.30    7.332    15.30    10.21      63 to 30 (WL0) at
+                                                                            fast
 energy (pJ)    3          straps      1.941
 energy (pJ)    3          grid        1.974
 energy (pJ)    3          skewed      1.923
 energy (pJ)    3          Metal5      1.938
+energy (pJ)    3          wires       2.090
 model error    -15 to 15  straps      -36.77
 (%)
 model error    -15 to 15  grid        -22.33
@@ -453,15 +464,20 @@ model error    -15 to 15  skewed      -23.52
 (%)
 model error    -15 to 15  Metal5      -23.12
 (%)
+model error    -15 to 15  wires       -8.33
+(%)
 leakage (nA)   20         grid        79.79                                     EN low, every address
                                                                                 low
 leakage (nA)   20         skewed      78.25                                     same
 leakage (nA)   20         Metal5      79.23                                     same
+leakage (nA)   20         wires       83.63                                     same
 area saving    30         grid        37.64
 (%)
 area saving    30         skewed      39.36
 (%)
 area saving    30         Metal5      38.13
+(%)
+area saving    30         wires       30.79
 (%)
 =============  =========  ==========  =======  =======  =======  =========  ======================
 
@@ -493,6 +509,14 @@ delay and rise by under 3 ps and the energy and leakage by under 1.3 %. They low
 at every corner, to 8.244 mV at typical and 12.67 mV at fast, which is still over the 10 mV aim
 (``study:glitch_aim``). The row that bounces, WL0, shares its VSS rail with the top line row of the
 predecoders, B7, whose line falls in each of the worst changes.
+
+With every drawn wire in the model the tool predicts 507.5 ps at typical against the walk's
+553.6 ps, an error of -8.33 % that meets its row, against -23.12 % before. The model also showed
+field B's address columns making its old line fall late, and the NAND4 pfets grew to hold the race
+guard; with the sizing that the wires call for, the block grew to 4,719.0 um2, and the delay rose
+by 11.7 to 26.7 ps at every corner (855.5 ps at slow). The far-end rise stayed within 2 ps, the
+energy rose by 7.8 % and the leakage by 5.6 %, and the area saving fell to 30.79 %, 0.79 points
+over its stretch row. The WL0 glitch rose to 10.30 mV at typical and 15.30 mV at fast.
 
 On Magic's worst-case wiring extraction (``studies/worst_wiring``) the walk at slow gives 1,069 ps
 on the straps and 863.9 ps on the grid, a far-end rise of 267.7 and 169.1 ps, and a glitch of 78.3
@@ -535,8 +559,10 @@ slow, extracted       860.1, 865.3       193.2, 197.8       43.5, 123.3
 
 The tool's energy per access at typical, 1.876 pJ in the sizing report, was 5.0 % under the walk's
 1.974 pJ on the grid (3.4 % under the 1.941 pJ on the straps). With the skewed predecoders the tool
-gives 1.880 pJ, 2.2 % under the walk's 1.923 pJ (commit 09ca651). All are within the 30 % of
-design review finding R6.
+gives 1.880 pJ, 2.2 % under the walk's 1.923 pJ (commit 09ca651). With the drawn wires the tool
+gives 2.439 pJ, 16.7 % over the walk's 2.090 pJ (commit e591b63). It counts each address net with
+its coupling taken twice, as on the path, which was not separated from the rest of the difference.
+All are within the 30 % of design review finding R6.
 
 Predecode race
 --------------
@@ -613,10 +639,19 @@ one walk, skewed predecoders, slow (18 changes)        450 s            same
 one walk, skewed predecoders, fast (17 changes)        325 s            same
 one walk, skewed predecoders, slow_fast (18 changes)   378 s            same
 one glitch sample, skewed predecoders, typical         362 to 397 s     same, five samples
+one walk, drawn wires, typical (18 changes)            379 s            ``.ci/run`` on eight shared cores,
+                                                                        e591b63
+one walk, drawn wires, slow (18 changes)               463 s            same
+one walk, drawn wires, fast (17 changes)               334 s            same
+one walk, drawn wires, slow_fast (18 changes)          386 s            same
+one glitch sample, drawn wires, typical                374 to 381 s     same, five samples
+the EN bench, drawn wires, one corner (4 rows)         133 to 184 s     same
 the worst-transition sweep, extracted block at slow    850 s            ``studies/worst_transition``,
                                                                         eb1ecf0
 the same, skewed predecoders                           787 s            ``studies/worst_transition``,
                                                                         09ca651
+the same, drawn wires                                  726 s            ``studies/worst_transition``,
+                                                                        3a8b52d
 ``weak_driver``, four walks on the patched block       1,605 s          ``signoff run --only spec,faults``
                                                                         on two cores, 795a756
 ``shorted_wordlines_glitch``, one short walk each on   about 58 s each  ``rowdec bench bridge``, the

@@ -98,18 +98,18 @@ reads GDS in the tests) and, for the tests, pytest.
 | `wldrv2` | 14.010 x 5.250 um | 73.55 um2 | 78.60 um2 | two word-driver rows, NAND2 2.000/2.560 um, inverter 6.045/12.025 um drawn |
 | `wldrv2_long` | 44.650 x 5.250 um | 234.41 um2 | 250.49 um2 | `wldrv2` at NAND2 3/3 um and inverter 30/60 um, with tie columns inside its inverter |
 | `drvtile` | 19.810 x 10.500 um | 208.01 um2 | 215.46 um2 | two `wldrv2` beside four rows of two `sram6t`, for abutment |
-| `rowdec64` | 14.060 x 310.120 um | 4360.29 um2 | 4360.29 um2 | the 6-to-64 decoder, drawn from the chosen sizing |
+| `rowdec64` | 15.030 x 313.970 um | 4718.97 um2 | 4718.97 um2 | the 6-to-64 decoder, drawn from the chosen sizing |
 
 The cell height of `sram6t`, 2.625 um, is the wordline pitch, and `wldrv2` is exactly twice it.
 The pitch is the abutment box that the cells tile by, from the generators (`rowdec.cells.sram6t.frame`,
 `rowdec.cells.wldrv2.frame`). The signoff area is `CELL.area_um2` of `signoff run
 signoff/rowdec64.toml` in `.ci/run` on a clean clone of commit 64148bf, 2026-12-24 (that of
-`rowdec64` on a clean clone of commit d785227, 2026-12-25), which is the bounding box of every
+`rowdec64` on a clean clone of commit e591b63, 2026-12-25), which is the bounding box of every
 drawn shape. It is larger than the pitch because the shared rails, ties,
 wells and implants reach past the abutment box into the neighbouring cells, where they overlap the
 neighbours' own. The word-driver leaf was 17.990 um wide before its ties moved into a column
 (101.26 um2 by signoff on commit 6a70adf).
 The outline of `rowdec64` is its bounding box, which is also its LEF size, so its pitch and signoff
-areas are one figure: 4,505.8 um2 against the 6,500 um2 of the specification, in `.ci/run` on a
-clean clone of commit 723f62f. Its pins, floorplan, drawn sizes and checks are in
+areas are one figure: 4,719.0 um2 against the 6,500 um2 of the specification, in `.ci/run` on a
+clean clone of commit e591b63. Its pins, floorplan, drawn sizes and checks are in
 `doc/rowdec64.rst`. The sizes of the leaves and their reasons are in `doc/method.rst`.
