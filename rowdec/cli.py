@@ -68,6 +68,8 @@ def size(args):
                         allowance=report.ALLOWANCE_PCT if args.target_ps is None else None)
     out = args.out or Path(args.build) / f"rowdec{args.rows}" / "sizing.json"
     print(report.table(found))
+    if found["chosen"] is None:
+        raise ValueError(f"no sizing is chosen and no report written: {found['methods']['area']['failed']}")
     print(f"sizing: {report.write(found, out)}")
 
 

@@ -106,15 +106,21 @@ def test_the_area_method_takes_the_least_area_that_meets_the_target(problem, siz
     best = sized["OPT"]
     assert chosen_area <= model.area(best, problem.decoder, problem.table)["total_um2"]
 
-    # one grid step less on either the NAND2 or the final inverter misses the target or the rise
-    nand_um = chosen.word.scales[0] * 2 * problem.table.unit
-    inverter_um = chosen.word.scales[-1] * problem.table.unit
-    for smaller in ((nand_um - 0.05, inverter_um), (nand_um, inverter_um - 0.05)):
-        if smaller[0] < methods.NAND_UM[0] or smaller[1] < methods.INVERTER_UM[0]:
+    # the finest step less on any one size misses the target, the rise or the guard, or draws no less area
+    space = methods.Sizing(problem, chosen.n1)
+    point = space.point(chosen)
+    step = methods.AREA_STEPS[-1]
+    for index in range(len(point)):
+        smaller = list(point)
+        smaller[index] /= step
+        smaller = space.snap(smaller)
+        if smaller == point:
             continue
-        design = problem.fastest("smaller", 2, round(smaller[0], 3), round(smaller[1], 3))
-        less = model.area(design, problem.decoder, problem.table)["total_um2"] < chosen_area - 1e-9
-        assert not (less and problem.accepts(design))
+        try:
+            size = methods.judge(problem, space.design(smaller))
+        except ValueError:
+            continue
+        assert size is None or size >= chosen_area - 1e-9, index
 
 
 def test_energy_counts_only_the_charge_drawn_from_vdd():
@@ -145,11 +151,36 @@ def test_the_report_holds_every_method_and_the_chosen_sizing(written):
         assert set(entry["corners"]) == {"typical", "slow", "fast", "slow_fast"}
     assert found["methods"]["area"]["wldrv2"] is not None
     assert found["area_saving_pct"] >= 0
-    # the wires are those that the chosen sizing's block draws, at both wirings, once its sizes settle
+    # the wires are those that the chosen sizing's block draws, at both wirings, once its sizes settle; where the
+    # passes cycle they are those of the pass that chose it
     sizes = rowdec64.Sizes.of(found["methods"]["area"]["rowdec64"])
     assert found["passes"] > 1
-    for wiring in wires.STYLES:
-        assert found["decoder"]["drawn"][wiring] == json.loads(json.dumps(wires.drawn(sizes, wiring)))
+    if found["settled"]:
+        for wiring in wires.STYLES:
+            assert found["decoder"]["drawn"][wiring] == json.loads(json.dumps(wires.drawn(sizes, wiring)))
+
+
+def chosen_design(found, tables):
+    """The chosen sizing of a report as a design, and the decoder on the wires of its own block."""
+    entry = found["methods"][found["chosen"]]
+    sizes = rowdec64.Sizes.of(entry["rowdec64"])
+    decoder = model.Decoder(drawn={wiring: wires.drawn(sizes, wiring) for wiring in wires.STYLES},
+                            target_ps=found["area_target_ps"])
+    problem = methods.Problem(decoder, tables)
+    chains = {name: model.Chain(problem.predecoder_stages(name, entry["n1"][name]),
+                                [row["scale"] for row in rows]) for name, rows in entry["predecoders"].items()}
+    word = model.Chain(model.word_stages(entry["n2"], decoder.rows), [row["scale"] for row in entry["word"]])
+    return model.Design("area", chains, word), problem
+
+
+def test_the_chosen_sizing_meets_its_limits_on_the_wires_of_its_own_block(written, tables):
+    # the EN stage follows the EN net, which follows the block's height, so it may move by a grid step between
+    # the wires of the pass and those of the block
+    design, problem = chosen_design(written, tables)
+    own = dataclasses.asdict(model.block_sizes(design, problem.decoder, problem.table))
+    for name, value in written["methods"]["area"]["rowdec64"].items():
+        assert own[name] == pytest.approx(value, abs=0.0101 if name.startswith("enable") else 1e-9), name
+    assert methods.judge(problem, design) == pytest.approx(written["methods"]["area"]["area"]["total_um2"], rel=1e-3)
 
 
 def test_a_route_given_is_kept(tmp_path, tables):
@@ -310,10 +341,12 @@ def test_the_en_path_against_its_stages_written_out(tables, problem, sized):
         assert found[final] == pytest.approx(total, rel=1e-9)
 
 
-def test_the_report_takes_the_drawn_en_net(written):
-    sizes = rowdec64.Sizes.of(written["methods"]["area"]["rowdec64"])
-    enable = wires.drawn(sizes, "typical")["enable"]
-    assert written["decoder"]["drawn"]["typical"]["enable"]["c_ff"] == pytest.approx(enable["c_ff"])
+def test_the_report_takes_the_drawn_en_net(written, tables):
+    # the chosen sizing's EN path is that of the EN net of its own block
+    design, problem = chosen_design(written, tables)
+    for name, table in tables.items():
+        assert written["methods"]["area"]["corners"][name]["enable_ps"] == pytest.approx(
+            model.enable_path(design, problem.decoder, table), abs=0.1)
     for entry in written["methods"].values():
         assert all(set(found["enable_ps"]) == {"rise", "fall"} for found in entry["corners"].values())
 
@@ -327,7 +360,7 @@ def fastest(tables):
 
 def test_a_target_just_under_the_fastest_is_reported_missed_and_the_area_method_takes_the_allowance(tables, fastest):
     target = round(fastest - 0.1, 1)
-    found = report._size(model.Decoder(target_ps=target), tables, list(tables), BUILD, "slow")
+    found, _ = report._size(model.Decoder(target_ps=target), tables, list(tables), BUILD, "slow")
     assert found["methods"]["OPT"]["corners"]["slow"]["path_ps"] == pytest.approx(fastest)
     assert not found["target_met"]
     assert found["area_target_ps"] == pytest.approx(fastest * (1 + report.ALLOWANCE_PCT / 100), abs=0.05)
@@ -337,7 +370,7 @@ def test_a_target_just_under_the_fastest_is_reported_missed_and_the_area_method_
 
 def test_a_target_just_past_the_fastest_is_met(tables, fastest):
     target = round(fastest + 0.1, 1)
-    found = report._size(model.Decoder(target_ps=target), tables, list(tables), BUILD, "slow")
+    found, _ = report._size(model.Decoder(target_ps=target), tables, list(tables), BUILD, "slow")
     assert found["target_met"] and found["area_target_ps"] == target
     assert "met by the chosen sizing" in report.table(found)
 
@@ -347,7 +380,7 @@ def test_a_method_that_finds_no_sizing_is_reported_beside_the_others(tables, mon
         raise methods.SizingError("no sizing of this heuristic holds the guard")
 
     monkeypatch.setattr(report, "heuristic_two", fails)
-    found = report._size(model.Decoder(), tables, list(tables), BUILD, "slow")
+    found, _ = report._size(model.Decoder(), tables, list(tables), BUILD, "slow")
     assert found["methods"]["H2"] == {"failed": "no sizing of this heuristic holds the guard"}
     assert "corners" in found["methods"]["H1"] and "corners" in found["methods"]["area"]
     lines = report.table(found).splitlines()

@@ -173,3 +173,33 @@ def test_nand2_supply_nodes_west_of_the_output_line_take_two_contacts(sizes):
     # the p drains west of the last output are joined in Metal2, clear of the first predecode track
     line = [one for one in cell.boxes if one.layer == "m2" and one.x1 < f["nand_nodes"][1] < one.x2]
     assert line and max(one.x2 for one in line) + tech.METAL2_SPACE <= f["track0"] - tech.METAL2_WIDTH // 2
+
+
+def _touching(a, b):
+    return a.x1 <= b.x2 and b.x1 <= a.x2 and a.y1 <= b.y2 and b.y1 <= a.y2
+
+
+@pytest.mark.parametrize("count", range(1, 10))
+def test_every_nand2_output_node_joins_one_metal2_net(count):
+    # an odd finger count makes node 0 an output west of the p drains' bar; the bar must reach it too
+    sizes = wldrv2.Sizes(nand_wn=round(count * 0.535, 3), nand_wp=round(count * 0.535, 3))
+    f = wldrv2.frame(sizes)
+    assert f["fingers"].nand == count
+    m2 = [one for one in wldrv2.drawing(sizes).boxes if one.layer == "m2" and one.y2 <= PITCH]
+    groups = list(range(len(m2)))
+
+    def root(index):
+        while groups[index] != index:
+            index = groups[index]
+        return index
+
+    for i, a in enumerate(m2):
+        for j in range(i):
+            if _touching(a, m2[j]):
+                groups[root(i)] = root(j)
+    joined = set()
+    for x in f["outputs"]:
+        holding = [i for i, one in enumerate(m2) if one.x1 <= x <= one.x2 and one.y1 <= wldrv2.OUTPUT_Y <= one.y2]
+        assert holding, f"no Metal2 on the output node at x = {x}"
+        joined.add(root(holding[0]))
+    assert len(joined) == 1

@@ -90,12 +90,30 @@ def _least(plans, width):
                  if plan is not None and plan["width"] <= width and plan["reach"] <= predecoder.REACH), None)
 
 
-@functools.lru_cache(maxsize=1024)
 def _plans(widths):
-    """Every row kind's plan at each height; they depend on the gates below row 0 only."""
-    return {kind: [(height, make(widths, height)) for height in HEIGHTS]
-            for kind, make in (("unit", predecoder.unit_row), ("address", predecoder.address_row),
-                               ("enable", lambda found, height: predecoder.address_row(found, height, True)))}
+    """Every row kind's plan at each height; they depend on the gates below row 0 only, and each kind on its own
+    gates, so that a search that changes one stage plans again only the rows that hold it."""
+    return {"unit": _unit_plans(widths.nand_n, widths.nand_p, widths.driver_n, widths.driver_p),
+            "address": _address_plans(widths.address_n, widths.address_p),
+            "enable": _enable_plans(widths.address_n, widths.address_p, widths.enable_n, widths.enable_p)}
+
+
+@functools.lru_cache(maxsize=1024)
+def _unit_plans(nand_n, nand_p, driver_n, driver_p):
+    widths = Widths(0, 0, nand_n, nand_p, driver_n, driver_p, 0, 0)
+    return [(height, predecoder.unit_row(widths, height)) for height in HEIGHTS]
+
+
+@functools.lru_cache(maxsize=1024)
+def _address_plans(address_n, address_p):
+    widths = Widths(address_n, address_p, 0, 0, 0, 0, 0, 0)
+    return [(height, predecoder.address_row(widths, height)) for height in HEIGHTS]
+
+
+@functools.lru_cache(maxsize=1024)
+def _enable_plans(address_n, address_p, enable_n, enable_p):
+    widths = Widths(address_n, address_p, 0, 0, 0, 0, enable_n, enable_p)
+    return [(height, predecoder.address_row(widths, height, True)) for height in HEIGHTS]
 
 
 @functools.lru_cache(maxsize=4096)

@@ -519,7 +519,9 @@ def _row(sizes, bit_cell):
                 contact("pdc", x, y)
             cell.box("m1", x - c, column[-1] - STRAP_END, x + c, pitch)
     if last > 1:
-        cell.box("m2", nodes[1] - VIA_WIDE, drain_y - v, nodes[last] + v, drain_y + v)
+        # with an odd finger count node 0 is an output, whose Metal2 the bar must reach as well
+        west_end = nodes[0] - v if f["nand_first"] == "output" else nodes[1] - VIA_WIDE
+        cell.box("m2", west_end, drain_y - v, nodes[last] + v, drain_y + v)
     cell.box("m1", nodes[last] - VIA_WIDE, line0, f["handover"] + c, line1)
 
     # gate lanes and the input stacks, each Metal3 bar a port reachable from the Metal2 tracks

@@ -1,7 +1,9 @@
 import math
 
 from ..cells import wldrv2
+from . import model
 from .model import (MARGIN_GUARD_PS, Chain, Design, Stage, area, column, drawn_decoder, evaluate, line_driver,
+                    widths,
                     margin_holds,
                     predecode_line, predecode_margin, predecoder_logic, rise_floor, word_rise, word_sizes,
                     word_stages, wordline_elmore)
@@ -11,6 +13,10 @@ GRID_UM = 0.05
 NAND_UM = wldrv2.Sizes.BOUNDS["nand_wn"]
 INVERTER_UM = wldrv2.Sizes.BOUNDS["inv_wn"]
 GOLDEN = (math.sqrt(5) - 1) / 2
+# the least and most width of one drawn device, um
+DRAWN_UM = (0.30, 100.0)
+# the area method's moves: every size divided and multiplied by each factor in turn, coarse to fine
+AREA_STEPS = (1.5, 1.2, 1.08, 1.03)
 
 
 class SizingError(ValueError):
@@ -40,7 +46,7 @@ class Problem:
 
     def __init__(self, decoder, tables, at="slow", guard=MARGIN_GUARD_PS):
         if at not in tables:
-            raise SizingError(f"no gate table of the sizing corner {at}")
+            raise SizingError(f"no gate table of the sizing corner {at}; the corners are {', '.join(tables)}")
         self.decoder, self.tables, self.at, self.guard = decoder, tables, at, guard
         self.table = table = tables[at]
         self.wire = decoder.wire(table.wiring)
@@ -122,14 +128,17 @@ class Problem:
         logic = len(self.logic[name][0])
         return [count for count in range(logic + 1, MOST_STAGES + 1, 2)]
 
-    def predecoder(self, name, count, x):
-        """A predecoder chain of `count` stages sized for its line, its last inverter the line driver of its
-        logic."""
-        logic, drivers = self.logic[name]
+    def predecoder_stages(self, name, count):
+        """The stages of a predecoder chain of `count` stages, its last inverter the line driver of its logic."""
+        logic, _ = self.logic[name]
         lines = 2 ** dict(self.decoder.predecoders())[name]
-        stages = (logic + [Stage("inverter", ("a",), count=lines)] * (count - len(logic) - 1)
-                  + [Stage(line_driver(logic), ("a",), count=lines)])
-        caps = self.size(stages, self.cin, predecode_line(self.wire, name, drivers, x)[0])
+        return (logic + [Stage("inverter", ("a",), count=lines)] * (count - len(logic) - 1)
+                + [Stage(line_driver(logic), ("a",), count=lines)])
+
+    def predecoder(self, name, count, x):
+        """A predecoder chain of `count` stages sized for its line."""
+        stages = self.predecoder_stages(name, count)
+        caps = self.size(stages, self.cin, predecode_line(self.wire, name, self.logic[name][1], x)[0])
         return Chain(stages, self.scales(stages, caps))
 
     def word(self, count, nand_um, inverter_um=None):
@@ -213,8 +222,10 @@ class Problem:
 
 
 def nand_widths():
-    low, high = NAND_UM
-    steps = round((high - low) / GRID_UM)
+    """The NAND2 widths that OPT and the other scans try: the grid from the least to the largest that the leaf
+    draws within its most."""
+    low, high = NAND_UM[0], model._most_drawn("nand")
+    steps = math.floor((high - low) / GRID_UM + 1e-9)
     return [round(low + step * GRID_UM, 3) for step in range(steps + 1)]
 
 
@@ -238,21 +249,26 @@ def lower_bound(problem):
             "nand_um": x / problem._unit(Stage("nand2", ("a1", "a2"))) * 2 * table.unit}
 
 
-def fastest_of(problem, method, widths):
-    """The least delay D over every even word-driver stage count and the NAND2 widths given, of the sizings that
+def fastest_of(problem, method, widths, word_counts=range(2, MOST_STAGES + 1, 2)):
+    """The least delay D over the even word-driver stage counts and the NAND2 widths given, of the sizings that
     hold the race margin's guard; the first of equals."""
-    best = None
-    for word_count in range(2, MOST_STAGES + 1, 2):
+    # the reason of the last failure, at the widest NAND2 of the largest stage count
+    best, failed, built = None, None, False
+    for word_count in word_counts:
         for nand_um in widths:
             try:
                 design = problem.fastest(method, word_count, nand_um)
-            except ValueError:
+            except ValueError as error:
+                failed = str(error)
                 continue
-            if not problem.holds_margin(design):
-                continue
+            built = True
             found = problem.check(design)
-            if best is None or found["average_ps"] < best[1]["average_ps"]:
+            # the margin, the costlier figure, is taken only of a sizing that would be the best
+            if (best is None or found["average_ps"] < best[1]["average_ps"]) and problem.holds_margin(design):
                 best = (design, found)
+    if best is None and not built:
+        raise SizingError(f"no drawable word driver of {'/'.join(str(count) for count in word_counts)} stages for "
+                          f"{method}: {failed}")
     if best is None:
         raise SizingError(f"no drawable word driver for {method} holds the race margin's guard of "
                           f"{problem.guard:g} ps")
@@ -304,38 +320,126 @@ def trade(problem, start):
     return points
 
 
-def smallest(problem):
-    """The area method: the least area that meets the delay target and the rise limit at the sizing corner and
-    the race margin's guard at every corner, over
-    every drawable NAND2 width and every final inverter on the grid; of equal areas the larger final inverter.
-    The rise floor moves with the NAND2's edge, so the inverters are scanned from the least drawable up."""
-    decoder, table = problem.decoder, problem.table
-    low, high = INVERTER_UM
-    best = None
-    for nand_um in nand_widths():
-        inverter_um = low
-        previous = math.inf
-        while inverter_um <= high:
+class Sizing:
+    """Every size of a sizing as the area method searches it: the stage scales of each set of predecoders that
+    are drawn alike (the address stage's scale is its input, held to the pin's most), and the word driver's
+    NAND2 and final inverter widths in um. The stage counts stay those of the sizing that the search starts
+    from."""
+
+    def __init__(self, problem, counts):
+        self.problem, self.counts = problem, dict(counts)
+        groups = {}
+        for name in problem.logic:
+            stages = problem.predecoder_stages(name, counts[name])
+            groups.setdefault(tuple(stage.gate for stage in stages), []).append(name)
+        self.groups = [(names, problem.predecoder_stages(names[0], counts[names[0]])) for names in groups.values()]
+        bounds = []
+        for _, stages in self.groups:
+            for index, stage in enumerate(stages):
+                n, p, _ = widths(stage.gate, 1.0, problem.table.unit)
+                low, high = (DRAWN_UM[0] / min(n, p), DRAWN_UM[1] / max(n, p))
+                if index == 0:
+                    high = min(high, problem.pin_scale)
+                bounds.append((low, high))
+        self.bounds = bounds + [NAND_UM, INVERTER_UM]
+
+    def point(self, design):
+        """The sizes of a design as a point of the search."""
+        values = []
+        for names, _ in self.groups:
+            values += [max(stage) for stage in zip(*(design.predecoders[name].scales for name in names))]
+        table = self.problem.table
+        return self.snap(values + [design.word.scales[0] * 2 * table.unit, design.word.scales[-1] * table.unit])
+
+    def snap(self, values):
+        """A point within the bounds, the word driver's widths on the 5 nm grid."""
+        clamped = [min(max(value, low), high) for value, (low, high) in zip(values, self.bounds)]
+        return tuple(clamped[:-2]) + (nearest_width(clamped[-2]), round(min(max(
+            round(clamped[-1] / 0.005) * 0.005, INVERTER_UM[0]), INVERTER_UM[1]), 3))
+
+    def design(self, point, method="area"):
+        word = self.problem.word(2, point[-2], point[-1])
+        chains, index = {}, 0
+        for names, stages in self.groups:
+            scales = list(point[index:index + len(stages)])
+            index += len(stages)
+            for name in names:
+                chains[name] = Chain(self.problem.predecoder_stages(name, self.counts[name]), list(scales))
+        return Design(method, chains, word)
+
+
+def judge(problem, design):
+    """The drawn area of a sizing that meets the delay target and the rise limit at the sizing corner and the
+    race margin's guard at every corner, on the decoder's wires and on those of its own block; None otherwise.
+    The cheap figures go first, the block's frame last."""
+    found = problem.check(design)
+    if found["path_ps"] > problem.decoder.target_ps or found["rise_ps"] > problem.decoder.rise_ps:
+        return None
+    if not problem.holds_margin(design):
+        return None
+    own = drawn_decoder(design, problem.decoder, problem.table)
+    # the area of the block that the sizing draws, whose EN stage drives the EN net of that block
+    size = area(design, own, problem.table)["total_um2"]
+    if size is None:
+        return None
+    if own is not problem.decoder and not Problem(own, problem.tables, problem.at, problem.guard)._accepts(design):
+        return None
+    return size
+
+
+def smallest(problem, start=None):
+    """The area method: the least drawn area that meets the delay target and the rise limit at the sizing corner
+    and the race margin's guard at every corner, over every size at once (each predecoder stage with the
+    address stage's input up to the pin's most, the word driver's NAND2 and its final inverter).
+
+    A local search from a sizing that meets them (OPT without one given): each size in turn, and each pair of
+    sizes with one smaller and the other larger, moved by each of AREA_STEPS from coarse to fine, taking the
+    move of least area while one is found. Of equal areas the larger final inverter is kept. The word driver
+    keeps two stages, the only leaf that the generator draws, so a start of more stages gives way to the
+    fastest two-stage sizing, and the predecoders' stage counts stay those of the start."""
+    if start is None or start.n2 != 2:
+        start = fastest_of(problem, "area", nand_widths(), word_counts=(2,))
+    space = Sizing(problem, start.n1)
+    current = space.point(start)
+    seen = {}
+
+    def measure(point):
+        if point not in seen:
             try:
-                design = problem.fastest("area", 2, nand_um, inverter_um)
+                seen[point] = judge(problem, space.design(point))
             except ValueError:
+                seen[point] = None
+        return seen[point]
+
+    current_area = measure(current)
+    if current_area is None:
+        raise SizingError(f"no drawable sizing meets {problem.decoder.target_ps:g} ps at {problem.at}: the "
+                          f"sizing that the area method starts from misses it")
+    count = len(current)
+    for step in AREA_STEPS:
+        while True:
+            moves = []
+            for one in range(count):
+                smaller = list(current)
+                smaller[one] /= step
+                moves.append(smaller)
+                for other in range(count):
+                    if other != one:
+                        traded = list(smaller)
+                        traded[other] *= step
+                        moves.append(traded)
+            best = None
+            for move in moves:
+                point = space.snap(move)
+                if point == current:
+                    continue
+                size = measure(point)
+                if size is not None and size < current_area - 1e-9:
+                    best = prefer((size, point[-1], point), best)
+            if best is None:
                 break
-            size = area(design, decoder, table)["total_um2"]
-            if size is None:
-                break
-            if best is not None and size > best[0] + 1e-9:
-                break
-            found = problem.check(design)
-            if problem.accepts(design):
-                best = prefer((size, design.word.scales[-1], design), best)
-            elif found["path_ps"] > max(previous, decoder.target_ps):
-                # past the fastest final inverter for this input and still late, a larger one is only slower
-                break
-            previous = found["path_ps"]
-            inverter_um = round(inverter_um + GRID_UM, 3)
-    if best is None:
-        raise SizingError(f"no drawable sizing meets {decoder.target_ps:g} ps at {problem.at}")
-    return best[2]
+            current_area, _, current = best
+    return space.design(current)
 
 
 def prefer(candidate, best):

@@ -1,4 +1,5 @@
 import dataclasses
+import functools
 import json
 import math
 from dataclasses import dataclass
@@ -40,6 +41,7 @@ class Table:
 
     def __init__(self, data, source="gate table"):
         self.source = source
+        where = ""
         try:
             corner = data["corner"]
             self.name = str(corner["name"])
@@ -50,8 +52,10 @@ class Table:
             self.tau = _number(data["tau_ps"], "tau_ps", positive=True)
             self.unit = _number(data["unit_um"], "unit_um", positive=True)
             self.gates = {}
+            where = ""
             for gate, pins in PINS.items():
                 for pin in pins:
+                    where = f" of gate {gate} pin {pin}"
                     entry = data["gates"][gate][pin]
                     checked = {"cin_ff": _number(entry["cin_ff"], "cin_ff", positive=True),
                                "g": _number(entry["g"], "g", positive=True), "p": _number(entry["p"], "p")}
@@ -69,9 +73,9 @@ class Table:
                                    for kind in ("transition", "delay")} for edge in EDGES}
                     self.gates[gate, pin] = checked
         except GatesError as error:
-            raise GatesError(f"{source}: {error}") from None
+            raise GatesError(f"{source}: {error}{where}") from None
         except (KeyError, TypeError) as error:
-            raise GatesError(f"{source}: missing or malformed entry {error}") from None
+            raise GatesError(f"{source}: missing or malformed entry {error}{where}") from None
 
     @classmethod
     def read(cls, path, corner=None):
@@ -458,6 +462,8 @@ def field_edges(chain, name, bits, drivers, wire, word_ff, table):
         excess = transition - table.transition(driver.gate, "a", out, fanouts[2])
         return delay + table.stage(driver.gate, "a", edge, fanouts[2], excess)[0]
 
+    # the NAND and the driver behind an input do not depend on the transition
+    behind = {(bit, edge): through(bit, edge) for bit in range(bits) for edge in ("fall", "rise")}
     found = {}
     for old in range(2 ** bits):
         for new in range(2 ** bits):
@@ -465,9 +471,9 @@ def field_edges(chain, name, bits, drivers, wire, word_ff, table):
                 continue
             changed = [bit for bit in range(bits) if (old ^ new) >> bit & 1]
             fall = min(copy(bit, "true" if old >> bit & 1 else "complement", "fall", changed, new)
-                       + through(bit, "fall") for bit in changed)
+                       + behind[bit, "fall"] for bit in changed)
             rise = max(copy(bit, "true" if new >> bit & 1 else "complement", "rise", changed, new)
-                       + through(bit, "rise") for bit in changed)
+                       + behind[bit, "rise"] for bit in changed)
             found[old, new] = (fall + wire_ps, rise + wire_ps)
     return found
 
@@ -537,10 +543,39 @@ def _grid_down(um):
 
 def word_sizes(nand, inverter, unit):
     """The wldrv2 sizes that a NAND2 and a final inverter of these scales ask for, on the 5 nm grid and rounded
-    up."""
-    nand_w = _grid_up(2 * unit * nand)
-    return wldrv2.Sizes(nand_wn=nand_w, nand_wp=nand_w, inv_wn=_grid_up(unit * inverter),
-                        inv_wp=_grid_up(2 * unit * inverter))
+    up, and clamped to what wldrv2 draws: the only place where the sizing clamps the word driver. A size that
+    asks for more than the leaf's most takes the largest that it draws within it, and one under the least takes
+    the least."""
+    nand_w = _drawable("nand", _grid_up(2 * unit * nand))
+    inv_wn = _drawable("inv", _grid_up(unit * inverter))
+    return wldrv2.Sizes(nand_wn=nand_w, nand_wp=nand_w, inv_wn=inv_wn, inv_wp=_grid_up(2 * inv_wn))
+
+
+# the p to n width ratio of each word-driver stage as the sizing asks for it
+WORD_RATIO = {"nand": 1, "inv": 2}
+
+
+def _drawable(device, um):
+    """An n width of the leaf's NAND2 or inverter, its p at the stage's ratio, clamped to the bounds of both: up
+    to the least, and down to the largest that wldrv2 draws within the most."""
+    low = max(wldrv2.Sizes.BOUNDS[f"{device}_wn"][0], wldrv2.Sizes.BOUNDS[f"{device}_wp"][0] / WORD_RATIO[device])
+    return min(max(um, _grid_up(low)), _most_drawn(device))
+
+
+@functools.lru_cache(maxsize=None)
+def _most_drawn(device):
+    """The largest n width on the 5 nm grid whose stage, its p at the stage's ratio, wldrv2 draws within the most
+    of both; a larger finger count draws up to a grid step a finger past the width asked."""
+    ratio = WORD_RATIO[device]
+    n_most, p_most = (wldrv2.Sizes.BOUNDS[f"{device}_w{polarity}"][1] for polarity in "np")
+    um = _grid_down(min(n_most, p_most / ratio))
+    while um > 0:
+        drawn = wldrv2.drawn(dataclasses.replace(wldrv2.Sizes(), **{f"{device}_wn": um,
+                                                                    f"{device}_wp": _grid_up(ratio * um)}))
+        if drawn[f"{device}_wn"] <= n_most + 1e-9 and drawn[f"{device}_wp"] <= p_most + 1e-9:
+            return um
+        um = _grid_down(um - 0.005)
+    raise ValueError(f"wldrv2 draws no {device} within its most")
 
 
 def drawable(design, table):

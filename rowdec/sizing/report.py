@@ -1,4 +1,5 @@
 import json
+import math
 import time
 from dataclasses import asdict, replace
 from pathlib import Path
@@ -6,13 +7,17 @@ from pathlib import Path
 from ..cells import rowdec64
 from . import wires
 from .gates import corners
-from .methods import Problem, heuristic_one, heuristic_two, lower_bound, optimum, smallest, trade, SizingError
+from .methods import (Problem, SizingError, fastest_of, heuristic_one, heuristic_two, lower_bound, nand_widths, optimum,
+                      smallest, trade)
 from .model import MARGIN_GUARD_PS, Chain, area, drawn_decoder, evaluate, margin_holds, tables, widths
 
 METHODS = ("OPT", "H1", "H2", "area")
 ROUTE_PASSES = 8
 # how far past the fastest sizing's delay the area method may go where no sizing meets the target, percent
 ALLOWANCE_PCT = 5.0
+# the area curve: the least area at the decoder's target and at every step past it to the end, ps
+CURVE_STEP_PS = 50
+CURVE_END_PS = 1300
 
 
 def describe(design, problem, tables_by_corner):
@@ -57,17 +62,20 @@ def size(decoder, limits, build, at="slow", drawn_route=False, allowance=None):
     found = tables(build, names)
     if drawn_route and decoder.rows == rowdec64.ROWS and decoder.drawn is None:
         decoder = replace(decoder, drawn={wiring: wires.drawn(rowdec64.Sizes(), wiring) for wiring in wires.STYLES})
-    passes, reports = [], []
+    passes, reports, settled = [], [], True
     for _ in range(ROUTE_PASSES):
-        report = _size(decoder, found, names, build, at, allowance)
-        sizes = report["methods"][report["chosen"]]["rowdec64"]
+        report, designs = _size(decoder, found, names, build, at, allowance)
+        report = (report, designs, decoder)
+        chosen = report[0]["chosen"]
+        sizes = None if chosen is None else report[0]["methods"][chosen]["rowdec64"]
         if not drawn_route or sizes is None or (passes and passes[-1] == sizes):
             passes.append(sizes)
             break
         if sizes in passes:
             # the passes cycle: each chosen sizing holds its limits on its own wires, so the least area is taken
+            settled = False
             cycle = reports[passes.index(sizes):] + [report]
-            report = min(cycle, key=lambda one: one["methods"][one["chosen"]]["area"]["total_um2"])
+            report = min(cycle, key=lambda one: one[0]["methods"][one[0]["chosen"]]["area"]["total_um2"])
             passes.append(sizes)
             break
         passes.append(sizes)
@@ -77,9 +85,50 @@ def size(decoder, limits, build, at="slow", drawn_route=False, allowance=None):
     else:
         raise SizingError(f"the chosen sizing's drawn sizes did not settle with the drawn wires in {ROUTE_PASSES} "
                           f"passes")
+    report, designs, decoder = report
+    report["curve"] = curve(decoder, found, at, designs.get("fastest"))
     report["passes"] = len(passes)
+    # where the passes cycle, the wires in the report are those of the pass that chose the sizing, not its own
+    report["settled"] = settled
     report["seconds"] = time.monotonic() - started
     return report
+
+
+def curve_targets(decoder):
+    """The delay targets of the area curve: the decoder's own, then every CURVE_STEP_PS past it to CURVE_END_PS."""
+    first = math.floor(decoder.target_ps / CURVE_STEP_PS) * CURVE_STEP_PS + CURVE_STEP_PS
+    return [decoder.target_ps] + list(range(first, CURVE_END_PS + 1, CURVE_STEP_PS))
+
+
+def curve(decoder, found, at, fastest):
+    """The area method's least area against the delay target at the sizing corner, on the decoder's wires. Each
+    target's search starts from the sizing of the tighter one before it (from the fastest sizing that the generator
+    draws at the first target that it meets), so the area never grows as the target loosens. A target under that
+    sizing's delay has no sizing."""
+    problem = Problem(decoder, found, at)
+    if fastest is None:
+        return [{"target_ps": target, "failed": "the generator draws no sizing"} for target in curve_targets(decoder)]
+    fastest_ps = evaluate(fastest, drawn_decoder(fastest, decoder, problem.table), problem.table)["path_ps"]
+    typical = "typical" if "typical" in found else at
+    points, start = [], fastest
+    for target in curve_targets(decoder):
+        if target < fastest_ps:
+            points.append({"target_ps": target, "failed": f"the fastest sizing that the generator draws gives "
+                                                          f"{fastest_ps:.0f} ps"})
+            continue
+        try:
+            design = smallest(Problem(replace(decoder, target_ps=target), found, at), start=start)
+        except SizingError as error:
+            points.append({"target_ps": target, "failed": str(error)})
+            continue
+        start = design
+        own = drawn_decoder(design, decoder, problem.table)
+        sized = evaluate(design, own, problem.table)
+        drawn = area(design, own, problem.table)
+        points.append({"target_ps": target, "area_um2": drawn["total_um2"], "path_ps": sized["path_ps"],
+                       "rise_ps": sized["rise_ps"], "energy_pj": evaluate(design, own, found[typical])["energy_pj"],
+                       "height_um": drawn.get("height_um"), "rowdec64": drawn.get("rowdec64")})
+    return points
 
 
 def _size(decoder, found, names, build, at, allowance=ALLOWANCE_PCT):
@@ -94,24 +143,37 @@ def _size(decoder, found, names, build, at, allowance=ALLOWANCE_PCT):
             failed[name] = str(error)
 
     # where no sizing meets the target, the area method takes the least area within the allowance of the fastest
-    fastest = designs["OPT"]
-    fastest_ps = evaluate(fastest, drawn_decoder(fastest, decoder, problem.table), problem.table)["path_ps"]
+    # sizing that the generator draws: OPT, or where OPT's word driver has more than two stages, the fastest of two
+    fastest, fastest_name = designs["OPT"], "OPT"
+    if fastest.n2 != 2:
+        fastest_name = "the fastest two-stage word driver"
+        try:
+            fastest = fastest_of(problem, "area", nand_widths(), word_counts=(2,))
+        except SizingError as error:
+            fastest = None
+            failed["area"] = str(error)
     area_target = decoder.target_ps
-    if fastest_ps > decoder.target_ps:
-        if allowance is None:
-            raise SizingError(f"no sizing meets {decoder.target_ps:g} ps at {at}: OPT, the fastest, gives "
-                              f"{fastest_ps:.0f} ps")
-        area_target = round(fastest_ps * (1 + allowance / 100), 1)
-    designs["area"] = smallest(Problem(replace(decoder, target_ps=area_target), found, at))
+    fastest_ps = None
+    if fastest is not None:
+        fastest_ps = evaluate(fastest, drawn_decoder(fastest, decoder, problem.table), problem.table)["path_ps"]
+        if fastest_ps > decoder.target_ps:
+            if allowance is None:
+                raise SizingError(f"no sizing meets {decoder.target_ps:g} ps at {at}: {fastest_name}, the fastest "
+                                  f"that the generator draws, gives {fastest_ps:.0f} ps")
+            area_target = round(fastest_ps * (1 + allowance / 100), 1)
+        try:
+            designs["area"] = smallest(Problem(replace(decoder, target_ps=area_target), found, at), start=fastest)
+        except SizingError as error:
+            failed["area"] = str(error)
     curve = trade(problem, designs["OPT"])
     methods = {name: describe(design, problem, found) for name, design in designs.items()}
     methods.update({name: {"failed": reason} for name, reason in failed.items()})
 
-    fastest = methods["OPT"]
-    chosen = methods["area"]
+    opt = methods["OPT"]
+    chosen = None if "area" in failed else "area"
     saving = None
-    if fastest["area"]["total_um2"] is not None:
-        saving = (fastest["area"]["total_um2"] - chosen["area"]["total_um2"]) / fastest["area"]["total_um2"] * 100
+    if chosen and opt["area"]["total_um2"] is not None:
+        saving = (opt["area"]["total_um2"] - methods[chosen]["area"]["total_um2"]) / opt["area"]["total_um2"] * 100
     typical = "typical" if "typical" in found else at
     points = []
     for design in curve:
@@ -125,9 +187,10 @@ def _size(decoder, found, names, build, at, allowance=ALLOWANCE_PCT):
             "gates": {name: str(Path(build) / "gates" / f"{name}.json") for name in names},
             "tau_ps": {name: table.tau for name, table in found.items()},
             "pin_scale": problem.pin_scale, "rise_fanout": problem.hmax,
-            "LB": bound, "methods": methods, "trade": points, "chosen": "area", "area_saving_pct": saving,
-            "target_met": fastest_ps <= decoder.target_ps, "area_target_ps": area_target,
-            "allowance_pct": allowance}
+            "LB": bound, "methods": methods, "trade": points, "chosen": chosen, "area_saving_pct": saving,
+            "target_met": fastest_ps is not None and fastest_ps <= decoder.target_ps, "area_target_ps": area_target,
+            "allowance_pct": allowance, "fastest": {"of": fastest_name, "path_ps": fastest_ps}}, \
+        {**designs, "fastest": fastest}
 
 
 def table(report):
@@ -167,18 +230,41 @@ def table(report):
     if report["target_met"]:
         lines.append(f"target at {at}: {target:g} ps, met by the chosen sizing")
     else:
-        fastest = report["methods"]["OPT"]["corners"][at]["path_ps"]
-        lines.append(f"target at {at}: {target:g} ps, MISSED by every sizing: OPT gives {fastest:.0f} ps, and the area "
-                     f"method takes the least area within {report['allowance_pct']:g} % of it "
-                     f"({report['area_target_ps']:g} ps)")
+        fastest = report["fastest"]
+        if fastest["path_ps"] is None:
+            lines.append(f"target at {at}: {target:g} ps, MISSED: the generator draws no sizing")
+        else:
+            lines.append(f"target at {at}: {target:g} ps, MISSED by every sizing: {fastest['of']} gives "
+                         f"{fastest['path_ps']:.0f} ps, and the area method takes the least area within "
+                         f"{report['allowance_pct']:g} % of it ({report['area_target_ps']:g} ps)")
     if report["area_saving_pct"] is not None:
         lines.append(f"area saving of the chosen sizing (area) against OPT: {report['area_saving_pct']:.1f} %")
+    if report["chosen"] is None:
+        lines.append("no chosen sizing: the area method found none")
+        return "\n".join(lines + curve_lines(report))
     chosen = report["methods"][report["chosen"]]["corners"]
     lines.append(f"EN to the far end of the selected wordline of the chosen sizing ({report['chosen']}), rising and "
                  f"falling, ps: " + ", ".join(f"{name} {chosen[name]['enable_ps']['rise']:.0f} / "
                                                 f"{chosen[name]['enable_ps']['fall']:.0f}" for name in names))
     lines += margins(report)
+    lines += curve_lines(report)
     return "\n".join(lines)
+
+
+def curve_lines(report):
+    """The area curve as plain text: each target's least area, or why it has none."""
+    at = report["sized_at"]
+    lines = [f"least area against the delay target at {at} (the area method from each tighter target's sizing):",
+             f"  {'target':>7s} {'area':>8s} {'delay':>7s} {'rise':>6s} {'energy':>7s} {'height':>7s}",
+             f"  {'ps':>7s} {'um2':>8s} {'ps':>7s} {'ps':>6s} {'pJ':>7s} {'um':>7s}"]
+    for point in report.get("curve", []):
+        if "failed" in point:
+            lines.append(f"  {point['target_ps']:7g} no sizing: {point['failed']}")
+            continue
+        height = "-" if point["height_um"] is None else f"{point['height_um']:.1f}"
+        lines.append(f"  {point['target_ps']:7g} {point['area_um2']:8.1f} {point['path_ps']:7.1f} "
+                     f"{point['rise_ps']:6.1f} {point['energy_pj']:7.3f} {height:>7s}")
+    return lines
 
 
 def margins(report):
