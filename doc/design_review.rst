@@ -198,14 +198,34 @@ later step of the order of work, it is written as not yet run.
      - The area method scans two sizes and returns one sizing for every target.
      - high
      - An area search over every size.
-     - Not yet built: it comes with the area-minimisation issue.
+     - The area method searches the address stage (up to the pin), the NAND4, the line driver,
+       the NAND2 and the final inverter at once by single and paired moves from the fastest
+       drawable sizing, on the generator's drawn area (method document, Sizing methods).
+       ``tests/test_area.py`` holds the area never growing over a grid of targets, the delay
+       binding at a tight target and the rise floor at 1,300 ps, and the result never larger than
+       an exhaustive search of 243 sizings on a coarse grid at 1,000 ps. The report's curve gives
+       4,232.9 um2 at 850 ps down to 3,683.9 um2 at 1,300 ps (``make all`` on commit 5d85f39),
+       and the chosen sizing draws 4,202.3 um2 against 4,719.0 um2 before, signed off with every
+       walk row that it met before still met (``.ci/run`` on a clean clone of commit 5d85f39;
+       method document, Area against target). The four-stage word
+       driver is not searched, because the generator draws two stages only
+       (``build:word_driver_four`` on ``signoff/pending``), and the part below row 0 stays 120 um
+       tall (``build:periphery_height``).
    * - D4
      - One method's failure ends the tool, and ``--cells 128`` stops it.
      - medium
      - Sizes are clamped in one place, and a failed method is reported beside the others.
-     - A heuristic that finds no sizing is reported with its reason beside the others
-       (``tests/test_sizing.py``). The clamping in one place and ``--cells 128`` come with the
-       area-minimisation issue.
+     - ``model.word_sizes`` clamps the word driver to what the leaf draws, and the scans try only
+       NAND2 widths that it draws (``tests/test_area.py``, a size just past each bound). A
+       heuristic or the area method that finds no sizing is printed as failed with its reason
+       beside the others (``tests/test_sizing.py``, ``tests/test_area.py``). ``--cells 128``
+       ends in one line, that no two-stage word driver holds the rise behind a NAND2 of 6.8 um
+       (``rowdec size`` on the tree of commit 5d85f39);
+       resistive predecode wires finish with the fastest two-stage sizing as the area method's
+       start; ``--at nokit`` lists the corners; a gate file without g names the gate and pin;
+       and a target under the fastest sizing is refused before the area search
+       (``tests/test_area.py``). The search takes about 100 s, not the 5 s of the plan
+       (``build:sizing_speed``).
    * - D5
      - LB's D and the other methods' edge-followed path delays are printed side by side as if
        alike.
@@ -279,8 +299,10 @@ later step of the order of work, it is written as not yet run.
        writes only into itself, and no box of the block is painted twice (a drawing keeps each box
        once). ``tests/test_diffusion.py``: every device of the schematic carries the drain and
        source areas and perimeters of its drawn diffusion, and their sums for each kind of device
-       agree with signoff's extraction within 1 % (exactly on commit 33827e2). The speed of
-       ``rowdec size`` and the messages come with the area-minimisation issue.
+       agree with signoff's extraction within 1 % (exactly on commit 33827e2). The messages:
+       ``--at nokit`` lists the valid corners and a gate file without g names the gate and pin
+       (``tests/test_area.py``). ``rowdec size`` is still slow: about 100 s for ``rowdec64`` with
+       the search over every size (``build:sizing_speed`` on ``signoff/pending``).
    * - D11
      - One access on the extracted block costs about 30 CPU s at slow, so a walk of every row
        from its complement would cost about 45 CPU minutes a corner.
@@ -336,4 +358,8 @@ later step of the order of work, it is written as not yet run.
      - One call of the block's frame is too slow for a global area search.
      - medium
      - A closed-form frame, cached and held by a test to the generator's frame.
-     - Not yet built: it comes with the area-minimisation issue.
+     - Not built. The search judges a candidate's delay, rise and margin before its frame, and
+       the frame plans the rows of each kind of gate once for each size of those gates, so that a
+       move of one size plans only the rows that hold it (the frames of the tree before and after
+       agree on a grid of twelve sizings, a one-off comparison that is not committed). The closed
+       form stays on ``signoff/pending`` (``build:sizing_speed``).

@@ -518,19 +518,41 @@ Sizing methods
 
 Every method sizes at the slow corner and holds the far-end rise there. LB, OPT, H1 and H2 size
 the word driver for speed with the last fan-out held to the self-loaded floor (Wn = 5.51 um into
-the row of ``rowdec64``, from the run on the clean clone of commit ab7764a), and widen the final inverter in grid steps where the NAND2's edge still
-leaves the rise above the limit. The word driver is snapped to what ``wldrv2`` draws before it
-is judged, so every method's delay, rise and area are those of a drawable leaf. Every method also
-holds the predecode race margin's 20 ps guard at every corner in both field orders: OPT, H1 and
-the trade curve pass over a sizing that misses it, H2 and the area method fail with the reason
-where theirs does, and the area method counts it among the limits that a sizing must meet. A
-decoder whose predecoders have two NAND stages has no margin figure and is not held to one. A
-heuristic that finds no sizing is printed as failed, with its reason, beside the others; OPT and
-the area method end the run with theirs. Where OPT misses the delay target, the tool prints the
-miss and the area method takes the least area within 5 % of OPT's delay instead. A sizing that
+the row of ``rowdec64``, from the run on the clean clone of commit ab7764a), and widen the final
+inverter in grid steps where the NAND2's edge still leaves the rise above the limit. The word
+driver is snapped to what ``wldrv2`` draws before it is judged, so every method's delay, rise and
+area are those of a drawable leaf; the word driver's sizes are clamped to the leaf's bounds in one
+place (``model.word_sizes``), which takes a NAND2 or inverter asked past its most to the largest
+that the leaf draws within it (6.84 um of NAND2 and 49.955 um of inverter n width, since a larger
+finger count draws up to a grid step a finger past the width asked). Every method also holds the
+predecode race margin's 20 ps guard at every corner in both field orders: OPT, H1 and the trade
+curve pass over a sizing that misses it, H2 and the area method fail with the reason where theirs
+does, and the area method counts it among the limits that a sizing must meet. A decoder whose
+predecoders have two NAND stages has no margin figure and is not held to one. A heuristic or the
+area method that finds no sizing is printed as failed, with its reason, beside the others; without
+the area method's sizing nothing is chosen, the table still prints, and ``rowdec size`` ends with
+that reason on one line and writes no report. Where the fastest sizing that the generator draws
+(OPT, or where OPT's word driver has more than two stages, the fastest of two) misses the delay
+target, the tool prints the miss and the area method takes the least area within 5 % of that
+sizing's delay instead; with a target given on the command line the miss is refused. A sizing that
 meets its limits on the wires of the pass is judged again on the wires of the block that it draws.
 Both predecoders of ``rowdec64`` are drawn at one size, the larger of each stage, and every method
 sizes them so.
+
+The area method searches every size at once: the address stage (its input, held to the 35 fF pin
+at most), the NAND4 and the line driver of the predecoders, the word driver's NAND2 and its final
+inverter. It starts from the fastest sizing that the generator draws and moves each size in turn,
+and each pair of sizes with one smaller and the other larger, by factors of 1.5, 1.2, 1.08 and
+1.03 in that order, taking at each step the move to the least drawn area that still meets the
+delay target and the rise limit at slow and the race margin's guard at every corner, on the wires
+of the pass and on those of the candidate's own block, until no move saves area. The cheap figures
+are judged first and the block's frame last, and the frame plans the rows of each kind of gate
+once for each size of those gates. The word driver keeps two stages, the only leaf that the
+generator draws, so four-stage drivers are not searched (``build:word_driver_four`` on
+``signoff/pending``); the predecoders keep the stage counts of the start, which for ``rowdec64`` are
+the three stages that the generator draws. The EN stage follows the NAND4 at a fan-out of four.
+The same search, started at each target from the sizing of the tighter target before it, gives
+the area curve below, so the area never grows as the target loosens.
 
 In the margin, each address net takes its own wires, and its coupling to a neighbouring column is
 counted twice where the neighbour switches the other way in that transition, once where it is
@@ -555,8 +577,9 @@ H2       n2 of LB rounded to an even count, the NAND2 from a fan-out of four (th
          rise limit), the predecoders at their fastest n1
 trade    OPT's stage counts, the NAND2 reduced in 0.05 um steps, both chains re-sized for speed, until
          no final inverter holds the rise
-area     every NAND2 width and every final inverter from 0.30 um up in 0.05 um steps, two-stage word
-         driver; the least area that meets the target and the rise, and of equal areas the larger inverter
+area     every size (address stage up to the pin, NAND4, line driver, NAND2, final inverter) by a local
+         search of single and paired moves from the fastest drawable sizing; the least drawn area that
+         meets the target, the rise and the guard, and of equal areas the larger final inverter
 =======  ===============================================================================================
 
 Sizing of rowdec64
@@ -574,52 +597,95 @@ method   n1     n2  fan-outs, pre-   fan-outs, word   typical  slow   fast   slo
                     decoder          driver           ps       ps     ps     ps         slow   ps    pJ      um2
                                                                                         ps
 =======  =====  ==  ===============  ===============  =======  =====  =====  =========  =====  ====  ======  =====
-LB       3.68   2   x = 14.95 fF                                                        720
-OPT      3      2   4.9 2.9 4.6      2.7 3.4          506      827    357    502        741    132   2.694   6818
-H1       3      2   5.0 3.0 4.9      2.4 3.1          511      834    362    507        748    124   2.854   7560
-H2       3      2   4.9 2.8 4.3      3.1 4.0          509      834    356    505        749    147   2.544   5595
-area     3      2   4.7 2.8 4.2      2.7 5.6          507      834    355    503        765    174   2.439   4719
+LB       3.65   2   x = 14.82 fF                                                        706
+OPT      3      2   4.8 2.9 4.7      2.7 3.4          505      824    356    501        740    132   2.676   6799
+H1       3      2   4.9 3.0 5.0      2.4 3.1          509      831    361    505        747    124   2.833   7537
+H2       3      2   4.8 2.8 4.4      3.1 4.0          506      829    354    502        746    147   2.519   5548
+area     3      2   4.1 3.5 4.9      2.9 5.5          517      850    359    514        764    173   2.034   4202
 =======  =====  ==  ===============  ===============  =======  =====  =====  =========  =====  ====  ======  =====
 
 No sizing meets the 665 ps target at slow on the model with the drawn wires: OPT, the fastest, gives
-827 ps. The tool prints the miss, and the area method then takes the least area within 5 % of OPT's
-delay (868.5 ps), where the rise floor and the race margin's guard bind before the delay does. The
-chosen sizing gives 834 ps at slow, a rise of 174.2 ps, and an area 30.8 % below OPT's. LB's D of
-720 ps lies under every method's, 21 ps under OPT's. The address stage is held by the pin, and the
-address columns behind it are the same for every sizing, so OPT gains only 7 ps over the area
-method for 44 % more area.
+824 ps. The tool prints the miss, and the area method then takes the least area within 5 % of OPT's
+delay (865.5 ps). The chosen sizing gives 850 ps at slow, a rise of 173.4 ps, and an area 38.2 %
+below OPT's; searched over every size, it shrinks the address stage under the pin's most and the
+NAND4 and line driver below their sizes for speed, where the search of two sizes (commit 3a8b52d)
+kept them at their sizes for speed and drew 4,719 um2 at 834 ps. LB's D of 706 ps lies under every
+method's, 34 ps under OPT's. OPT gains 26 ps over the area method for 62 % more area.
 
 ==================  ==============  ==============  ==========================================
 stage               n W (um)        p W (um)        note
 ==================  ==============  ==============  ==========================================
-address stage       7.963           15.925          each of its three devices, pin 35 fF at fast
-EN stage, second    26.885          53.77           drives 16 NAND4 EN inputs and its net
-NAND4, skewed       6.254           9.381           each input, drives one predecode chain
-line driver,        22.713          17.035          drives a line of 163.2 fF of wire and eight
+address stage       6.825           13.65           each of its three devices, pin 30.0 fF at
+                                                    fast, under the 35 fF most
+EN stage, second    19.115          38.225          drives 16 NAND4 EN inputs and its net
+NAND4, skewed       4.0             5.995           each input, drives one predecode chain
+line driver,        18.17           13.625          drives a line of 154.0 fF of wire and eight
 skewed                                              NAND2
-NAND2               2.875           2.875           each input, ``wldrv2`` nand_wn and nand_wp
-final inverter      5.317           10.633          ``wldrv2`` inv_wn and inv_wp
+NAND2               2.765           2.765           each input, ``wldrv2`` nand_wn and nand_wp,
+                                                    drawn at 2.775 and 3.2 in five fingers
+final inverter      5.46            10.92           ``wldrv2`` inv_wn and inv_wp
 ==================  ==============  ==============  ==========================================
 
-The block at these sizes is 15.03 um by 313.97 um, 4,719 um2, of which the word-driver column takes
-2,525 um2. The sizes as the block draws them, folded into fingers, are in ``doc/rowdec64.rst``. The
-NAND2 runs at a fan-out of 2.7 into the final inverter, which runs at 5.6 into the row. The wires
-of the chosen block are below, the address nets and lines those of most C in each field.
+The block at these sizes is 14.57 um by 288.42 um, 4,202 um2, of which the word-driver column takes
+2,448 um2; the part below row 0 is 120.4 um tall. The sizes as the block draws them, folded into
+fingers, are in ``doc/rowdec64.rst``. The NAND2 runs at a fan-out of 2.9 into the final inverter,
+which runs at 5.5 into the row. The wires of the chosen block are below, the address nets and lines
+those of most C in each field.
 
 ==============  ===================  ===================  ===================  ===================
 wire            typical C (fF)       typical R (ohm)      worst-case C (fF)    worst-case R (ohm)
 ==============  ===================  ===================  ===================  ===================
-address net A   41.2 (21.4 coupled)  84.0                 45.2 (23.5 coupled)  138.9
-address net B   73.2 (52.5 coupled)  131.3                80.4 (57.8 coupled)  213.3
-line A          163.2                165.7                179.2                234.5
-line B          117.4                130.3                128.8                193.0
-EN net          91.7                 117.8                100.3                178.4
-wordline exit   2.5                  2.6                  2.8                  3.2
+address net A   38.8 (19.4 coupled)  81.6                 42.5 (21.3 coupled)  136.1
+address net B   67.7 (47.6 coupled)  126.2                74.4 (52.4 coupled)  207.2
+line A          154.0                161.3                169.1                229.3
+line B          111.9                129.1                122.8                191.7
+EN net          89.3                 111.9                97.7                 171.5
+wordline exit   2.6                  2.8                  2.8                  3.5
 ==============  ===================  ===================  ===================  ===================
 
-Figures of this section: ``make all`` on commit 3a8b52d, 2026-12-25, whose ``rowdec size`` took
-four passes. Before the drawn wires entered the model (commit 7eb070a) the area method's sizing met
-665 ps on the model with 4,360 um2, and on commit 723f62f, before the skew, 600 ps with 4,506 um2.
+Figures of this section: ``make all`` on commit 5d85f39, 2026-12-25, whose ``rowdec size`` took
+seven passes: the passes cycle through four sizings, and the tool takes the least area of the cycle,
+which holds its limits on the wires of its own block. Before the area method searched every size
+(commit 3a8b52d) the chosen sizing drew 4,719 um2; before the drawn wires entered the model (commit
+7eb070a) it met 665 ps on the model with 4,360 um2, and on commit 723f62f, before the skew, 600 ps
+with 4,506 um2.
+
+Area against target
+~~~~~~~~~~~~~~~~~~~
+
+``rowdec size`` also gives the least area against the delay target at slow, from the tool's 665 ps
+to 1,300 ps in 50 ps steps, each target's search started from the tighter target's sizing on the
+wires of the chosen block (``curve`` in the sizing report). No sizing reaches 665 to 800 ps: the
+fastest that the generator draws gives 824 ps. The plot is drawn from the same report by
+``studies/area_curve/plot.py``.
+
+.. image:: area_curve.svg
+   :alt: least drawn area of rowdec64 against the delay target at slow
+
+=========  ========  =======  ======  ======  ========
+target     area      delay    rise    energy  height
+ps         um2       ps       ps      pJ      um
+=========  ========  =======  ======  ======  ========
+850        4,232.9   839.0    173.4   2.061   290.5
+900        4,143.3   880.5    173.5   1.978   284.4
+950        3,889.4   907.9    175.5   1.665   269.7
+1,000      3,834.6   946.7    175.2   1.619   265.9
+1,050      3,795.6   984.8    175.2   1.576   263.2
+1,100      3,759.6   1,029.1  175.2   1.539   260.7
+1,150      3,725.0   1,070.4  175.2   1.507   258.3
+1,200      3,691.1   1,110.6  175.2   1.460   256.0
+1,250      3,685.3   1,155.4  175.2   1.442   255.6
+1,300      3,683.9   1,191.1  175.2   1.431   255.5
+=========  ========  =======  ======  ======  ========
+
+From 950 ps the final inverter sits on the rise floor (175.2 ps against 176) and the leaf's width
+holds the block at 14.42 um, so the area falls only with the gates below row 0, whose rows are
+stacked under the column, by 1.4 um2 from 1,250 to 1,300 ps. The chosen sizing (865.5 ps) draws
+4,202 um2, under the curve's 4,232.9 um2 at 850 ps. The part below
+row 0 is 87.5 um tall at 1,300 ps and 120.4 um at the chosen sizing, against the 50 um of the
+slice's column periphery that the plan aims at: the rows below row 0 take the leaf column's width,
+and a wider, shorter part would widen the whole outline, so it is not placed so
+(``build:periphery_height`` on ``signoff/pending``).
 
 EN path
 ~~~~~~~
@@ -635,15 +701,17 @@ the slower predecoder: EN enters the NAND4 on a1, the input nearest ground.
 corner     tool,       tool,       EN bench,    tool
            rising ps   falling ps  rising ps    error
 =========  ==========  ==========  ===========  =========
-typical    486         419         503.9        -3.6 %
-slow       779         673         776.3        +0.4 %
-fast       356         305         353.9        +0.6 %
-slow_fast  486         413         504.7        -3.7 %
+typical    485         410         510.1        -4.9 %
+slow       784         664         793.6        -1.2 %
+fast       349         292         355.4        -1.8 %
+slow_fast  486         404         510.3        -4.7 %
 =========  ==========  ==========  ===========  =========
 
 The bench figures are those of ``signoff run signoff/rowdec64.toml`` in ``.ci/run`` on a clean
-clone of commit e591b63 (2026-12-25), on signoff's extraction with typical wiring at every corner;
-the tool's slow figure takes worst-case wiring.
+clone of commit 5d85f39 (2026-12-25), on signoff's extraction with typical wiring at every corner;
+the tool's slow figure takes worst-case wiring. On the block of commit e591b63, with the EN stage
+at 26.885/53.77 um, the bench gave 503.9, 776.3, 353.9 and 504.7 ps against the tool's 486, 779,
+356 and 486 ps.
 EN rising misses the project's 700 ps row at slow (``enable_rise`` on ``signoff/pending``).
 
 Model against the extracted block
@@ -659,26 +727,30 @@ signoff's netlist) stands beside the tool's worst-case figure.
 corner and extraction                  tool ps    walk ps    error       walk's worst
                                                                          change
 =====================================  =========  =========  ==========  ============
-typical, signoff                       507.5      553.6      -8.3 %      31 to 32
-slow, signoff (typical wiring)         793.1      855.5      -7.3 %      31 to 32
-slow, worst-case wiring                834.1      849.2      -1.8 %      11 to 52
-fast, signoff                          354.6      382.8      -7.4 %      31 to 32
-slow_fast, signoff                     503.4      548.0      -8.1 %      31 to 32
+typical, signoff                       516.9      558.5      -7.5 %      31 to 32
+slow, signoff (typical wiring)         813.0      869.0      -6.4 %      31 to 32
+fast, signoff                          359.0      383.1      -6.3 %      31 to 32
+slow_fast, signoff                     513.8      552.8      -7.1 %      31 to 32
+slow, worst-case wiring, block of      834.1      849.2      -1.8 %      11 to 52
+commit 3a8b52d
 =====================================  =========  =========  ==========  ============
 
-Signoff's rows are from the same run. The worst-case wiring walk is on the block of commit
-3a8b52d, which e591b63 draws the same, with the walk's earlier study changes (2026-12-25). With the devices at
-``pre_layout=1``, the heavier basis of ``doc/device_basis.rst``, the worst-case wiring walk gives
-1,046 ps at slow, 20.2 % over the tool, whose gate fits are on signoff's basis. At
-``pre_layout=0`` the worst-case wiring walk is 6.2 ps faster than signoff's typical-wiring walk on
-this block, which was not looked into. Before the drawn wires entered the model the error at typical was
--23.1 % (commit 782f975). The error left is mostly the slower input edge of the NAND4 behind the
-address columns and of the NAND2 behind the lines, and the supply rails (``studies/model_gap``).
+Signoff's rows are from the same run, on the block of the area search over every size (``.ci/run``
+on a clean clone of commit 5d85f39, 2026-12-25). The worst-case wiring walk was not run on that
+block; its row is the block of commit 3a8b52d, with the walk's earlier study changes (2026-12-25),
+where signoff's typical-wiring figures were 507.5 against 553.6 ps at typical (-8.3 %) and 793.1
+against 855.5 ps at slow (-7.3 %). With the devices at ``pre_layout=1``, the heavier basis of
+``doc/device_basis.rst``, the worst-case wiring walk gave 1,046 ps at slow there, 20.2 % over the
+tool, whose gate fits are on signoff's basis. At ``pre_layout=0`` the worst-case wiring walk was
+6.2 ps faster than signoff's typical-wiring walk on that block, which was not looked into. Before
+the drawn wires entered the model the error at typical was -23.1 % (commit 782f975). The error
+left is mostly the slower input edge of the NAND4 behind the address columns and of the NAND2
+behind the lines, and the supply rails (``studies/model_gap``).
 
 The plan's target is 700 ps less a guard from this error on worst-case wiring, 665 ps while the
 model holds 5 %; at -1.8 % the target stays 665 ps. It is set in the tool and is not yet derived
-from the measured error by a script. By stage along the chosen sizing's slowest path at slow on
-worst-case wiring, the tool gives the address stage 263.8 ps, its column 32.4 ps, the NAND4
+from the measured error by a script. By stage along the slowest path at slow on worst-case wiring
+of the sizing of commit 3a8b52d, the tool gives the address stage 263.8 ps, its column 32.4 ps, the NAND4
 173.9 ps, the line driver 151.4 ps, the line 24.5 ps, the NAND2 91.7 ps, the final inverter
 86.5 ps and the wordline 9.7 ps. The word driver and wordline (188 ps) are held by the rise floor,
 so a sizing that meets 665 ps needs the address stage to the line in 477 ps against 646 ps today.
@@ -697,5 +769,10 @@ and ``rowdec size`` 66.5 s over its four passes, in ``.ci/run`` on a clean clone
 on eight cores shared with other runs, 2026-12-25. With the race margin held inside every method
 at every corner, ``rowdec size`` took 103.0 s over its four passes in ``make all`` on commit 7eb070a,
 on the same shared cores. With the drawn wires, each sizing judged again on those of its own block,
-it took 144.2 s over four passes in ``make all`` on commit 3a8b52d. The times are recorded here
-and are not a test.
+it took 144.2 s over four passes in ``make all`` on commit 3a8b52d. With the search over every
+size and the area curve it took 79.1 s over seven passes in ``make all`` on commit 5d85f39, and
+243.9 s under the profiler of ``studies/sizing_speed/run.py`` on the same tree (226.4 CPU s, eight
+cores shared with one CI run), of which the area search took 167.8 s: the block's frame 112.4 s,
+most of it planning the NAND4 rows at each size, and the race margin of each candidate at four
+corners 83.9 s. The plan's 5 s is not met (``build:sizing_speed`` on ``signoff/pending``). The
+times are recorded here and are not a test.

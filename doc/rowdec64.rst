@@ -59,8 +59,8 @@ carries a Metal3 strap 0.6 um wide to 0.1 um short of the east edge. Over the le
 starts 0.1 um from the west edge. Below row 0 it starts at x = 3.825 um, a wide-metal space east
 of the Metal3 address columns. Where Metal2 leaves a space of 0.21 um on either side of a 0.3 um
 pad, the strap is joined to its rail by stacked Via1 and Via2 cuts on the via pitch of 0.41 um.
-Two stripes of Metal4 under Metal5 cover the whole column, VSS from x = 0.100 to 6.790 um and VDD
-from 7.270 to 13.960 um, 0.48 um apart. Each strap is joined by Via3 cuts on the same pitch to the
+Two stripes of Metal4 under Metal5 cover the whole column, VSS from x = 0.100 to 7.045 um and VDD
+from 7.525 to 14.470 um, 0.48 um apart, on the block of commit 5d85f39. Each strap is joined by Via3 cuts on the same pitch to the
 stripe of its own net, and both stripes take a row of Via4 cuts at every rail. The Metal2 straps at
 the west edge stay, and still join the rails, but they are not the pins.
 
@@ -86,14 +86,14 @@ the outline, from ``views/rowdec64.lef``.
 ===========  =========  ======  ==========================================================
 pin          direction  layer   place
 ===========  =========  ======  ==========================================================
-A0 to A5     input      Metal1  left edge, x 0 to 4.335, 0.16 um high; A0 at y 41.135, A1
-                                33.485, A2 29.135, A3 21.485, A4 17.135, A5 9.485
-EN           input      Metal1  left edge, x 0 to 4.335, y 4.800
-WL0 to WL63  output     Metal1  right edge, x 14.625 to 15.030, 0.16 um high; WL0 at y
-                                146.120, rows 2j and 2j+1 of each leaf 4.43 um apart, leaves on
-                                a 5.25 um pitch, WL63 at y 313.300
-VDD          supply     Metal5  stripe at x 7.755 to 14.930, y 0.090 to 313.970
-VSS          supply     Metal5  stripe at x 0.100 to 7.275, y 0.090 to 313.970
+A0 to A5     input      Metal1  left edge, x 0 to 4.335, 0.16 um high; A0 at y 35.815, A1
+                                29.105, A2 25.215, A3 18.505, A4 14.615, A5 7.905
+EN           input      Metal1  left edge, x 0 to 4.335, y 3.900
+WL0 to WL63  output     Metal1  right edge, x 14.115 to 14.570, 0.16 um high; WL0 at y
+                                120.570, rows 2j and 2j+1 of each leaf 4.43 um apart, leaves on
+                                a 5.25 um pitch, WL63 at y 287.750
+VDD          supply     Metal5  stripe at x 7.525 to 14.470, y 0.090 to 288.420
+VSS          supply     Metal5  stripe at x 0.100 to 7.045, y 0.090 to 288.420
 ===========  =========  ======  ==========================================================
 
 The wordlines leave the right edge on the pitch of ``sram6t``, so the array abuts there. The
@@ -104,26 +104,33 @@ Sizes
 -----
 
 The sizes are those of the area method in ``build/rowdec64/sizing.json`` as ``make all`` wrote
-it on commit 3a8b52d, 2026-12-25. Each total width is
-folded into fingers of its row's height; a share of a finger is rounded up to the 5 nm grid, but
-the input inverter of the address and EN stages rounds down, because the sizing holds the pin's
-load to a most. The NAND2's p fingers are held at 0.64 um, the height of two contacts, so it draws
-3.84 um where the sizing asks 2.875 um. The schematic repeats the drawn widths.
+it on commit 5d85f39, 2026-12-25, the first sizing of the area search over every size. Each total
+width is folded into fingers of its row's height; a share of a finger is rounded up to the 5 nm
+grid, but the input inverter of the address and EN stages rounds down, because the sizing holds
+the pin's load to a most. A finger is never drawn under its least, which sets the NAND4's n
+fingers at 1.13 um (4.52 um where the sizing asks 4.0 um). The NAND2's p fingers are held at
+0.64 um, the height of two contacts, so it draws 3.2 um where the sizing asks 2.765 um. The
+schematic repeats the drawn widths.
 
 ======================  ==============  ==============  =======  ===========================
 gate                    n W (um)        p W (um)        fingers  note
 ======================  ==============  ==============  =======  ===========================
-address stage, input    7.95            15.925          5        also the EN stage's input
-address stage, second   7.975           15.925          5        true copy
-transmission gate       7.975           15.925          5        complement copy
-EN stage, second        26.95           53.83           14       drives 16 NAND4 a1 and
+address stage, input    6.825           13.65           5        also the EN stage's input
+address stage, second   6.825           13.65           5        true copy
+transmission gate       6.825           13.65           5        complement copy
+EN stage, second        19.175          38.285          13       drives 16 NAND4 a1 and
                                                                  its net
-NAND4, skewed           6.26            9.40            4 x 4    each input, 4 stacks of 4
-predecode driver,       22.72           17.04           8        one predecode line
+NAND4, skewed           4.52            6.00            4 x 4    each input, 4 stacks of 4
+predecode driver,       18.20           13.64           8        one predecode line
 skewed
-NAND2 (``wldrv2``)      2.88            3.84            6        each input
-final inverter          5.335           10.67           11       one wordline
+NAND2 (``wldrv2``)      2.775           3.20            5        each input
+final inverter          5.46            10.92           12       one wordline
 ======================  ==============  ==============  =======  ===========================
+
+The sizes of commit 3a8b52d, with the area method's search of two sizes, were 7.95/15.925 um for
+the address stage's input, 26.95/53.83 um for the EN stage, 6.26/9.40 um for the NAND4,
+22.72/17.04 um for the predecode driver, 2.88/3.84 um for the NAND2 and 5.335/10.67 um for the
+final inverter.
 
 Every device of the schematic also carries the drain and source areas and perimeters of its drawn
 diffusion (``rowdec.cells.diffusion``), where the kit's model would work them out from ng alone.
@@ -138,48 +145,59 @@ each kind of device to signoff's extraction within 1 %, and on commit 33827e2 th
 Outline and area
 ----------------
 
-Sized with every drawn wire in the model (``make all`` on commit 3a8b52d) the outline is
-15.030 um by 313.970 um, 4,719.0 um2, against the 6,500 um2 of the area row. The block of commit
-7eb070a, sized on a model without the address columns and with the NAND4 pfets at 2.5 times the
-plain share, was 14.060 um by 310.120 um, 4,360.3 um2, and the block of commit 723f62f, before the
-skew, 14.060 um by 320.470 um, 4,505.8 um2. The leaf is 15.030 um wide and sets the block's width.
-The rows below row 0 are 7.00 um (EN), 6.00 um (address) and 6.40 um
-(lines) high, 145.8 um in all with the margin below the bottom rail, and the 32 leaves 168.0 um.
-The longest predecode track below row 0, from line 0 of A, is 101.6 um, and the EN column
-138.2 um.
+Sized by the area search over every size (``make all`` on commit 5d85f39) the outline is
+14.570 um by 288.420 um, 4,202.3 um2, against the 6,500 um2 of the area row. Sized with every
+drawn wire in the model but the area method's search of two sizes (commit 3a8b52d) it was
+15.030 um by 313.970 um, 4,719.0 um2. The block of commit 7eb070a, sized on a model without the
+address columns and with the NAND4 pfets at 2.5 times the plain share, was 14.060 um by
+310.120 um, 4,360.3 um2, and the block of commit 723f62f, before the skew, 14.060 um by
+320.470 um, 4,505.8 um2. The leaf is 14.520 um wide, and the rows of the predecode lines, at
+14.570 um, set the block's width. The rows below row 0 are 5.65 um (EN), 5.30 um (address) and
+5.15 um (lines) high, 120.2 um in all with the margin below the bottom rail, and the 32 leaves
+168.0 um. The longest predecode track below row 0, from line 0 of A, is 81.6 um, and the EN column
+114.0 um.
 
 The sizing tool takes the area of a sizing from the same frame that the generator draws
 (``rowdec.cells.rowdec64.frame``), so the area of the chosen sizing in the sizing report and the
 outline of the layout are the same figure. ``tests/test_rowdec64.py`` compares them within 2 %,
 and they agree exactly. The sizing also takes every wire from the drawn block and sizes again
 until the chosen sizing draws the block whose wires it was sized with, which took four passes on
-commit 3a8b52d.
+commit 3a8b52d. On commit 5d85f39 the passes cycle through four sizings, and the tool takes the
+least area of the cycle, which holds its limits on the wires of its own block
+(``tests/test_sizing.py``).
 
 Verification
 ------------
 
-``signoff run signoff/rowdec64.toml`` in ``.ci/run`` on a clean clone of commit 782f975
-(2026-12-25), the block with Metal5 over its stripes and the added source contacts, gave the
-following for ``rowdec64``. Its ``rebuilt`` check failed, because the LEF view committed then
-still had its pins on Metal4; the view of the build was committed in 836a4dc.
+``signoff run signoff/rowdec64.toml`` in ``.ci/run`` on a clean clone of commit 5d85f39
+(2026-12-25), the block of the area search over every size, gave the following for ``rowdec64``.
+The run passed (exit 0, SIGNOFF OPEN, every failure on ``signoff/pending``) and took 2,822 s on
+eight cores shared with other runs.
 
 ==========  ===============================================================================
 check       result
 ==========  ===============================================================================
 drc         no violation in the kit's deck
-lvs         1,160 devices and 73 ports match in netgen (1,233 on commit 09ca651)
-pex         2,373 fF in 14,726 resistors of wiring in the extracted netlist (2,280 fF and
-            13,037 resistors on commit 09ca651, 2,006 fF and 10,777 resistors on commit 723f62f,
-            before the grid; the resistor count of the extraction moves by a few between runs)
-lef         the abstract is true of the layout
-rebuilt     ``views/rowdec64.v`` equals the one just built; ``views/rowdec64.lef`` did not
-            (above)
-area        4,344.1 um2 (``rowdec64.area_um2``), at most 6,500 um2
+lvs         1,288 devices and 73 ports match in netgen (1,416 on commit e591b63, 1,160 on
+            commit 782f975, 1,233 on commit 09ca651)
+pex         2,404 fF in 15,685 resistors of wiring in the extracted netlist (2,573 fF and
+            15,572 resistors on commit e591b63, 2,373 fF and 14,726 resistors on commit 782f975,
+            2,006 fF and 10,777 resistors on commit 723f62f, before the grid; the resistor count
+            of the extraction moves by a few between runs)
+lef         the abstract is true of the layout: 73 pins, 14.57 by 288.42 um
+rebuilt     ``views/rowdec64.v`` and ``views/rowdec64.lef`` equal the ones just built
+area        4,202.3 um2 (``rowdec64.area_um2``), at most 6,500 um2
 faults      ``shorted_wordlines_lvs`` caught by lvs (WL31 and WL32 shorted), ``pitch_cut``
-            caught by drc (Gat.b), ``weak_driver`` caught by wl_rise (437.2 ps at slow)
+            caught by drc (Gat.b), ``weak_driver`` caught by wl_rise (448.2 ps at slow),
+            ``shorted_wordlines_glitch`` by the project's own check (648.1 mV on WL32);
+            ``shorted_wordlines`` stays open as a ``tool:`` row
 ==========  ===============================================================================
 
-In the same run ``make rules`` finds every N+ point of the block within 13.2 um of a substrate
+The block of commit e591b63, sized with the area method's search of two sizes, passed the same
+checks in ``.ci/run`` on a clean clone of commit 63eaf50 (2026-12-25, 3,463 s on eight shared
+cores), with ``weak_driver`` at 456 ps at slow.
+
+In the same run ``make rules`` finds every N+ point of the block within 13.6 um of a substrate
 tie with the block standing alone, against the 20 um of LU.b. The project's own tests run the schematic's truth
 table in ngspice at typical, where every one of the 64 addresses raises its own wordline and no
 other, and no wordline rises with EN low at addresses 0 and 63. They also run the behavioural
@@ -195,18 +213,18 @@ its inner nodes, so the fingers of one drawn transistor share its current equall
 rail is the greatest of these resistances, held at 10 ohm, and the command also prints the worst
 transistor of each stage, named by the net it drives.
 
-=====================================  =======  =======  =======  =======  =======  =======  =======  =======
-transistors                            VDD      VSS      VDD      VSS      VDD      VSS      VDD      VSS
-                                       c6a1c43  c6a1c43  09ca651  09ca651  782f975  782f975  3a8b52d  3a8b52d
-=====================================  =======  =======  =======  =======  =======  =======  =======  =======
+=====================================  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
+transistors                            VDD      VSS      VDD      VSS      VDD      VSS      VDD      VSS      VDD      VSS
+                                       c6a1c43  c6a1c43  09ca651  09ca651  782f975  782f975  3a8b52d  3a8b52d  5d85f39  5d85f39
+=====================================  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
 every transistor, Metal2 straps        124.9    124.0
-every transistor                       12.90    11.48    12.83    11.40    9.340    9.388    7.029    7.476
-word driver, NAND2                     12.90    11.48    12.83    11.40    9.340    9.388    6.533    7.476
-predecode NAND4                                          11.87    10.48    5.124    5.053    4.355    4.951
-word driver, final stage               6.30     7.15     6.33     7.18     5.599    5.738    6.499    6.377
-predecode driver                       7.85     9.10     7.79     9.03     7.707    8.301    7.029    7.271
-address and EN stages                  5.23     6.63     5.16     6.55     4.139    5.440    4.180    5.413
-=====================================  =======  =======  =======  =======  =======  =======  =======  =======
+every transistor                       12.90    11.48    12.83    11.40    9.340    9.388    7.029    7.476    7.137    8.951
+word driver, NAND2                     12.90    11.48    12.83    11.40    9.340    9.388    6.533    7.476    7.137    8.951
+predecode NAND4                                          11.87    10.48    5.124    5.053    4.355    4.951    5.144    6.433
+word driver, final stage               6.30     7.15     6.33     7.18     5.599    5.738    6.499    6.377    5.747    5.831
+predecode driver                       7.85     9.10     7.79     9.03     7.707    8.301    7.029    7.271    6.936    7.296
+address and EN stages                  5.23     6.63     5.16     6.55     4.139    5.440    4.180    5.413    4.138    5.314
+=====================================  =======  =======  =======  =======  =======  =======  =======  =======  =======  =======
 
 All figures are in ohm. The straps are the block of commit 6428dd8 through ``signoff extract`` on
 the build of commit c6a1c43. The columns of c6a1c43 and 09ca651 are signoff's extraction in
@@ -214,8 +232,11 @@ the build of commit c6a1c43. The columns of c6a1c43 and 09ca651 are signoff's ex
 transistor drives by a one-off script over ``rails.to_drivers`` that is not committed, and the
 NAND4 row of c6a1c43 was not taken apart. The last two columns are ``rowdec rails`` itself, which
 now prints the stages, on signoff's extraction in ``.ci/run`` on a clean clone of commit 782f975
-(2026-12-25), and on signoff's extraction of the block that ``make all`` built on commit 3a8b52d
-(2026-12-25), whose NAND2 p fingers are six to an input.
+(2026-12-25), on signoff's extraction of the block that ``make all`` built on commit 3a8b52d
+(2026-12-25), whose NAND2 p fingers are six to an input, and on that of commit 5d85f39
+(2026-12-25), the block of the area search over every size, 0.46 um narrower, whose NAND2 p
+fingers are five to an input. Its narrower stripes and fewer NAND2 contacts put the leaf's NAND2
+at 8.951 ohm on VSS, within the 10 ohm limit by 1.05 ohm.
 
 On the Metal4 grid of 09ca651 every driving stage met 10 ohm, but a leaf's NAND2 and the NAND4s did
 not, because each source of their fingers held one diffusion contact of 17 ohm in Magic's
@@ -280,7 +301,7 @@ differ by corner. It renders ``templates/walk.sp.j2`` with bench inverters of lv
 Wp 4 um, on a supply of their own) into the address pins and EN, EN high, and 5 ns of settling
 before the first change. The access period is twice the tool's predicted worst delay at the
 corner plus 1 ns, rounded up to 100 ps: 2,100 ps at typical and slow_fast, 2,700 ps at slow and
-1,800 ps at fast on the sizing of commit 3a8b52d. The list of changes is
+1,800 ps at fast on the sizings of commits 3a8b52d and 5d85f39. The list of changes is
 
 #. 31 to 32 and 32 to 31 (each from its complement), 31 to 0, 0 to 1, 1 to 2, 2 to 61, 61 to 62,
    62 to 63, 63 to 0 and 0 to 63 (each from its complement), and then
@@ -321,7 +342,8 @@ with a source on EN in place of EN held high, and with the walk's bench inverter
 5 ns of settling. It selects rows 0, 31, 32 and 63 in turn, the far and near rows and the middle
 pair, because the slowest row from EN is not known yet. For each row EN rises, stays high, falls
 and stays low, each for twice the tool's predicted worst delay at the corner rounded up to 100 ps
-(900 ps at typical and slow_fast, 1,400 ps at slow, 600 ps at fast), and the address moves to the
+(1,100 ps at typical and slow_fast, 1,700 ps at slow, 800 ps at fast on the sizing of commit
+5d85f39), and the address moves to the
 next row halfway into the low time, so that the pins are static whenever EN is high. The rise
 delay is taken from the 50 % crossing of the EN pin to the 50 % crossing at the far end of the
 selected wordline, and the fall delay from EN's falling 50 % crossing to the same far end's. The
@@ -415,11 +437,13 @@ with its supply grid; commit 09ca651 (2026-12-25), the block with its grid and i
 predecoders, sized for 665 ps; and commit 782f975 (2026-12-25), which adds Metal5 over the stripes,
 the straps over the leaves and the source contacts that bring every transistor within 10 ohm of its
 pin (Metal5 in the table); and commit e591b63 (2026-12-25), the block sized on the model with every
-drawn wire and the NAND4 pfets at 3 times the plain share (wires in the table). Every bench ran on
+drawn wire and the NAND4 pfets at 3 times the plain share (wires in the table); and commit 5d85f39
+(2026-12-25), the block of the area search over every size (search in the table). Every bench ran on
 signoff's extraction of the block, with typical wiring at every corner. The glitch row was also
 run in five mismatch samples at typical, which gave 58.40 to 58.67 mV on the straps, 8.43 to
 8.51 mV on the grid, 11.01 to 11.10 mV with the skewed predecoders, 8.096 to 8.453 mV with Metal5
-and 10.18 to 10.38 mV with the wires. Energy and model error are judged at typical only, and
+10.18 to 10.38 mV with the wires and 8.294 to 8.380 mV with the search. Energy and model error are
+judged at typical only, and
 leakage and area saving are stretch rows.
 
 =============  =========  ==========  =======  =======  =======  =========  ======================
@@ -435,12 +459,15 @@ delay (ps)     700        Metal5      537.0    828.8    371.1    531.1      31 t
                                                                             corner
 delay (ps)     700        wires       553.6    855.5    382.8    548.0      31 to 32 at every
                                                                             corner
+delay (ps)     700        search      558.5    869.0    383.1    552.8      31 to 32 at every
+                                                                            corner
 wl_rise (ps)   200        straps      146.8    198.2    115.4    140.4      61 to 62 at every
                                                                             corner
 wl_rise (ps)   200        grid        104.0    150.2    76.16    99.05      0 to 1 at slow
 wl_rise (ps)   200        skewed      104.1    151.6    77.19    99.02      63 to 42 at slow
 wl_rise (ps)   200        Metal5      103.4    150.9    76.41    98.46      1 to 2 at slow
 wl_rise (ps)   200        wires       103.9    150.4    76.78    96.88      1 to 2 at slow
+wl_rise (ps)   200        search      102.5    148.8    75.64    96.84      56 to 43 at slow
 glitch (mV)    120        straps      58.18    89.9     71.24    55.05      39 to 43 (WL35) at
                                                                             slow
 glitch (mV)    120        grid        8.48     69.57    12.95    9.067      55 to 59 (WL51) at
@@ -451,11 +478,14 @@ glitch (mV)    120        Metal5      8.244    5.454    12.67    8.071      63 t
                                                                             fast
 glitch (mV)    120        wires       10.30    7.332    15.30    10.21      63 to 30 (WL0) at
                                                                             fast
+glitch (mV)    120        search      8.320    6.069    12.64    8.279      63 to 30 (WL0) at
+                                                                            fast
 energy (pJ)    3          straps      1.941
 energy (pJ)    3          grid        1.974
 energy (pJ)    3          skewed      1.923
 energy (pJ)    3          Metal5      1.938
 energy (pJ)    3          wires       2.090
+energy (pJ)    3          search      1.767
 model error    -15 to 15  straps      -36.77
 (%)
 model error    -15 to 15  grid        -22.33
@@ -466,11 +496,14 @@ model error    -15 to 15  Metal5      -23.12
 (%)
 model error    -15 to 15  wires       -8.33
 (%)
+model error    -15 to 15  search      -7.45
+(%)
 leakage (nA)   20         grid        79.79                                     EN low, every address
                                                                                 low
 leakage (nA)   20         skewed      78.25                                     same
 leakage (nA)   20         Metal5      79.23                                     same
 leakage (nA)   20         wires       83.63                                     same
+leakage (nA)   20         search      74.87                                     same
 area saving    30         grid        37.64
 (%)
 area saving    30         skewed      39.36
@@ -478,6 +511,8 @@ area saving    30         skewed      39.36
 area saving    30         Metal5      38.13
 (%)
 area saving    30         wires       30.79
+(%)
+area saving    30         search      38.19
 (%)
 =============  =========  ==========  =======  =======  =======  =========  ======================
 
@@ -517,6 +552,14 @@ guard; with the sizing that the wires call for, the block grew to 4,719.0 um2, a
 by 11.7 to 26.7 ps at every corner (855.5 ps at slow). The far-end rise stayed within 2 ps, the
 energy rose by 7.8 % and the leakage by 5.6 %, and the area saving fell to 30.79 %, 0.79 points
 over its stretch row. The WL0 glitch rose to 10.30 mV at typical and 15.30 mV at fast.
+
+The area search over every size shrank the address stage under the pin's most, the NAND4 and the
+line driver below their sizes for speed, and the EN stage with them, at the same 5 % allowance of
+OPT's delay: the block fell from 4,719.0 to 4,202.3 um2 (11.0 %), the energy from 2.090 to
+1.767 pJ (15.5 %) and the leakage from 83.63 to 74.87 nA, and the area saving rose to 38.19 %.
+The delay rose by 0.3 to 13.5 ps at every corner (869.0 ps at slow), the far-end rise stayed
+within 2 ps, and the WL0 glitch fell at every corner (12.64 mV at fast against 15.30). The model
+error at typical is -7.45 %.
 
 On Magic's worst-case wiring extraction (``studies/worst_wiring``) the walk at slow gives 1,069 ps
 on the straps and 863.9 ps on the grid, a far-end rise of 267.7 and 169.1 ps, and a glitch of 78.3
@@ -560,7 +603,8 @@ slow, extracted       860.1, 865.3       193.2, 197.8       43.5, 123.3
 The tool's energy per access at typical, 1.876 pJ in the sizing report, was 5.0 % under the walk's
 1.974 pJ on the grid (3.4 % under the 1.941 pJ on the straps). With the skewed predecoders the tool
 gives 1.880 pJ, 2.2 % under the walk's 1.923 pJ (commit 09ca651). With the drawn wires the tool
-gives 2.439 pJ, 16.7 % over the walk's 2.090 pJ (commit e591b63). It counts each address net with
+gives 2.439 pJ, 16.7 % over the walk's 2.090 pJ (commit e591b63), and with the search over every
+size 2.034 pJ, 15.1 % over the walk's 1.767 pJ (commit 5d85f39). It counts each address net with
 its coupling taken twice, as on the path, which was not separated from the rest of the difference.
 All are within the 30 % of design review finding R6.
 
@@ -594,7 +638,11 @@ slow_fast   53.5         50.5         20.2         54.2         58.8
 
 The tool's figures are those of the chosen sizing of ``make all`` on commit 3a8b52d (worst-case
 wiring at slow; 89.3 and 40.7 ps on typical wiring, which the extraction holds), and the sweeps
-those of ``studies/worst_transition`` on the same tree (2026-12-25). ``tests/test_margin.py`` holds
+those of ``studies/worst_transition`` on the same tree (2026-12-25). The sizing of the area search
+over every size (commit 5d85f39) holds 68.2 and 42.5 ps at typical, 107.4 and 55.3 ps at slow,
+51.9 and 37.3 ps at fast and 63.0 and 35.6 ps at slow_fast in the tool, in the orders A late and B
+late; the sweeps were not run on that block, and the walk's list of changes is still the study's of
+commit 3a8b52d (``study:walk_list`` on ``signoff/pending``). ``tests/test_margin.py`` holds
 the tool without wires within 15 ps of the schematic sweep at every corner; it lies within 5.3 ps.
 On the extracted block at slow the tool with the drawn wires lies 49.1 and 42.2 ps under the sweep
 in the two orders, on the short side: it leaves out the NAND4's input slope, and a skewed NAND
@@ -646,6 +694,13 @@ one walk, drawn wires, fast (17 changes)               334 s            same
 one walk, drawn wires, slow_fast (18 changes)          386 s            same
 one glitch sample, drawn wires, typical                374 to 381 s     same, five samples
 the EN bench, drawn wires, one corner (4 rows)         133 to 184 s     same
+one walk, search, typical (18 changes)                 414 s            ``.ci/run`` on eight shared cores,
+                                                                        5d85f39
+one walk, search, slow (18 changes)                    498 s            same
+one walk, search, fast (17 changes)                    348 s            same
+one walk, search, slow_fast (18 changes)               410 s            same
+one glitch sample, search, typical                     383 to 417 s     same, five samples
+the EN bench, search, one corner (4 rows)              134 to 192 s     same
 the worst-transition sweep, extracted block at slow    850 s            ``studies/worst_transition``,
                                                                         eb1ecf0
 the same, skewed predecoders                           787 s            ``studies/worst_transition``,
@@ -715,9 +770,12 @@ and meets it at fast with 182.4 ps (``.ci/run`` on a clean clone of commit c6a1c
 caught. With the skewed predecoders it fails the rise row with 294.2 ps at typical, 441.6 ps at
 slow and 263.5 ps at slow_fast, and meets it at fast with 197.4 ps (``.ci/run`` on a clean clone
 of commit 09ca651), and with Metal5 over the stripes with 291.1, 437.2 and 260.9 ps, meeting it at
-fast with 195.4 ps (``.ci/run`` on a clean clone of commit 782f975). ``shorted_wordlines_lvs`` and
-``pitch_cut`` are caught in both runs, and ``shorted_wordlines_glitch`` gives 646.8 mV and
-646.1 mV on WL32.
+fast with 195.4 ps (``.ci/run`` on a clean clone of commit 782f975). On the block of the area
+search over every size it fails the rise row with 298.8 ps at typical, 448.2 ps at slow and
+266.8 ps at slow_fast, and meets it at fast with 199.3 ps, 0.7 ps inside the row (``.ci/run`` on a
+clean clone of commit 5d85f39). ``shorted_wordlines_lvs`` and ``pitch_cut`` are caught in every
+run, and ``shorted_wordlines_glitch`` gives 646.8 mV and 646.1 mV on WL32, and 648.1 mV on the
+block of commit 5d85f39.
 
 Signoff can't extract the bridged block, because two of its ports are then one net, so
 ``shorted_wordlines`` gives no figure and stands in ``signoff/pending`` as a ``tool:`` row. Its own

@@ -34,9 +34,13 @@ On a fresh machine with the tools below:
 decoder's figures that the sizing takes, with the defaults of `rowdec64`. For `rowdec64` the model
 takes every wire that the block generator draws, from the block's frame and the kit's Magic
 extraction rules, and the sizing is repeated until the chosen sizing draws the block whose wires
-it was sized with. Where no sizing meets the tool's own target, the table says so and the area
-method takes the least area within 5 % of the fastest sizing; a target given with `--target-ps`
-is refused instead. Last, `rowdec block`
+it was sized with. The area method searches every size (address stage, NAND4, line driver, NAND2
+and final inverter) for the least drawn area, and the report adds the least area against the
+delay target from the tool's target to 1,300 ps. Where no sizing meets the tool's own target, the
+table says so and the area method takes the least area within 5 % of the fastest sizing; a target
+given with `--target-ps` is refused instead. A method that finds no sizing is printed as failed
+with its reason; without the area method's sizing `rowdec size` ends with that reason in one line.
+Last, `rowdec block`
 writes `build/schematic/rowdec64.spice`, `build/gds/rowdec64.gds`, `build/views/rowdec64.lef` and
 `build/views/rowdec64.v` from the chosen sizing. The LEF and Verilog views are committed in
 `views/`, and `signoff` compares them with the ones just built; after a change that moves them,
@@ -63,6 +67,8 @@ far end of the selected wordline. The studies in `studies/` run outside CI:
     python3 studies/worst_wiring/run.py        # the walk at slow on Magic's worst-case wiring extraction; --basis 0 as signoff sets the devices
     python3 studies/model_gap/run.py           # the tool's stage delays against the schematic and the extraction, 31 to 32
     python3 studies/device_basis/run.py        # what pre_layout=1 adds to the gates against Magic's extraction of a leaf; --walk runs the walk at slow on both bases
+    python3 studies/sizing_speed/run.py        # the time of rowdec size for rowdec64 and the profile of its slowest steps
+    python3 studies/area_curve/plot.py build/rowdec64/sizing.json doc/area_curve.svg   # the area curve's plot
 
 `bash .ci/run` runs `make test`, `make` and `make rules` in a virtual environment of its own, then runs
 `signoff run signoff/rowdec64.toml` and prints `signoff/pending`. `make rules` fails on a
@@ -98,18 +104,19 @@ reads GDS in the tests) and, for the tests, pytest.
 | `wldrv2` | 14.010 x 5.250 um | 73.55 um2 | 78.60 um2 | two word-driver rows, NAND2 2.000/2.560 um, inverter 6.045/12.025 um drawn |
 | `wldrv2_long` | 44.650 x 5.250 um | 234.41 um2 | 250.49 um2 | `wldrv2` at NAND2 3/3 um and inverter 30/60 um, with tie columns inside its inverter |
 | `drvtile` | 19.810 x 10.500 um | 208.01 um2 | 215.46 um2 | two `wldrv2` beside four rows of two `sram6t`, for abutment |
-| `rowdec64` | 15.030 x 313.970 um | 4718.97 um2 | 4718.97 um2 | the 6-to-64 decoder, drawn from the chosen sizing |
+| `rowdec64` | 14.570 x 288.420 um | 4202.28 um2 | 4202.28 um2 | the 6-to-64 decoder, drawn from the chosen sizing |
 
 The cell height of `sram6t`, 2.625 um, is the wordline pitch, and `wldrv2` is exactly twice it.
 The pitch is the abutment box that the cells tile by, from the generators (`rowdec.cells.sram6t.frame`,
 `rowdec.cells.wldrv2.frame`). The signoff area is `CELL.area_um2` of `signoff run
 signoff/rowdec64.toml` in `.ci/run` on a clean clone of commit 64148bf, 2026-12-24 (that of
-`rowdec64` on a clean clone of commit e591b63, 2026-12-25), which is the bounding box of every
+`rowdec64` on a clean clone of commit 5d85f39, 2026-12-25), which is the bounding box of every
 drawn shape. It is larger than the pitch because the shared rails, ties,
 wells and implants reach past the abutment box into the neighbouring cells, where they overlap the
 neighbours' own. The word-driver leaf was 17.990 um wide before its ties moved into a column
 (101.26 um2 by signoff on commit 6a70adf).
 The outline of `rowdec64` is its bounding box, which is also its LEF size, so its pitch and signoff
-areas are one figure: 4,719.0 um2 against the 6,500 um2 of the specification, in `.ci/run` on a
-clean clone of commit e591b63. Its pins, floorplan, drawn sizes and checks are in
+areas are one figure: 4,202.3 um2 against the 6,500 um2 of the specification, in `.ci/run` on a
+clean clone of commit 5d85f39 (4,719.0 um2 on commit e591b63, before the area search over every
+size). Its pins, floorplan, drawn sizes and checks are in
 `doc/rowdec64.rst`. The sizes of the leaves and their reasons are in `doc/method.rst`.
