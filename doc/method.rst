@@ -731,14 +731,18 @@ typical, signoff                       516.9      558.5      -7.5 %      31 to 3
 slow, signoff (typical wiring)         813.0      869.0      -6.4 %      31 to 32
 fast, signoff                          359.0      383.1      -6.3 %      31 to 32
 slow_fast, signoff                     513.8      552.8      -7.1 %      31 to 32
+slow, worst-case wiring                850.0      852.4      -0.3 %      10 to 52
 slow, worst-case wiring, block of      834.1      849.2      -1.8 %      11 to 52
 commit 3a8b52d
 =====================================  =========  =========  ==========  ============
 
 Signoff's rows are from the same run, on the block of the area search over every size (``.ci/run``
-on a clean clone of commit 5d85f39, 2026-12-25). The worst-case wiring walk was not run on that
-block; its row is the block of commit 3a8b52d, with the walk's earlier study changes (2026-12-25),
-where signoff's typical-wiring figures were 507.5 against 553.6 ps at typical (-8.3 %) and 793.1
+on a clean clone of commit 5d85f39, 2026-12-25). The worst-case wiring walk on that block is
+``studies/worst_wiring/run.py --basis 0`` on the block that ``make all`` built on commit 5d85f39
+(2026-12-25, 326 CPU s), which gives a far-end rise of 150.6 ps and a glitch of 13.47 mV (WL0 in 59
+to 4) beside the delay; it is 16.6 ps faster than signoff's typical-wiring walk of the same block,
+which was not looked into. The last row is the block of commit 3a8b52d, with the walk's earlier
+study changes (2026-12-25), where signoff's typical-wiring figures were 507.5 against 553.6 ps at typical (-8.3 %) and 793.1
 against 855.5 ps at slow (-7.3 %). With the devices at ``pre_layout=1``, the heavier basis of
 ``doc/device_basis.rst``, the worst-case wiring walk gave 1,046 ps at slow there, 20.2 % over the
 tool, whose gate fits are on signoff's basis. At ``pre_layout=0`` the worst-case wiring walk was
@@ -748,7 +752,8 @@ left is mostly the slower input edge of the NAND4 behind the address columns and
 behind the lines, and the supply rails (``studies/model_gap``).
 
 The plan's target is 700 ps less a guard from this error on worst-case wiring, 665 ps while the
-model holds 5 %; at -1.8 % the target stays 665 ps. It is set in the tool and is not yet derived
+model holds 5 %; at -0.3 % on the block of commit 5d85f39 (-1.8 % on that of commit 3a8b52d) the
+target stays 665 ps. It is set in the tool and is not yet derived
 from the measured error by a script. By stage along the slowest path at slow on worst-case wiring
 of the sizing of commit 3a8b52d, the tool gives the address stage 263.8 ps, its column 32.4 ps, the NAND4
 173.9 ps, the line driver 151.4 ps, the line 24.5 ps, the NAND2 91.7 ps, the final inverter

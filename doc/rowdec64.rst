@@ -564,8 +564,11 @@ error at typical is -7.45 %.
 On Magic's worst-case wiring extraction (``studies/worst_wiring``) the walk at slow gives 1,069 ps
 on the straps and 863.9 ps on the grid, a far-end rise of 267.7 and 169.1 ps, and a glitch of 78.3
 and 16.8 mV. On the block of commit 782f975 it gives 1,008 ps (11 to 52), a rise of 166.9 ps and a
-glitch of 13.3 mV. These are the project's own figures beside signoff's, which holds typical
-wiring. That study's netlist leaves the devices at the kit's default of ``pre_layout=1``, the
+glitch of 13.3 mV, and on the block of the area search over every size (commit 5d85f39, with the
+devices at ``pre_layout=0`` as signoff sets them) 852.4 ps (10 to 52), a rise of 150.6 ps and a
+glitch of 13.47 mV, 16.6 ps under signoff's typical-wiring walk of the same block, which was not
+looked into. These are the project's own figures beside signoff's, which holds typical
+wiring. The figures before the last leave the devices at the kit's default of ``pre_layout=1``, the
 heavier basis that ``doc/device_basis.rst`` finds right for Magic's extraction, where signoff sets
 0; on typical wiring with that basis the walk gives 1,009.0 ps, so the devices, not the wiring,
 make most of the step from signoff's 828.8 ps.

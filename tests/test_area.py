@@ -179,3 +179,47 @@ def test_a_target_that_no_sizing_reaches_is_refused_quickly(tmp_path, capsys):
     code, out, said = _size(tmp_path, capsys, "--target-ps", "100", "--route-um", "20")
     assert code == 1 and not out.exists() and "100 ps" in said.err
     assert time.process_time() - started < 30
+
+
+def test_the_search_judges_each_limit_just_past_it(tables, decoder, fastest):
+    start, speed = fastest
+    problem = _at(decoder, tables, speed + 20)
+    design = methods.smallest(problem, start=start)
+    found = problem.check(design)
+    for field, figure in (("target_ps", "path_ps"), ("rise_ps", "rise_ps")):
+        for step, accepted in ((-0.01, False), (0.01, True)):
+            judged = methods.Problem(model.dataclasses.replace(problem.decoder, **{field: found[figure] + step}),
+                                     tables)
+            assert (methods.judge(judged, design) is not None) is accepted, (field, step)
+    # and the guard: just past the least margin of every corner and order the sizing is refused
+    least = min(model.predecode_margin(design, problem.decoder, table)[order]["margin_ps"]
+                for table in tables.values() for order in ("A_late", "B_late"))
+    for step, accepted in ((0.01, False), (-0.01, True)):
+        guarded = methods.Problem(problem.decoder, tables, guard=least + step)
+        assert (methods.judge(guarded, design) is not None) is accepted
+
+
+@pytest.mark.parametrize("larger", ["A", "B"])
+def test_a_point_takes_the_larger_of_predecoders_drawn_alike(tables, decoder, fastest, larger):
+    start, _ = fastest
+    problem = methods.Problem(decoder, tables)
+    space = methods.Sizing(problem, start.n1)
+    assert len(space.groups) == 1 and set(space.groups[0][0]) == {"A", "B"}
+    chains = {name: model.Chain(chain.stages, list(chain.scales)) for name, chain in start.predecoders.items()}
+    chains[larger].scales[1] *= 1.5
+    other = "B" if larger == "A" else "A"
+    chains[other].scales[2] *= 1.5
+    point = space.point(model.Design("probe", chains, start.word))
+    assert point[1] == pytest.approx(chains[larger].scales[1]) and point[2] == pytest.approx(chains[other].scales[2])
+
+
+def test_a_point_is_held_within_the_bounds_of_every_size(tables, decoder, fastest):
+    start, _ = fastest
+    problem = methods.Problem(decoder, tables)
+    space = methods.Sizing(problem, start.n1)
+    # the address stage just past the pin's most, the NAND4 just under its least, the word driver past its own
+    point = space.snap([problem.pin_scale * 1.001, space.bounds[1][0] * 0.999, 5.0, 9.0, 0.1])
+    assert point[0] == pytest.approx(problem.pin_scale) and point[1] == pytest.approx(space.bounds[1][0])
+    assert point[3] == methods.NAND_UM[1] and point[4] == methods.INVERTER_UM[0]
+    # inside the bounds a size is kept
+    assert space.snap([problem.pin_scale * 0.5, 2.0, 5.0, 2.0, 6.0])[:3] == (problem.pin_scale * 0.5, 2.0, 5.0)
