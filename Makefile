@@ -13,10 +13,11 @@ EXTRACTED := $(BUILD)/extracted/sram6t.spice
 EXTRACTED_BLOCK := $(BUILD)/extracted/rowdec64.spice
 LOAD := $(BUILD)/rowdec64/benches/wlload.spice
 LEAK := $(BUILD)/rowdec64/benches/leak.sp
+PATTERN := $(BUILD)/rowdec64/benches/pattern.sp
 
-.PHONY: all cells gates sizing block extracted rails load leak test rules signoff clean
+.PHONY: all cells gates sizing block extracted rails load leak pattern test rules signoff clean
 
-all: cells sizing block load leak
+all: cells sizing block load leak pattern
 
 # one ngspice process a corner; make -j runs them side by side
 gates: $(GATES)
@@ -59,9 +60,18 @@ leak: $(LEAK)
 $(LEAK): rowdec/benches/leak.py $(SOURCES)
 	$(PYTHON) -m rowdec bench leak --build $(BUILD)
 
-cells: $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds) $(BUILD)/gds/drvtile.gds $(BUILD)/gds/wldrv2_long.gds
+# the write-and-read deck of slice16 through rowdec64, with the wordline load on the other rows
+pattern: $(PATTERN)
+
+$(PATTERN): $(LOAD) rowdec/benches/pattern.py rowdec/templates/pattern.sp.j2 rowdec/cells/rowdec64.py
+	$(PYTHON) -m rowdec bench pattern --build $(BUILD)
+
+cells: $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds) $(BUILD)/gds/drvtile.gds $(BUILD)/gds/wldrv2_long.gds \
+	$(BUILD)/gds/slice16.gds
 
 $(BUILD)/gds/drvtile.gds: $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds)
+
+$(BUILD)/gds/slice16.gds: $(BUILD)/gds/sram6t.gds
 
 $(BUILD)/gds/wldrv2_long.gds: $(SOURCES)
 	$(PYTHON) -m rowdec cell wldrv2 $(LONG) --build $(BUILD)
@@ -73,7 +83,7 @@ test: $(GATES) $(BLOCK) $(LOAD) $(EXTRACTED_BLOCK)
 	$(PYTHON) -m pytest -q
 
 rules: cells block
-	$(PYTHON) -m rowdec.rules $(foreach cell,$(CELLS) drvtile wldrv2_long rowdec64,$(BUILD)/gds/$(cell).gds)
+	$(PYTHON) -m rowdec.rules $(foreach cell,$(CELLS) drvtile wldrv2_long slice16 rowdec64,$(BUILD)/gds/$(cell).gds)
 
 signoff: all
 	signoff run signoff/rowdec64.toml

@@ -74,8 +74,9 @@ later step of the order of work, it is written as not yet run.
        per corner. The pattern may trim columns.
      - The timed runs of the block document (Cost). An extracted walk costs 349 to 443 CPU s, past the
        1.2 CPU minute cap, and the whole of ``.ci/run`` on 2 cores took 4,160 s (commit 6577de6),
-       past 60 minutes; ``study:ci_budget`` holds it. The pattern run
-       is not built yet (``build:pattern``); its budget is estimated in the block document.
+       past 60 minutes; ``study:ci_budget`` holds it. A pattern run at slow takes 449 CPU s with
+       the slice extracted with capacitance only (797 with its resistors), past the 1.8 CPU minute
+       cap (slice document, Cost); ``study:pattern_cpu`` holds it.
    * - R6
      - Counting each swing at C VDD squared gives 0.63 pJ where the supply delivers 0.32 pJ.
      - medium
@@ -353,7 +354,10 @@ later step of the order of work, it is written as not yet run.
        is measured on the gridded block before signoff uses it.
      - The timed runs and the 2-core CI run of the block document (Cost): 4,160 s, past
        60 minutes (``study:ci_budget``). The coarser extraction is written and not yet run
-       (``study:coarse_extraction``).
+       (``study:coarse_extraction``). ``slice16`` has 8 rows, decoder rows 0, 9, ..., 63, which
+       take each of the 16 predecode lines once, and 16 columns; it is extracted with capacitance
+       only, which read the same bits as the extraction with resistors at slow and fast in 56 to
+       60 % of the CPU time (slice document).
    * - E5
      - One call of the block's frame is too slow for a global area search.
      - medium

@@ -278,8 +278,9 @@ rows 2 and 3 in both the schematic and the layout. Signoff's LVS passes on the s
 of this tree with the patch applied, 2026-12-24), and the truth table of addresses 0 to 7 finds rows 2 and
 3 wrong. The walk's loads hang on the WL pins of the extracted block.
 
-Not yet measured: the pattern test through ``slice16`` and the capacitance of the pins after
-extraction. Each is a row of ``signoff/pending``.
+The pattern bench writes 8 words into ``slice16`` through the extracted block and reads them
+back (``doc/slice16.rst``). Not yet measured: the capacitance of the pins after extraction, a row
+of ``signoff/pending``.
 
 Benches
 -------
@@ -724,7 +725,8 @@ An access costs 24.7 CPU s at slow on the block with the wordline load alone and
 extracted slice rows of 16 columns, and settling with the operating point costs 121.4 s, so one
 pattern run of a write and a read of 8 rows at slow would cost about 9.8 CPU minutes, against the
 1.8 of design review finding R5 (``studies/pattern_budget``). No number of columns brings it
-within that.
+within that. Built, a pattern run at slow took 449 CPU s with the slice extracted with
+capacitance only and 797 s with its resistors (``doc/slice16.rst``, Cost).
 
 Signoff's extraction of the block with its grid holds 13,482 resistors (c6a1c43) against 10,781 with the
 straps. Its four corner walks took 406 to 518 CPU s, against 390 to 478 s on the straps in
@@ -762,6 +764,9 @@ fault                          planted as                                       
 ``shorted_wordlines``          the bridge patch                                  ``spec:glitch``
 ``shorted_wordlines_glitch``   the bridge patch                                  the project's own
                                                                                  glitch check
+``open_predecode``            ``tests/faults/open_predecode.patch``: line A3    ``spec:pattern``
+                               cut in Metal2 just above its driver, in the
+                               layout generator and the schematic template
 =============================  ================================================  ==========
 
 ``weak_driver`` passes LVS and DRC and fails the rise row at every corner, with 333.4 ps at

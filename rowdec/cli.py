@@ -4,12 +4,12 @@ import sys
 from pathlib import Path
 
 from . import layout
-from .cells import rowdec64, sram6t, tile, wldrv2
+from .cells import rowdec64, slice16, sram6t, tile, wldrv2
 from .sizing import gates, model, report
 from .sizing.model import Decoder
 
 CELLS = {"sram6t": sram6t, "wldrv2": wldrv2}
-TILES = {tile.NAME: tile}
+TILES = {tile.NAME: tile, slice16.NAME: slice16}
 # cells that can be written at other sizes under a name of their own
 NAMED = {"wldrv2"}
 
@@ -96,6 +96,13 @@ def bench(args):
     if args.name == "bridge":
         from .benches import bridge
         return bridge.run()
+    if args.name == "pattern":
+        from .benches import pattern
+        print(f"pattern: {pattern.write(args.build)}")
+        return 0
+    if args.name == "pattern-post":
+        from .benches import pattern
+        return pattern.run_post()
     from .benches import leak
     print(f"leak: {leak.write(args.build)}")
     return 0
@@ -133,9 +140,10 @@ def main(argv=None):
     loads = commands.add_parser("load", help="write the wordline load model from the extracted sram6t")
     loads.add_argument("--extracted", default="build/extracted/sram6t.spice")
     loads.add_argument("--build", default="build")
-    benches = commands.add_parser("bench", help="write the leak deck, or run the walk or the EN bench under signoff "
-                                                "(from its SIGNOFF_ variables)")
-    benches.add_argument("name", choices=["walk", "enable", "leak", "bridge"])
+    benches = commands.add_parser("bench", help="write the leak or pattern deck, run the walk or the EN bench under "
+                                                "signoff (from its SIGNOFF_ variables), or read a pattern run's "
+                                                "outputs")
+    benches.add_argument("name", choices=["walk", "enable", "leak", "bridge", "pattern", "pattern-post"])
     benches.add_argument("--build", default="build")
     supplies = commands.add_parser("rails", help="the largest resistance from each supply pin to the source of a "
                                                  "transistor of the extracted rowdec64")
@@ -196,7 +204,7 @@ def main(argv=None):
             for name in args.names:
                 schematic, gds = build_cell(name, args.build, args.size, args.name)
                 print(f"{args.name or name}: {schematic} and {gds}")
-    except (ValueError, RuntimeError) as error:
+    except (ValueError, RuntimeError, OSError) as error:
         print(f"rowdec: {error}", file=sys.stderr)
         return 1
     return 0

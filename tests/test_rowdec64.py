@@ -221,7 +221,7 @@ def test_block_area_is_used_only_where_the_generator_draws():
 
 
 def test_fault_patches_say_what_they_are_and_apply():
-    for name in ("shorted_wordlines", "pitch_cut", "weak_driver", "wordline_cut", "swapped_wordlines"):
+    for name in ("shorted_wordlines", "pitch_cut", "weak_driver", "wordline_cut", "swapped_wordlines", "open_predecode"):
         path = ROOT / "tests" / "faults" / f"{name}.patch"
         assert path.read_text().startswith("deliberate test bug:")
         done = subprocess.run(["patch", "-p1", "--dry-run", "-i", str(path)], cwd=ROOT, capture_output=True,

@@ -9,10 +9,12 @@ cells.
 Built so far are the bit cell `sram6t` and the word-driver leaf `wldrv2` (two mirrored rows of
 NAND2 and inverter on twice the bit-cell pitch), both drawn by Python that writes Magic Tcl, a
 second leaf `wldrv2_long` at larger sizes, the tile `drvtile` that places the default cells side
-by side, and the block `rowdec64` itself. `rowdec characterise` fits the gates at every corner of
+by side, the block `rowdec64` itself, and `slice16`, 8 rows and 16 columns of `sram6t` with
+precharge, write drivers and sense amplifiers, on which the pattern bench writes and reads words
+through the decoder. `rowdec characterise` fits the gates at every corner of
 the specification in ngspice, `rowdec size` sizes the decoder by the methods of the paper and
 writes its sizing report, and `rowdec block` draws `rowdec64` from the chosen sizing with its
-schematic, LEF abstract and behavioural Verilog. All five cells pass DRC, LVS and extraction in
+schematic, LEF abstract and behavioural Verilog. All six cells pass DRC, LVS and extraction in
 `signoff`. The walk, leak and sizing benches measure the block's delay, far-end rise, glitch,
 energy, model error, leakage and area saving on signoff's extraction, and `doc/rowdec64.rst`
 gives their figures with the run that made them. Rows not met, and everything else still open, are
@@ -52,7 +54,10 @@ at each corner and sample (`rowdec bench walk`), and `rowdec figure sizing` prin
 of the sizing report. The EN bench (`rowdec bench enable`) raises and lowers EN on rows 0, 31, 32
 and 63, and signoff runs it at every corner for the project's own rows `enable_rise` (700 ps) and
 `enable_glitch` (120 mV) of `signoff/rowdec64.toml`. `rowdec bench bridge` is the project's own
-glitch check of a block that signoff can't extract. `make rails` runs `rowdec rails` on signoff's
+glitch check of a block that signoff can't extract. `make` writes the pattern deck (`rowdec bench
+pattern`), in which signoff's extractions of `rowdec64` and `slice16` write 8 words and read them
+back; after each run `rowdec bench pattern-post` counts the wrong bits at the strobes for the
+pattern row, and `doc/slice16.rst` describes the slice and the bench. `make rails` runs `rowdec rails` on signoff's
 extraction of the block, prints the worst transistor of each stage, and fails where a transistor
 lies more than 10 ohm from its supply pin. The sizing report also prints the predecode race margin
 of the chosen sizing at every corner, judged against its 20 ps guard, and the delay from EN to the
