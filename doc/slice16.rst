@@ -114,10 +114,13 @@ time (ns)  event
 
 ``rowdec bench pattern-post`` reads the sampled outputs of a run and prints ``bit_errors``, the
 number of wrong bits over the 8 reads. A level above 75 % of the supply reads 1, one below 25 %
-reads 0, and one between counts as wrong. It also names the row with the most wrong bits. A run
-that ends before a strobe, an output that is missing and a line that does not parse fail the run.
-``tests/test_pattern.py`` holds these cases, one wrong bit, the worst row in both orders, and the
-thresholds just past each side.
+reads 0, and one between counts as wrong. It also prints ``read_split_mv``, the least split of a bitline pair as SAE starts to rise in any
+read, signed so that a split towards the written bit is positive, and names the row with the
+most wrong bits and the row and column of the least split. The split is the bench's analog figure,
+which shows that the mismatch samples act where the bit count is the same in each. A run
+that ends before a strobe, an output or bitline that is missing and a line that does not parse fail
+the run. ``tests/test_pattern.py`` holds these cases, one wrong bit, the worst row and the least
+split each in both orders, and the thresholds just past each side.
 
 signoff extracts the slice with capacitance only (``parasitics = "c"`` in ``signoff/rowdec64.toml``)
 and the decoder with its resistors. The bench judges levels at its strobes, and the slice's
@@ -161,9 +164,13 @@ Rows 3, 11, ..., 59 then hang on a line that nothing drives. In runs of the patt
 patched block, extracted by ``signoff extract``, slice row 3 (decoder row 27) read 8 wrong bits at
 slow and at typical, where every column read 0 (0x2E1D holds 8 ones), as sense amplifiers that
 resolve from two precharged bitlines give when the row's wordline does not rise; the wordline was
-not probed. At fast the run read every bit right (0 wrong bits), so row 27 was written and read
-there, which the floating line can do only by rising far enough; its level was not probed. Signoff's
-fault check asks that the pattern row fail, which the slow and typical runs give.
+not probed. At fast the run read every bit right (0 wrong bits). A probe of the same run at fast
+showed the floating part of the line at 0.655 V, half the supply, from the operating point, and up
+to 0.98 V later, which selects its rows: WL27 rose to the supply when row 27 was accessed, and WL3
+rose during the access of row 0. So the open acts as a line stuck high at fast, and the 8-row slice can't see a line
+stuck high, because each B line selects exactly one of its rows; with rows a + 8(7 - a) added, an
+access of row 36 would also write row 35. Signoff's fault check asks that the pattern row fail,
+which the slow and typical runs give.
 
 Cost
 ----

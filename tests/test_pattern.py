@@ -37,6 +37,26 @@ def waveform(reads=None, ends_ps=None):
     return "\n".join(lines) + "\n"
 
 
+def bitlines(splits=None, ends_ps=None):
+    """wrdata text of every bitline pair around each read's sense time: 900 mV towards the written bit, or the
+    signed split in mV that splits[(slice row, column)] gives."""
+    splits = splits or {}
+    names = " ".join(f"v(xslice.bl{column}) v(xslice.blb{column})" for column in range(pattern.COLUMNS))
+    lines = [f"time {names}"]
+    for at, row, bits in pattern.strobes():
+        sense = at - pattern.STROBE_PS + pattern.SENSE_PS - pattern.EDGE_PS
+        for time in (sense - 100, sense + 100):
+            if ends_ps is not None and time > ends_ps:
+                continue
+            values = []
+            for column in range(pattern.COLUMNS):
+                signed = splits.get((row, column), 900) * 1e-3
+                difference = signed if bits >> column & 1 else -signed
+                values += [VDD + min(difference, 0), VDD - max(difference, 0)]
+            lines.append(f"{time * 1e-12:.6e} " + " ".join(f"{value:.6e}" for value in values))
+    return "\n".join(lines) + "\n"
+
+
 def counted(text):
     times, values = pattern.read_samples(text)
     return pattern.count(times, values, VDD)
@@ -67,8 +87,9 @@ def test_deck_wires_both_cells_and_loads_the_other_rows():
     loads = [line for line in lines if line[0].startswith("xload")]
     assert sorted(int(line[1][2:]) for line in loads if line[-1] == "wlload") == [row for row in range(64) if row not in pattern.ROWS]
     assert any(re.match(r"\.option .*rshunt=", " ".join(line)) for line in lines)
-    written = [line for line in lines if line[0] == "wrdata"][0]
-    assert written[1] == pattern.SAMPLES and written[2:] == [f"v(q{column})" for column in range(16)]
+    written = [line for line in lines if line[0] == "wrdata"]
+    assert written[0][1] == pattern.SAMPLES and written[0][2:] == [f"v(q{column})" for column in range(16)]
+    assert written[1][1] == pattern.BITLINES and len(written[1]) == 2 + 32
 
 
 def test_schedule_holds_each_phase_at_its_strobe():
@@ -129,7 +150,7 @@ def test_a_missing_strobe_fails():
 @pytest.mark.parametrize("text, message", [
     ("", "empty"),
     ("v(q0) time\n1 2\n", "time column"),
-    ("time " + " ".join(f"v(q{column})" for column in range(15)) + "\n", "Q15"),
+    ("time " + " ".join(f"v(q{column})" for column in range(15)) + "\n", "q15"),
     ("time " + " ".join(f"v(q{column})" for column in range(16)) + "\n0 " + "0 " * 15 + "\n", "fields"),
     ("time " + " ".join(f"v(q{column})" for column in range(16)) + "\n0 " + "x " * 16 + "\n", "not numbers"),
     ("time " + " ".join(f"v(q{column})" for column in range(16)) + "\n0 " + "nan " * 16 + "\n", "not finite"),
@@ -139,6 +160,31 @@ def test_garbled_outputs_fail(text, message):
         counted(text)
 
 
+def split_of(text):
+    times, lines = pattern.read_bitlines(text)
+    return pattern.split(times, lines)
+
+
+def test_the_least_split_is_signed_towards_the_written_bit():
+    assert split_of(bitlines()) == (pytest.approx(900), 7, 0)
+    least, row, column = split_of(bitlines({(4, 9): -35}))
+    assert least == pytest.approx(-35) and (row, column) == (4, 9)
+
+
+@pytest.mark.parametrize("first, second", [((2, 3), (5, 11)), ((5, 11), (2, 3))])
+def test_the_least_split_is_found_in_both_orders(first, second):
+    least, row, column = split_of(bitlines({first: 120, second: 480}))
+    assert least == pytest.approx(120) and (row, column) == first
+
+
+def test_the_split_needs_every_sense_time_and_every_bitline():
+    last = pattern.strobes()[-1][0]
+    with pytest.raises(pattern.PatternError, match="no sample"):
+        split_of(bitlines(ends_ps=last - pattern.STROBE_PS + pattern.SENSE_PS - 200))
+    with pytest.raises(pattern.PatternError, match="xslice.blb15"):
+        split_of(bitlines().replace("v(xslice.blb15)", "v(xslice.blx15)"))
+
+
 def test_post_needs_its_folder_samples_and_supply(tmp_path, monkeypatch):
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     with pytest.raises(pattern.PatternError, match="SIGNOFF_VDD"):
@@ -146,6 +192,9 @@ def test_post_needs_its_folder_samples_and_supply(tmp_path, monkeypatch):
     with pytest.raises(pattern.PatternError, match="missing"):
         pattern.post(tmp_path, vdd=VDD)
     (tmp_path / pattern.SAMPLES).write_text(waveform({0: pattern.word(0) ^ 1}))
+    with pytest.raises(pattern.PatternError, match="pattern_bl.dat is missing"):
+        pattern.post(tmp_path, vdd=VDD)
+    (tmp_path / pattern.BITLINES).write_text(bitlines())
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert pattern.post(tmp_path)["bit_errors"] == 1
     monkeypatch.setenv("SIGNOFF_VDD", "high")
@@ -158,8 +207,10 @@ def test_post_prints_the_figure_and_fails_without_samples(tmp_path, monkeypatch,
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")
     assert pattern.run_post() == 1
     (tmp_path / pattern.SAMPLES).write_text(waveform({4: pattern.word(4) ^ 0b11}))
+    (tmp_path / pattern.BITLINES).write_text(bitlines({(6, 2): 250}))
     assert pattern.run_post() == 0
-    assert re.search(r"^bit_errors = 2$", capsys.readouterr().out, re.M)
+    out = capsys.readouterr().out
+    assert re.search(r"^bit_errors = 2$", out, re.M) and re.search(r"^read_split_mv = 250\.0000$", out, re.M)
 
 
 def test_the_slice_has_a_row_for_each_decoder_row_of_the_bench():

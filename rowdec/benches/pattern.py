@@ -37,6 +37,8 @@ TAIL_PS = 10
 LOW = 0.25
 HIGH = 0.75
 SAMPLES = "pattern_q.dat"
+BITLINES = "pattern_bl.dat"
+BITLINE = "xslice.{line}{column}"
 # a bit cell's storage nodes in signoff's flat extraction of the slice, under the deck's instance xslice
 STORAGE = "xslice.xc{row}_{column}_{node}"
 DECK = "pattern.sp"
@@ -141,7 +143,7 @@ def deck(load):
                          slice_nets=slice_nets, loaded=loaded, load=load.strip(), sources=sources(),
                          initial=initial(), bits=BITS,
                          columns=COLUMNS, driver=DRIVER, step=STEP_PS, largest=LARGEST_PS, stop=stop_ps(),
-                         samples=SAMPLES)
+                         samples=SAMPLES, bitlines=BITLINES, bitline=BITLINE)
 
 
 def write(build="build"):
@@ -155,38 +157,68 @@ def write(build="build"):
     return path
 
 
-def read_samples(text):
-    """(times in s, {column: values in V}) from ngspice's wrdata of the Q pins with one time scale and names."""
+def read_table(text, keys, what="sampled outputs"):
+    """(times in s, {key: values in V}) from ngspice's wrdata with one time scale and vector names, for keys
+    named bare or as v(key)."""
     lines = [line.split() for line in text.splitlines() if line.strip()]
     if not lines:
-        raise PatternError("the sampled outputs are empty")
+        raise PatternError(f"the {what} are empty")
     names = [name.lower() for name in lines[0]]
     if not names or names[0] != "time":
-        raise PatternError(f"the sampled outputs do not start with a time column: {' '.join(lines[0])}")
+        raise PatternError(f"the {what} do not start with a time column: {' '.join(lines[0])}")
     wanted = {}
-    for column in range(COLUMNS):
-        found = [place for place, name in enumerate(names) if name in (f"q{column}", f"v(q{column})")]
+    for key in keys:
+        found = [place for place, name in enumerate(names) if name in (key, f"v({key})")]
         if len(found) != 1:
-            raise PatternError(f"the sampled outputs hold {len(found)} columns for Q{column}")
-        wanted[column] = found[0]
-    times, values = [], {column: [] for column in range(COLUMNS)}
+            raise PatternError(f"the {what} hold {len(found)} columns for {key}")
+        wanted[key] = found[0]
+    times, values = [], {key: [] for key in keys}
     for number, fields in enumerate(lines[1:], start=2):
         if len(fields) != len(names):
-            raise PatternError(f"line {number} of the sampled outputs has {len(fields)} fields, not {len(names)}")
+            raise PatternError(f"line {number} of the {what} has {len(fields)} fields, not {len(names)}")
         try:
             numbers = [float(field) for field in fields]
         except ValueError:
-            raise PatternError(f"line {number} of the sampled outputs is not numbers: {' '.join(fields)}") from None
+            raise PatternError(f"line {number} of the {what} is not numbers: {' '.join(fields)}") from None
         if not all(math.isfinite(value) for value in numbers):
-            raise PatternError(f"line {number} of the sampled outputs holds a value that is not finite")
+            raise PatternError(f"line {number} of the {what} holds a value that is not finite")
         if times and numbers[0] < times[-1]:
-            raise PatternError(f"time runs backwards at line {number} of the sampled outputs")
+            raise PatternError(f"time runs backwards at line {number} of the {what}")
         times.append(numbers[0])
-        for column, place in wanted.items():
-            values[column].append(numbers[place])
+        for key, place in wanted.items():
+            values[key].append(numbers[place])
     if len(times) < 2:
-        raise PatternError("the sampled outputs hold fewer than two time points")
+        raise PatternError(f"the {what} hold fewer than two time points")
     return times, values
+
+
+def read_samples(text):
+    """(times in s, {column: values in V}) of the Q pins."""
+    times, values = read_table(text, [f"q{column}" for column in range(COLUMNS)])
+    return times, {column: values[f"q{column}"] for column in range(COLUMNS)}
+
+
+def read_bitlines(text):
+    """(times in s, {column: (BL values, BLB values) in V})."""
+    keys = {column: (BITLINE.format(line="bl", column=column), BITLINE.format(line="blb", column=column))
+            for column in range(COLUMNS)}
+    times, values = read_table(text, [key for pair in keys.values() for key in pair], "sampled bitlines")
+    return times, {column: (values[true], values[complement]) for column, (true, complement) in keys.items()}
+
+
+def split(times, bitlines, expected=None):
+    """The least split of a bitline pair as SAE starts to rise in a read, in mV, signed so that a split towards
+    the written bit is positive: (mV, slice row, column), the first read and column of them where they tie."""
+    least = None
+    for at, row, bits in expected or strobes():
+        sense = (at - STROBE_PS + SENSE_PS - EDGE_PS) * 1e-12
+        for column in range(COLUMNS):
+            true, complement = bitlines[column]
+            difference = sample(times, true, sense) - sample(times, complement, sense)
+            signed = 1e3 * (difference if bits >> column & 1 else -difference)
+            if least is None or signed < least[0]:
+                least = (signed, row, column)
+    return least
 
 
 def sample(times, values, at):
@@ -230,7 +262,7 @@ def count(times, values, vdd, expected=None):
 
 
 def post(folder=None, vdd=None):
-    """Figures of one signoff run of the deck, from the sampled outputs in its folder."""
+    """Figures of one signoff run of the deck, from the sampled outputs and bitlines in its folder."""
     folder = Path(folder or os.environ.get("SIGNOFF_DIR", ""))
     if not str(folder) or not folder.is_dir():
         raise PatternError(f"no run folder ({folder}): SIGNOFF_DIR is not set to one")
@@ -242,11 +274,17 @@ def post(folder=None, vdd=None):
             vdd = float(text)
         except ValueError:
             raise PatternError(f"SIGNOFF_VDD {text!r} is not a voltage") from None
-    path = folder / SAMPLES
-    if not path.exists():
-        raise PatternError(f"{path} is missing: the deck wrote no sampled outputs")
-    times, values = read_samples(path.read_text())
-    return count(times, values, vdd)
+    read = {}
+    for name in (SAMPLES, BITLINES):
+        path = folder / name
+        if not path.exists():
+            raise PatternError(f"{path} is missing: the deck did not write it")
+        read[name] = path.read_text()
+    times, values = read_samples(read[SAMPLES])
+    found = count(times, values, vdd)
+    times, bitlines = read_bitlines(read[BITLINES])
+    found["split"] = split(times, bitlines)
+    return found
 
 
 def run_post():
@@ -256,7 +294,9 @@ def run_post():
         print(f"pattern: {error}", file=sys.stderr)
         return 1
     worst = found["worst"]
+    least, row, column = found["split"]
     print(f"pattern: worst row {ROWS[worst]} (slice row {worst}) with {found['rows'][worst]} of {COLUMNS} bits "
-          f"wrong")
+          f"wrong; least bitline split at SAE on row {ROWS[row]}, column {column}")
     print(f"bit_errors = {found['bit_errors']}")
+    print(f"read_split_mv = {least:.4f}")
     return 0

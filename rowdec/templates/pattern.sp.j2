@@ -48,5 +48,8 @@ option numdgt=7
 tran {{ step }}p {{ stop }}p 0 {{ largest }}p
 wrdata {{ samples }} {% for column in range(columns) %}v(q{{ column }}) {% endfor %}
 
+wrdata {{ bitlines }} {% for column in range(columns) %}v({{ bitline.format(line="bl", column=column) }}) v({{ bitline.format(line="blb", column=column) }}) {% endfor %}
+
+
 .endc
 .end

@@ -57,8 +57,8 @@ and 63, and signoff runs it at every corner for the project's own rows `enable_r
 glitch check of a block that signoff can't extract. `make` writes the pattern deck (`rowdec bench
 pattern`), in which signoff's extractions of `rowdec64` and `slice16` write 8 words and read them
 back; after each run `rowdec bench pattern-post` counts the wrong bits at the strobes for the
-pattern row, and `doc/slice16.rst` describes the slice and the bench. `make rails` runs `rowdec rails` on signoff's
-extraction of the block, prints the worst transistor of each stage, and fails where a transistor
+pattern row and prints the least bitline split at sense enable, and `doc/slice16.rst` describes
+the slice and the bench. `make rails` runs `rowdec rails` on signoff's extraction of the block, prints the worst transistor of each stage, and fails where a transistor
 lies more than 10 ohm from its supply pin. The sizing report also prints the predecode race margin
 of the chosen sizing at every corner, judged against its 20 ps guard, and the delay from EN to the
 far end of the selected wordline. The studies in `studies/` run outside CI:
