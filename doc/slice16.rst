@@ -86,8 +86,10 @@ and every rail of the array and the periphery is joined to its strap there.
 Pattern bench
 -------------
 
-``rowdec bench pattern`` writes ``build/rowdec64/benches/pattern.sp``, which signoff runs at every
-corner and in the mismatch samples of the pattern row. The deck holds the extracted ``rowdec64``
+``rowdec bench pattern`` writes ``build/rowdec64/benches/pattern.sp``. Signoff runs it in the three
+mismatch samples at typical of the locked pattern row, and at the four corners for the project's own
+row ``pattern_corners`` of ``signoff/rowdec64.toml``, because it judges a row with samples in its
+samples alone (``corners:pattern`` on ``signoff/pending``). The deck holds the extracted ``rowdec64``
 and ``slice16``, which signoff supplies, and the wordline load model on the other 56 wordlines.
 The address pins and EN are driven by the walk's bench inverters (lv, Wn 2 um, Wp 4 um) from
 sources with 50 ps edges; PCB, WE, SAE and D come straight from sources. ``.option rshunt`` gives
