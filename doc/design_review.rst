@@ -76,7 +76,9 @@ later step of the order of work, it is written as not yet run.
        1.2 CPU minute cap, and the whole of ``.ci/run`` on 2 cores took 4,160 s (commit 6577de6),
        past 60 minutes; ``study:ci_budget`` holds it. A pattern run at slow takes 449 CPU s with
        the slice extracted with capacitance only (797 with its resistors), past the 1.8 CPU minute
-       cap (slice document, Cost); ``study:pattern_cpu`` holds it.
+       cap (slice document, Cost); ``study:pattern_cpu`` holds it. With the slice, the pattern row and
+       ``open_predecode``, ``.ci/run`` on a clean clone of commit bb5f56f took 3,584 s on eight
+       shared cores.
    * - R6
      - Counting each swing at C VDD squared gives 0.63 pJ where the supply delivers 0.32 pJ.
      - medium

@@ -764,10 +764,15 @@ fault                          planted as                                       
 ``shorted_wordlines``          the bridge patch                                  ``spec:glitch``
 ``shorted_wordlines_glitch``   the bridge patch                                  the project's own
                                                                                  glitch check
-``open_predecode``            ``tests/faults/open_predecode.patch``: line A3    ``spec:pattern``
+``open_predecode``             ``tests/faults/open_predecode.patch``: line A3    ``spec:pattern``
                                cut in Metal2 just above its driver, in the
                                layout generator and the schematic template
 =============================  ================================================  ==========
+
+``open_predecode`` passes LVS, because the schematic is cut alike, and fails the pattern row in its
+three samples at typical with 9, 8 and 7 wrong bits on row 27 (``.ci/run`` on a clean clone of
+commit bb5f56f); at fast the floating line selects its rows and the pattern reads right
+(``doc/slice16.rst``, Fault).
 
 ``weak_driver`` passes LVS and DRC and fails the rise row at every corner, with 333.4 ps at
 typical, 477.4 ps at slow, 237.9 ps at fast and 302.2 ps at slow_fast on WL63

@@ -131,28 +131,46 @@ resistors added 68 to 78 % to a run's CPU time for the same bits (below).
 Figures
 -------
 
-Each run below is the pattern deck of this tree with signoff's extraction of ``rowdec64`` (with its
-resistors). ``signoff sim`` is ``signoff sim signoff/rowdec64.toml pattern --corner slow --samples 0``;
-the others ran the same deck in batch ngspice with the corner's lv model section, temperature and
-supply, outside signoff, on 2026-12-25 (the slice as named). CPU time is that of the ngspice
-process.
+Under signoff, in ``.ci/run`` on a clean clone of commit bb5f56f (2026-12-25), every corner and
+sample read every bit right:
 
-==========  =====================================  ==========  ======
-corner      slice                                  bit_errors  CPU s
-==========  =====================================  ==========  ======
-slow        extracted with resistors (signoff sim) 0           about 797
-slow        extracted, capacitance only            0           449
-fast        extracted with resistors               0           837
-fast        extracted, capacitance only            0           498
-typical     extracted with resistors, no ``.ic``   0           806
-slow        schematic, 20 ps largest step          0           617
-slow        schematic, 50 ps largest step          0           386
-==========  =====================================  ==========  ======
+====================  ==========  ==============
+run                   bit_errors  read_split_mv
+====================  ==========  ==============
+typical               0           919.6
+slow                  0           683.4
+fast                  0           1,280.2
+slow_fast             0           985.1
+typical, sample 1     0           892.1
+typical, sample 2     0           895.8
+typical, sample 3     0           895.2
+====================  ==========  ==============
+
+The least split at slow, 683 mV, leaves the sense amplifier a wide margin on 8 rows.
+
+The runs below measured the cost and the step. Each is the pattern deck of commit 0e559d8, before
+the bitline samples were added, with signoff's extraction of ``rowdec64`` (with its resistors).
+``signoff sim`` is ``signoff sim signoff/rowdec64.toml pattern --corner slow --samples 0``; the others
+ran the same deck in batch ngspice with the corner's lv model section, temperature and supply,
+outside signoff, on 2026-12-25 (the slice as named; the schematic and typical runs came before the
+``.ic`` lines). CPU time is that of the ngspice process.
+
+==========  ==========================================  ==========  =========
+corner      slice                                       bit_errors  CPU s
+==========  ==========================================  ==========  =========
+slow        extracted with resistors (signoff sim)      0           about 797
+slow        extracted, capacitance only                 0           449
+fast        extracted with resistors                    0           837
+fast        extracted, capacitance only                 0           498
+typical     extracted with resistors, no ``.ic``        0           806
+slow        schematic, 20 ps step, no ``.ic``           0           617
+slow        schematic, 50 ps step, no ``.ic``           0           386
+==========  ==========================================  ==========  =========
 
 At slow on the schematic slice (probed outside the committed deck), the selected wordline reaches
 half the supply 767 ps after EN rises, 1.87 ns into the cycle, and falls 470 ps after EN falls; at
-fast 331 ps and 205 ps. By SAE the bitlines of the eight-row slice are split by 0.92 V or more at
-slow, so the sense amplifier fires on a full swing and the schedule has margin at every corner.
+fast 331 ps and 205 ps. By SAE the bitlines of the eight-row schematic slice are split by 0.92 V or
+more at slow; on the extracted slice the least split at slow is 683 mV (above).
 The high bitline is lifted about 0.1 V above the supply by SAE's edge through the isolation pfets.
 Between the 20 ps and 50 ps runs no sampled output moved by more than 5 mV, so the bench takes the
 50 ps largest step.
@@ -169,10 +187,12 @@ resolve from two precharged bitlines give when the row's wordline does not rise;
 not probed. At fast the run read every bit right (0 wrong bits). A probe of the same run at fast
 showed the floating part of the line at 0.655 V, half the supply, from the operating point, and up
 to 0.98 V later, which selects its rows: WL27 rose to the supply when row 27 was accessed, and WL3
-rose during the access of row 0. So the open acts as a line stuck high at fast, and the 8-row slice can't see a line
-stuck high, because each B line selects exactly one of its rows; with rows a + 8(7 - a) added, an
-access of row 36 would also write row 35. Signoff's fault check asks that the pattern row fail,
-which the slow and typical runs give.
+rose during the access of row 0. So the open acts as a line stuck high at fast, and the 8-row slice
+can't see a line stuck high, because each B line selects exactly one of its rows; with rows a + 8(7
+- a) added, an access of row 36 would also write row 35. Signoff's fault check runs the pattern row,
+in its three samples at typical, on the patched block. In ``.ci/run`` on a clean clone of commit
+bb5f56f it read 9, 8 and 7 wrong bits, all on row 27, whose least bitline split at SAE was -8.3,
+-8.1 and -9.8 mV, so the fault is caught.
 
 Cost
 ----
