@@ -155,3 +155,36 @@ def write_cell(drawing, build):
     if not gds.exists():
         raise RuntimeError(f"Magic wrote no {gds}")
     return gds
+
+
+# GDS text layers of Metal1 to Metal3, and the abutment box, of a cell placed from built cells
+LABEL_LAYERS = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25)}
+BOUNDARY = (189, 4)
+
+
+def copy_built(target, path, name, before):
+    """Copy cell name from the built GDS at path into the klayout layout target; before says what must be written
+    first, for the error where the file is missing."""
+    import klayout.db as db
+
+    path = Path(path)
+    if not path.exists():
+        raise RuntimeError(f"{path} is missing; {before}")
+    other = db.Layout()
+    other.read(str(path))
+    if not other.has_cell(name):
+        raise RuntimeError(f"{path} holds no cell {name}")
+    cell = target.create_cell(name)
+    cell.copy_tree(other.cell(name))
+    return cell
+
+
+def finish_placed(target, top, labels, width, height, path):
+    """Label each port of labels ({port: (layer, x, y)}) on the top cell, draw its abutment box and write it."""
+    import klayout.db as db
+
+    for port, (layer, x, y) in labels.items():
+        top.shapes(target.layer(*LABEL_LAYERS[layer])).insert(db.Text(port, x, y))
+    top.shapes(target.layer(*BOUNDARY)).insert(db.Box(0, 0, width, height))
+    target.write(str(path))
+    return path

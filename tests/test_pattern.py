@@ -1,4 +1,5 @@
 import re
+import tempfile
 
 import pytest
 
@@ -57,8 +58,16 @@ def bitlines(splits=None, ends_ps=None):
     return "\n".join(lines) + "\n"
 
 
+def written(text):
+    """A file holding text, as the deck's wrdata would leave it."""
+    handle = tempfile.NamedTemporaryFile("w", suffix=".dat", delete=False)
+    with handle:
+        handle.write(text)
+    return handle.name
+
+
 def counted(text):
-    times, values = pattern.read_samples(text)
+    times, values = pattern.read_samples(written(text))
     return pattern.count(times, values, VDD)
 
 
@@ -149,10 +158,12 @@ def test_a_missing_strobe_fails():
 
 @pytest.mark.parametrize("text, message", [
     ("", "empty"),
-    ("v(q0) time\n1 2\n", "time column"),
+    ("v(q0) time\n1 2\n", "lacks v\\(q1\\)"),
+    ("time " + " ".join(f"v(q{column})" for column in range(16)) + ("\n1e-9 " + "0 " * 16) * 2 + "\n",
+     "time does not rise"),
     ("time " + " ".join(f"v(q{column})" for column in range(15)) + "\n", "q15"),
-    ("time " + " ".join(f"v(q{column})" for column in range(16)) + "\n0 " + "0 " * 15 + "\n", "fields"),
-    ("time " + " ".join(f"v(q{column})" for column in range(16)) + "\n0 " + "x " * 16 + "\n", "not numbers"),
+    ("time " + " ".join(f"v(q{column})" for column in range(16)) + "\n0 " + "0 " * 15 + "\n", "where the head names"),
+    ("time " + " ".join(f"v(q{column})" for column in range(16)) + "\n0 " + "x " * 16 + "\n", "not a number"),
     ("time " + " ".join(f"v(q{column})" for column in range(16)) + "\n0 " + "nan " * 16 + "\n", "not finite"),
 ])
 def test_garbled_outputs_fail(text, message):
@@ -161,7 +172,7 @@ def test_garbled_outputs_fail(text, message):
 
 
 def split_of(text):
-    times, lines = pattern.read_bitlines(text)
+    times, lines = pattern.read_bitlines(written(text))
     return pattern.split(times, lines)
 
 
@@ -186,13 +197,16 @@ def test_the_split_needs_every_sense_time_and_every_bitline():
 
 
 def test_post_needs_its_folder_samples_and_supply(tmp_path, monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(pattern.PatternError, match="SIGNOFF_DIR"):
+        pattern.post(vdd=VDD)
     monkeypatch.delenv("SIGNOFF_VDD", raising=False)
     with pytest.raises(pattern.PatternError, match="SIGNOFF_VDD"):
         pattern.post(tmp_path)
-    with pytest.raises(pattern.PatternError, match="missing"):
+    with pytest.raises(pattern.PatternError, match="no waveform file .*pattern_q.dat"):
         pattern.post(tmp_path, vdd=VDD)
     (tmp_path / pattern.SAMPLES).write_text(waveform({0: pattern.word(0) ^ 1}))
-    with pytest.raises(pattern.PatternError, match="pattern_bl.dat is missing"):
+    with pytest.raises(pattern.PatternError, match="no waveform file .*pattern_bl.dat"):
         pattern.post(tmp_path, vdd=VDD)
     (tmp_path / pattern.BITLINES).write_text(bitlines())
     monkeypatch.setenv("SIGNOFF_VDD", "1.2")

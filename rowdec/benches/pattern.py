@@ -3,6 +3,7 @@ import os
 import sys
 from pathlib import Path
 
+from . import enable, walk
 from .. import render
 from ..cells import rowdec64, slice16
 
@@ -31,6 +32,7 @@ RELEASE_PS = 200
 STEP_PS = 10
 # the bench judges levels at strobes, not edges, so it takes a larger step than the walk's 20 ps; at slow, on the
 # extracted block with a schematic slice, a run took 386 CPU s against 617 at 20 ps, with every strobe within 5 mV
+# (doc/slice16.rst, Figures)
 LARGEST_PS = 50
 TAIL_PS = 10
 # a sampled output between these fractions of the supply is undecided and counts as a wrong bit
@@ -157,53 +159,25 @@ def write(build="build"):
     return path
 
 
-def read_table(text, keys, what="sampled outputs"):
-    """(times in s, {key: values in V}) from ngspice's wrdata with one time scale and vector names, for keys
-    named bare or as v(key)."""
-    lines = [line.split() for line in text.splitlines() if line.strip()]
-    if not lines:
-        raise PatternError(f"the {what} are empty")
-    names = [name.lower() for name in lines[0]]
-    if not names or names[0] != "time":
-        raise PatternError(f"the {what} do not start with a time column: {' '.join(lines[0])}")
-    wanted = {}
-    for key in keys:
-        found = [place for place, name in enumerate(names) if name in (key, f"v({key})")]
-        if len(found) != 1:
-            raise PatternError(f"the {what} hold {len(found)} columns for {key}")
-        wanted[key] = found[0]
-    times, values = [], {key: [] for key in keys}
-    for number, fields in enumerate(lines[1:], start=2):
-        if len(fields) != len(names):
-            raise PatternError(f"line {number} of the {what} has {len(fields)} fields, not {len(names)}")
-        try:
-            numbers = [float(field) for field in fields]
-        except ValueError:
-            raise PatternError(f"line {number} of the {what} is not numbers: {' '.join(fields)}") from None
-        if not all(math.isfinite(value) for value in numbers):
-            raise PatternError(f"line {number} of the {what} holds a value that is not finite")
-        if times and numbers[0] < times[-1]:
-            raise PatternError(f"time runs backwards at line {number} of the {what}")
-        times.append(numbers[0])
-        for key, place in wanted.items():
-            values[key].append(numbers[place])
-    if len(times) < 2:
-        raise PatternError(f"the {what} hold fewer than two time points")
-    return times, values
+def _read(path, names):
+    try:
+        return walk.read_waves(path, names)
+    except walk.WalkError as error:
+        raise PatternError(str(error)) from None
 
 
-def read_samples(text):
-    """(times in s, {column: values in V}) of the Q pins."""
-    times, values = read_table(text, [f"q{column}" for column in range(COLUMNS)])
-    return times, {column: values[f"q{column}"] for column in range(COLUMNS)}
+def read_samples(path):
+    """(times in s, {column: values in V}) of the Q pins, from the deck's wrdata file."""
+    waves = _read(path, [f"v(q{column})" for column in range(COLUMNS)])
+    return waves["time"], {column: waves[f"v(q{column})"] for column in range(COLUMNS)}
 
 
-def read_bitlines(text):
-    """(times in s, {column: (BL values, BLB values) in V})."""
-    keys = {column: (BITLINE.format(line="bl", column=column), BITLINE.format(line="blb", column=column))
-            for column in range(COLUMNS)}
-    times, values = read_table(text, [key for pair in keys.values() for key in pair], "sampled bitlines")
-    return times, {column: (values[true], values[complement]) for column, (true, complement) in keys.items()}
+def read_bitlines(path):
+    """(times in s, {column: (BL values, BLB values) in V}), from the deck's wrdata file."""
+    names = {column: tuple(f"v({BITLINE.format(line=line, column=column)})" for line in ("bl", "blb"))
+             for column in range(COLUMNS)}
+    waves = _read(path, [name for pair in names.values() for name in pair])
+    return waves["time"], {column: (waves[true], waves[complement]) for column, (true, complement) in names.items()}
 
 
 def split(times, bitlines, expected=None):
@@ -223,20 +197,11 @@ def split(times, bitlines, expected=None):
 
 def sample(times, values, at):
     """The value at time at by linear interpolation; a time outside the run is a missing strobe."""
-    if not times[0] <= at <= times[-1]:
+    found = enable.value_at(times, values, at)
+    if found is None:
         raise PatternError(f"no sample at the strobe of {at * 1e12:.0f} ps: the run covers {times[0] * 1e12:.0f} "
                            f"to {times[-1] * 1e12:.0f} ps")
-    low, high = 0, len(times) - 1
-    while high - low > 1:
-        middle = (low + high) // 2
-        if times[middle] <= at:
-            low = middle
-        else:
-            high = middle
-    span = times[high] - times[low]
-    if span <= 0:
-        return values[high]
-    return values[low] + (values[high] - values[low]) * (at - times[low]) / span
+    return found
 
 
 def count(times, values, vdd, expected=None):
@@ -257,15 +222,16 @@ def count(times, values, vdd, expected=None):
                 read = None
             wrong += read != (bits >> column & 1)
         rows[row] = rows.get(row, 0) + wrong
-    worst = max(rows, key=lambda row: (rows[row], -list(rows).index(row)))
+    worst = max(rows, key=rows.get)
     return {"bit_errors": sum(rows.values()), "rows": rows, "worst": worst}
 
 
 def post(folder=None, vdd=None):
     """Figures of one signoff run of the deck, from the sampled outputs and bitlines in its folder."""
-    folder = Path(folder or os.environ.get("SIGNOFF_DIR", ""))
-    if not str(folder) or not folder.is_dir():
+    folder = folder or os.environ.get("SIGNOFF_DIR")
+    if not folder or not Path(folder).is_dir():
         raise PatternError(f"no run folder ({folder}): SIGNOFF_DIR is not set to one")
+    folder = Path(folder)
     if vdd is None:
         text = os.environ.get("SIGNOFF_VDD")
         if text is None:
@@ -274,15 +240,9 @@ def post(folder=None, vdd=None):
             vdd = float(text)
         except ValueError:
             raise PatternError(f"SIGNOFF_VDD {text!r} is not a voltage") from None
-    read = {}
-    for name in (SAMPLES, BITLINES):
-        path = folder / name
-        if not path.exists():
-            raise PatternError(f"{path} is missing: the deck did not write it")
-        read[name] = path.read_text()
-    times, values = read_samples(read[SAMPLES])
+    times, values = read_samples(folder / SAMPLES)
     found = count(times, values, vdd)
-    times, bitlines = read_bitlines(read[BITLINES])
+    times, bitlines = read_bitlines(folder / BITLINES)
     found["split"] = split(times, bitlines)
     return found
 

@@ -11,9 +11,6 @@ ROWS = 8
 COLUMNS = 16
 PORTS = [f"WL{row}" for row in range(ROWS)] + [f"D{column}" for column in range(COLUMNS)] + \
         [f"Q{column}" for column in range(COLUMNS)] + ["PCB", "WE", "SAE", "VDD", "VSS"]
-# GDS text layers of Metal1 and Metal2, and the abutment box
-LABEL_LAYERS = {"m1": (8, 25), "m2": (10, 25)}
-BOUNDARY = (189, 4)
 
 # drawn widths in nm by device group, which the schematic repeats
 WIDTHS = {"precharge": 500, "equaliser": 300, "data_n": 300, "data_p": 600, "write": 1000, "isolation": 500,
@@ -443,30 +440,15 @@ def write(build):
     import klayout.db as db
 
     build = Path(build)
-    source = build / "gds" / "sram6t.gds"
-    if not source.exists():
-        raise RuntimeError(f"{source} is missing; the bit cell is written before the slice")
-    periphery = layout.write_cell(drawing(), build)
-
     made = db.Layout()
     made.dbu = 0.001
     top = made.create_cell(NAME)
-    cells = {}
-    for name, path in (("sram6t", source), (PERIPHERY, periphery)):
-        other = db.Layout()
-        other.read(str(path))
-        if not other.has_cell(name):
-            raise RuntimeError(f"{path} holds no cell {name}")
-        cells[name] = made.create_cell(name)
-        cells[name].copy_tree(other.cell(name))
-    top.insert(db.CellInstArray(cells[PERIPHERY].cell_index(), db.Trans(0, False, 0, 0)))
+    bit = layout.copy_built(made, build / "gds" / "sram6t.gds", "sram6t", "the bit cell is written before the slice")
+    periphery = layout.copy_built(made, layout.write_cell(drawing(), build), PERIPHERY,
+                                  "the periphery is written before the slice")
+    top.insert(db.CellInstArray(periphery.cell_index(), db.Trans(0, False, 0, 0)))
     for x, y, mirrored in places():
         move = db.Trans(0, True, x, y + ROW) if mirrored else db.Trans(0, False, x, y)
-        top.insert(db.CellInstArray(cells["sram6t"].cell_index(), move))
-    for port in PORTS:
-        layer, x, y = labels()[port]
-        top.shapes(made.layer(*LABEL_LAYERS[layer])).insert(db.Text(port, x, y))
-    top.shapes(made.layer(*BOUNDARY)).insert(db.Box(0, 0, width(), frame()["height"]))
-    path = build / "gds" / f"{NAME}.gds"
-    made.write(str(path))
-    return path
+        top.insert(db.CellInstArray(bit.cell_index(), move))
+    return layout.finish_placed(made, top, {port: labels()[port] for port in PORTS}, width(), frame()["height"],
+                                build / "gds" / f"{NAME}.gds")

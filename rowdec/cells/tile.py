@@ -1,6 +1,7 @@
 from pathlib import Path
 
 from . import sram6t, wldrv2
+from .. import layout as drawn
 from ..render import render
 
 NAME = "drvtile"
@@ -9,9 +10,6 @@ COLUMNS = 2
 ROWS = 2 * LEAVES
 PORTS = [f"{kind}{row}" for row in range(ROWS) for kind in "AB"] + \
         [f"{kind}{column}" for column in range(COLUMNS) for kind in ("BL", "BLB")] + ["VDD", "VSS"]
-# GDS text layers of Metal1 to Metal3, and the abutment box
-LABEL_LAYERS = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25)}
-BOUNDARY = (189, 4)
 
 
 def netlist():
@@ -59,25 +57,12 @@ def write(build):
     layout = db.Layout()
     layout.dbu = 0.001
     top = layout.create_cell(NAME)
-    made = {}
-    for name in ("sram6t", "wldrv2"):
-        source = build / "gds" / f"{name}.gds"
-        if not source.exists():
-            raise RuntimeError(f"{source} is missing; the leaf cells are written before the tile")
-        other = db.Layout()
-        other.read(str(source))
-        if not other.has_cell(name):
-            raise RuntimeError(f"{source} holds no cell {name}")
-        made[name] = layout.create_cell(name)
-        made[name].copy_tree(other.cell(name))
+    made = {name: drawn.copy_built(layout, build / "gds" / f"{name}.gds", name,
+                                   "the leaf cells are written before the tile")
+            for name in ("sram6t", "wldrv2")}
     pitch = sram6t.frame()["height"]
     for name, x, y, mirrored in places():
         move = db.Trans(0, True, x, y + pitch) if mirrored else db.Trans(0, False, x, y)
         top.insert(db.CellInstArray(made[name].cell_index(), move))
-    for port, (layer, x, y) in labels().items():
-        top.shapes(layout.layer(*LABEL_LAYERS[layer])).insert(db.Text(port, x, y))
     width = wldrv2.frame()["width"] + COLUMNS * sram6t.frame()["width"]
-    top.shapes(layout.layer(*BOUNDARY)).insert(db.Box(0, 0, width, ROWS * sram6t.frame()["height"]))
-    path = build / "gds" / f"{NAME}.gds"
-    layout.write(str(path))
-    return path
+    return drawn.finish_placed(layout, top, labels(), width, ROWS * pitch, build / "gds" / f"{NAME}.gds")
