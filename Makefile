@@ -63,7 +63,7 @@ $(LEAK): rowdec/benches/leak.py $(SOURCES)
 # the write-and-read deck of slice16 through rowdec64, with the wordline load on the other rows
 pattern: $(PATTERN)
 
-$(PATTERN): $(LOAD) rowdec/benches/pattern.py rowdec/templates/pattern.sp.j2 rowdec/cells/rowdec64.py
+$(PATTERN): $(LOAD) rowdec/benches/pattern.py $(SOURCES)
 	$(PYTHON) -m rowdec bench pattern --build $(BUILD)
 
 cells: $(foreach cell,$(CELLS),$(BUILD)/gds/$(cell).gds) $(BUILD)/gds/drvtile.gds $(BUILD)/gds/wldrv2_long.gds \
